@@ -1,0 +1,35 @@
+whole converter, -1 dBFS sine on bin 13 of 32 with 134.2 kHz ripple
+.include benches/rectifier.inc
+.include benches/converter.inc
+
+* supply ramp of 10 us, then the corner's mean
+xrect vdd 0 rectifier mean={vdd} fripple=134.2k tramp=10u
+
+* clk rises at 0.5 us + n T, rst_n is released at the end of the ramp
+vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 1.665666667u 3.333333333u)
+vrst rst_n 0 pwl(0 0 10u 0 10.001u {vdd})
+
+* -1 dBFS differential sine at 121.875 kHz, 0.55 V common mode, 1 kohm a side
+vsignal_p source_p 0 sin(0.55 0.22282 121.875k)
+vsignal_n source_n 0 sin(0.55 -0.22282 121.875k)
+rsource_p source_p vinp 1k
+rsource_n source_n vinn 1k
+
+* calibration level of 480 LSB, 0.46875 V differential
+vcal_p cal_p 0 0.784375
+vcal_n cal_n 0 0.315625
+rcal_p cal_p vcalp 1k
+rcal_n cal_n vcaln 1k
+
+vreference reference 0 {vref}
+rreference reference vref_in 1k
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cal_done) v(late) v(timeout)
+tran 10n 164.5u
+wrdata codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cal_done) v(late) v(timeout)
+rusage totcputime
+.endc
+.end

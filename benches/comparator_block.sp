@@ -1,0 +1,158 @@
+comparator block bench
+
+.include benches/rectifier.inc
+.option method=gear reltol=1e-4
+
+.param common=0.55
+.param vd=0.25m
+.param first=-0.25m
+.param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
+.param reference={vdd < 1.1 ? 150n : (vdd > 1.3 ? 260n : 200n)}
+.param enable_high=1.4u
+
+* supply with its current sense
+xrect supply 0 rectifier mean={vdd} fripple=134.2k tramp=1n
+vsense supply vdd dc 0
+
+* sampled nodes behind the source resistance
+vinp sourcep 0 pwl(0 {common + first/2} 40n {common + first/2} 41n {common + vd/2})
+vinn sourcen 0 pwl(0 {common - first/2} 40n {common - first/2} 41n {common - vd/2})
+rinp sourcep nodep 1k
+rinn sourcen noden 1k
+csamplep nodep 0 2.2p
+csamplen noden 0 2.2p
+vkickp nodep xp dc 0
+vkickn noden xn dc 0
+
+* logic and bias stand-ins
+ven en 0 pulse(0 {vdd} 20n 1n 1n {enable_high} 4u)
+vtrim5 trim5 0 dc {vdd*code5}
+vtrim4 trim4 0 dc {vdd*code4}
+vtrim3 trim3 0 dc {vdd*code3}
+vtrim2 trim2 0 dc {vdd*code2}
+vtrim1 trim1 0 dc {vdd*code1}
+vtrim0 trim0 0 dc {vdd*code0}
+iref icomp 0 {reference}
+vlevel level 0 dc {vdd}
+
+xdut vdd 0 xp xn en trim5 trim4 trim3 trim2 trim1 trim0 icomp ready dec comparator
+cready ready 0 5f
+cdec dec 0 5f
+
+.control
+set num_threads=1
+save v(en) v(ready) v(dec) v(xdut.clock) i(vsense) i(vkickp) i(vkickn) v(level)
+
+* threshold search at codes 32, 31, 33, 0 and 63
+foreach code 32 31 33 0 63
+  let bit5 = floor($code / 32)
+  let rest = $code - 32 * bit5
+  let bit4 = floor(rest / 16)
+  let rest = rest - 16 * bit4
+  let bit3 = floor(rest / 8)
+  let rest = rest - 8 * bit3
+  let bit2 = floor(rest / 4)
+  let rest = rest - 4 * bit2
+  let bit1 = floor(rest / 2)
+  let bit0 = rest - 2 * bit1
+  alterparam code5 = $&bit5
+  alterparam code4 = $&bit4
+  alterparam code3 = $&bit3
+  alterparam code2 = $&bit2
+  alterparam code1 = $&bit1
+  alterparam code0 = $&bit0
+  set bottom = -20e-3
+  set top = 20e-3
+  repeat 16
+    let middle = ($bottom + $top) / 2
+    set guess = "$&middle"
+    alterparam vd = $guess
+    alterparam first = $guess
+    reset
+    tran 0.1n 36n
+    meas tran decision find v(dec) at=35n
+    meas tran supply_level find v(level) at=35n
+    if decision > 0.5 * supply_level
+      set top = $guess
+    else
+      set bottom = $guess
+    end
+  end
+  let threshold = ($bottom + $top) / 2 * 1e3
+  set threshold_$code = "$&threshold"
+  echo "threshold_{$code}_mv = $&threshold"
+end
+let trim_step_mv = ($threshold_33 - $threshold_31) / 2
+let trim_range_mv = $threshold_63 - $threshold_0
+echo "trim_step_mv = $&trim_step_mv"
+let step_below_mv = $threshold_32 - $threshold_31
+let step_above_mv = $threshold_33 - $threshold_32
+let step_mean_mv = trim_range_mv / 63
+echo "trim_range_mv = $&trim_range_mv"
+echo "step_below_mv = $&step_below_mv"
+echo "step_above_mv = $&step_above_mv"
+echo "step_mean_mv = $&step_mean_mv"
+
+* timing at code 32, first decision 0.25 mV below the threshold and the rest 0.25 mV above it
+alterparam code5 = 1
+alterparam code4 = 0
+alterparam code3 = 0
+alterparam code2 = 0
+alterparam code1 = 0
+alterparam code0 = 0
+let below = $threshold_32 * 1e-3 - 0.25e-3
+let above = $threshold_32 * 1e-3 + 0.25e-3
+alterparam first = $&below
+alterparam vd = $&above
+reset
+tran 0.1n 2.4u
+let half = v(level)[0] / 2
+meas tran t_decide trig v(en) val=$&half rise=1 targ v(ready) val=$&half rise=1 td=15n
+meas tran ready1 when v(ready)=$&half rise=1 td=15n
+meas tran ready2 when v(ready)=$&half rise=2 td=15n
+meas tran ready3 when v(ready)=$&half rise=3 td=15n
+meas tran clock3 when v(xdut.clock)=$&half rise=3 td=15n
+meas tran dec_rise when v(dec)=$&half rise=1 td=ready1
+let t_cycle = ready3 - ready2
+let t_settle = clock3 - ready2
+let t_dec_setup = ready2 - dec_rise
+meas tran dec_first find v(dec) at=ready1
+meas tran dec_second find v(dec) at=ready2
+let t_decide_ns = t_decide * 1e9
+let t_cycle_ns = t_cycle * 1e9
+let t_settle_ns = t_settle * 1e9
+let t_dec_setup_ns = t_dec_setup * 1e9
+echo "t_decide_ns = $&t_decide_ns"
+echo "t_cycle_ns = $&t_cycle_ns"
+echo "t_settle_ns = $&t_settle_ns"
+echo "t_dec_setup_ns = $&t_dec_setup_ns"
+echo "dec_first = $&dec_first"
+echo "dec_second = $&dec_second"
+
+* kickback charge into each input over one evaluation and over one cycle
+let evalstart = clock3 - 0.5e-9
+meas tran kick_p integ i(vkickp) from=$&evalstart to=ready3
+meas tran kick_n integ i(vkickn) from=$&evalstart to=ready3
+meas tran cycle_p integ i(vkickp) from=ready2 to=ready3
+meas tran cycle_n integ i(vkickn) from=ready2 to=ready3
+let kick_p_fc = kick_p * 1e15
+let kick_n_fc = kick_n * 1e15
+let kick_diff_fc = (kick_p - kick_n) * 1e15
+let cycle_diff_fc = (cycle_p - cycle_n) * 1e15
+echo "kick_p_fc = $&kick_p_fc"
+echo "kick_n_fc = $&kick_n_fc"
+echo "kick_diff_fc = $&kick_diff_fc"
+echo "cycle_diff_fc = $&cycle_diff_fc"
+
+* supply charge a decision and idle current
+meas tran charge_cycle integ i(vsense) from=ready2 to=ready3
+meas tran charge_idle integ i(vsense) from=1.6u to=2.4u
+let idle_ua = charge_idle / 0.8e-6 * 1e6
+let cycle_pc = charge_cycle * 1e12
+let conversion_ua = (11 * cycle_pc * 1e-12 + idle_ua * 1e-6 * (3.333e-6 - 11 * t_cycle)) / 3.333e-6 * 1e6
+echo "charge_cycle_pc = $&cycle_pc"
+echo "idle_ua = $&idle_ua"
+echo "supply_ua = $&conversion_ua"
+
+.endc
+.end

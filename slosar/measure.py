@@ -1,0 +1,139 @@
+"""Measurements on ngspice records: SNDR, DC code error and integrated charge."""
+
+import math
+
+import numpy as np
+
+LSB_CHARGE_FC = 1.953
+FULL_SCALE_V = 1.0
+CODES = 1024
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors, one time column each.
+
+    Returns the time and an array of shape (rows, columns). A missing file,
+    a short or unparsed line, or a file with no rows raises MeasurementError.
+    """
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * columns:
+                raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError as error:
+                raise MeasurementError(f"{path}:{number}: {error}") from error
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: no records")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, data[:, 1::2]
+
+
+def check_covers(time, start, stop, what):
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"{what}: window {start:g} to {stop:g} s is outside the record "
+                               f"{time[0]:g} to {time[-1]:g} s, which may be truncated")
+
+
+def sample(time, values, at):
+    """Values of a record at the given times, linearly interpolated."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    check_covers(time, at.min(), at.max(), "sample")
+    return np.array([np.interp(at, time, values[:, k]) for k in range(values.shape[1])]).T
+
+
+def decode(levels, threshold):
+    """Words from bit voltages, least significant bit in the first column."""
+    bits = np.asarray(levels) > threshold
+    weights = 1 << np.arange(bits.shape[1])
+    return (bits * weights).sum(axis=1)
+
+
+def sndr_db(codes, signal_bin):
+    """SNDR of a coherent record: the signal bin against every other bin but DC."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < 8 or not np.all(np.isfinite(codes)):
+        raise MeasurementError("a coherent record needs at least 8 finite samples")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    if not 0 < signal_bin < len(spectrum) - 1:
+        raise MeasurementError(f"signal bin {signal_bin} is outside the record")
+    if int(np.argmax(spectrum)) != signal_bin:
+        raise MeasurementError(f"largest bin is {int(np.argmax(spectrum))}, not the signal bin {signal_bin}")
+    signal = spectrum[signal_bin]
+    rest = spectrum[1:].sum() - signal
+    if rest <= 0:
+        return math.inf
+    return 10 * math.log10(signal / rest)
+
+
+def ideal_code(volts):
+    """Offset binary code of a differential input, before rounding."""
+    return CODES / 2 + np.asarray(volts, dtype=float) * CODES / FULL_SCALE_V
+
+
+def code_errors_lsb(codes, volts):
+    codes = np.asarray(codes, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if codes.shape != volts.shape or codes.size == 0:
+        raise MeasurementError("each DC level needs exactly one code")
+    return codes - ideal_code(volts)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to choose from")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def charge_fc(time, current, start, stop):
+    """Charge in fC that a current trace delivers between two times (trapezoids).
+
+    The current is positive into the node measured. A window outside the
+    record raises MeasurementError.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasurementError("current trace and time differ in length")
+    if not stop > start:
+        raise MeasurementError("empty integration window")
+    check_covers(time, start, stop, "charge")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) * 1e15)
+
+
+def delivered_charge_fc(time, current, start, stop):
+    """Charge that a source delivers into the DAC, which must be positive."""
+    charge = charge_fc(time, current, start, stop)
+    if charge <= 0:
+        raise MeasurementError(f"the pre-charge trace delivers {charge:.3g} fC, so its sign is reversed")
+    return charge
+
+
+def differential_lsb(charge_low_fc, charge_high_fc):
+    """Differential code error of a change of the held DAC charge.
+
+    A floating bit moves the differential charge by twice its own charge,
+    so a change of the held charge counts twice against the LSB charge.
+    """
+    return 2 * abs(charge_high_fc - charge_low_fc) / LSB_CHARGE_FC
