@@ -26,7 +26,7 @@ rcal_n cal_n vcaln 1k
 vreference reference 0 pwl(0.000000u {vref} 83.833333u {vref} 83.843333u 0.9 85.500000u 0.9 85.510000u {vref})
 rreference reference vref_in 1k
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cal_done) v(late) v(timeout)

@@ -24,7 +24,7 @@ rcal_n cal_n vcaln 1k
 vreference reference 0 {vref}
 rreference reference vref_in 1k
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cal_done) v(late) v(timeout)

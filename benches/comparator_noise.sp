@@ -1,7 +1,7 @@
 comparator noise bench
 
 .include benches/rectifier.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 .param common=0.55
 .param vd=0.25m

@@ -82,8 +82,10 @@ xcomparator_sink comparator_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.
 
 .subckt bias_inverter y a vdd vss
 * enable driver
-xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* l 0.5u softens the switch edges to about 1 ns. With l 0.13u the legs switched
+* in 100 ps and ngspice stopped with a time step too small on pbias.
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends bias_inverter
 
 .subckt bias vdd vss pre_l pre_s ich idet itimer icomp

@@ -68,8 +68,10 @@ module cosim (
 );
 
   // ngspice writes an input only once it changes, so an undriven reset reads as
-  // asserted, and its first value gives the registers their reset edge
-  wire reset_n = (rst_n === 1'b1);
+  // asserted. The delay makes its first value an edge that every register
+  // sees, because the registers clocked by ready get no clock while in reset.
+  wire reset_n;
+  assign #1 reset_n = (rst_n === 1'b1);
 
   control logic_top (
       .clk(clk),

@@ -1,0 +1,60 @@
+pre-charge core and dac, two pre-charges at vdd - 25 mV and two at vdd + 25 mV
+.include benches/rectifier.inc
+.include benches/precharge_core.inc
+
+.param step=-25m
+.param precharge_high={vdd}
+.param bus_current=0
+xrect vdd 0 rectifier mean={vdd+step} ripple=0 tramp=1n
+
+* two pre-charges after the bias has settled, the second judged after a 2.4 us hold
+vprecharge precharge 0 pwl(0 0 20u 0 20.001u {precharge_high} 21.667u {precharge_high} 21.668u 0
++ 23.333u 0 23.334u {precharge_high} 25u {precharge_high} 25.001u 0)
+
+* bench current into the bus to weigh its capacitance, off until the last run
+ibus 0 vcap pulse(0 {bus_current} 21u 1n 1n 100n 2)
+
+.option method=gear reltol=1e-4 chgtol=1e-16
+.control
+set num_threads=1
+save v(vcap) v(pre_done) v(precharge)
+
+tran 10n 26.8u
+meas tran start_low when v(precharge)=0.6 rise=2
+meas tran done_low when v(pre_done)=0.6 rise=1 from=23.4u
+let read_low = done_low + 2.4u
+meas tran v_low find v(vcap) at=$&read_low
+set t_done_low_ns = $&done_low
+set start_low_s = $&start_low
+set v_low_v = $&v_low
+
+alterparam step=25m
+reset
+tran 10n 26.8u
+meas tran done_high when v(pre_done)=0.6 rise=1 from=23.4u
+let read_high = done_high + 2.4u
+meas tran v_high find v(vcap) at=$&read_high
+set v_high_v = $&v_high
+
+* weigh the bus with 1 uA for 100 ns once the precharge pulses are off
+alterparam step=0
+alterparam precharge_high=0
+alterparam bus_current=1u
+reset
+tran 10n 21.3u
+meas tran v_before find v(vcap) at=20.99u
+meas tran v_after find v(vcap) at=21.2u
+
+let cap_ff = 1e-6 * 101e-9 / (v_after - v_before) * 1e15
+let q_low_fc = cap_ff * $v_low_v
+let q_high_fc = cap_ff * $v_high_v
+let dq_lsb = 2 * abs(q_high_fc - q_low_fc) / 1.953
+let t_done_ns = ($t_done_low_ns - $start_low_s) * 1e9
+echo "t_done_ns = $&t_done_ns"
+echo "cap_ff = $&cap_ff"
+echo "q_low_fc = $&q_low_fc"
+echo "q_high_fc = $&q_high_fc"
+echo "dq_lsb = $&dq_lsb"
+rusage totcputime
+.endc
+.end

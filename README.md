@@ -1,0 +1,67 @@
+# slosar
+
+slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd) for the sensor channel of a wireless-powered implant. It runs straight off a rippling rectifier supply with no reference regulator and no decoupling capacitor. Its DAC is filled by a self-timed two-phase pre-charge: a large current IchL runs for a fixed time Tc, then a small current IchS runs until a charge detector sees the DAC bus reach the bench reference vref. Only the part of the charge that moves with the supply is an error, and the common part is a gain error that the start-up calibration removes. The technique follows the Sensors 2018 self-timed pre-charge paper ("A reference-voltage regulator free SAR ADC with self-timed pre-charging for wireless-powered implantable medical devices"), section 2.
+
+```
+  vinp, vinn ───┐                                              clk, rst_n
+  vcalp, vcaln ─┴─► sampler ──► xp, xn ──► comparator ──► ready, dec
+                                 ▲                 ▲ trim          │
+                                 │ charge sharing  │               ▼
+                                dac ◄── connect ───┴──────── control ──► code[9:0]
+                                 ▲ vcap   │ start            (sequencer,   cal_done
+                                 │        ▼                  calibration,
+   vref ──► detector ──► pretimer ──► bias (IchL, IchS)       correction)
+                 ▲          │                                     │
+                 └── vcap   └────────────── pre_done ─────────────┘
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with estimated wire loads and the logic co-simulated through d_cosim) and names the run that made it. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
+
+RESULTS_TABLE
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| sampler | circuits/sampler.sp | transmission gates for the signal, the calibration level straight and crossed, and the trim short, with their drivers and the 2 pF sampling capacitors |
+| dac | circuits/dac.sp | nine floating bits of cap_cmim units, bits 1 to 8 split in halves of opposite plate orientation, the half bit, the stacked bus reset with its 40 ns one-shot, and the bit drivers |
+| comparator | circuits/comparator.sp | StrongARM latch with a six-bit capacitive trim, output latch, ready detection and the asynchronous clock with its current-starved settling delay |
+| bias | circuits/bias.sp | rppd beta multiplier with start-up, the IchL and IchS output legs with enables, and three 200 nA reference sinks |
+| detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low |
+| pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, and the phase outputs |
+| adc | circuits/adc.sp | the analog top with estimated wire loads |
+| control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready, start-up wait, trim search, calibration, saturated correction and output register |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | rectifier output, mean 1.08 to 1.32 V with 50 mVpp ripple, and ground |
+| vinp, vinn | analog in | signal, 1.0 Vppd full scale, common mode 0.55 V |
+| vcalp, vcaln | analog in | calibration level, 0.46875 V differential (480 LSB) |
+| vref | analog in | detector reference, 0.4 V |
+| clk | in | 300 kHz, 50% duty, high tracks and pre-charges |
+| rst_n | in | low until the supply has risen |
+| code[9:0] | out | corrected code, offset binary, one clk period of latency |
+| cal_done | out | high once the trim, gain and offset words are stored |
+
+## Use
+
+On a fresh machine:
+
+    make sim     # the whole converter at typical: prints its codes and SNDR
+    make test    # builds from source, runs pytest and signoff run on every configuration in signoff/, prints signoff/pending
+
+The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. CI_TIME
+
+## Simulation cost
+
+RATE_TEXT
+
+## Documents
+
+doc/datasheet.md is the datasheet, doc/design_review.rst keeps the review table, and doc/notes/ holds one note for each design failure met on the way, with its cause and fix.
