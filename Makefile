@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/control.sv
 
-.PHONY: all rtl sizing sim test pytest signoff pending clean
+.PHONY: all rtl sizing sim test pytest signoff pending clean blocks
 
 all: rtl
 
@@ -38,3 +38,13 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# block benches of the design, at one corner, outside sign-off
+BLOCK_BENCHES := comparator_block comparator_noise detector_noise precharge_block
+CORNER ?= typ
+
+blocks:
+	mkdir -p build/blocks
+	printf 'include = "signoff/slosar.limits.toml"\n[library]\ncells = ["comparator", "detector", "pretimer"]\nschematic = "circuits/{cell}.sp"\n' > build/blocks/blocks.toml
+	for bench in $(BLOCK_BENCHES); do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> build/blocks/blocks.toml; done
+	for bench in $(BLOCK_BENCHES); do signoff sim build/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; done

@@ -19,7 +19,7 @@ ibus 0 vcap pulse(0 {bus_current} 21u 1n 1n 100n 2)
 set num_threads=1
 save v(vcap) v(pre_done) v(precharge)
 
-tran 10n 26.8u
+tran 10n 27.6u
 meas tran start_low when v(precharge)=0.6 rise=2
 meas tran done_low when v(pre_done)=0.6 rise=1 from=23.4u
 let read_low = done_low + 2.4u
@@ -30,7 +30,7 @@ set v_low_v = $&v_low
 
 alterparam step=25m
 reset
-tran 10n 26.8u
+tran 10n 27.6u
 meas tran done_high when v(pre_done)=0.6 rise=1 from=23.4u
 let read_high = done_high + 2.4u
 meas tran v_high find v(vcap) at=$&read_high
