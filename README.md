@@ -19,7 +19,18 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 Every figure below is from the schematic (transistors with estimated wire loads and the logic co-simulated through d_cosim) and names the run that made it. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
 
-RESULTS_TABLE
+| row | limit | typ | slow_cold | fast_hot | run | state |
+|---|---|---|---|---|---|---|
+| startup, t_settle_us | at most 20 us | 8.50 | 10.65 | 6.40 | startup, schematic | met |
+| bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop, schematic | met |
+| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 947 | 1341 | 630 | precharge_ripple, schematic | met |
+| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 920 | 1291 | 617 | precharge_ripple, schematic | met |
+| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.055 | 0.514 | 0.206 | precharge_step, schematic | missed at slow_cold, pending |
+| reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
+| conversion_tt, dc_levels, dc_levels_mismatch, conversion_time | | not measured | not measured | not measured | adc_sine and adc_dc, schematic with d_cosim | pending, see below |
+| power, gain_error, sndr, model_agreement, logic_bench, slack and routing rows | | | | | | pending, not built |
+
+The whole-converter benches were run once. The adc_dc runs reached 65 us of their 91 us at every corner before their 60-minute limit stopped them, and adc_sine had not finished either, so no code was read and it is not yet shown that the converter converts on transistors. Because a run takes longer than CI allows, these benches are kept out of CI and run with `make converter` (now with a 240-minute limit). signoff/pending lists each row that is not met with its reason.
 
 ## Blocks
 
@@ -60,7 +71,7 @@ CI runs `.ci/run`, which installs the packages that it uses and calls `make test
 
 ## Simulation cost
 
-RATE_TEXT
+The rate was measured on the adc_dc runs of the whole signoff run (schematic, 13.56 MHz ripple, one ngspice thread each, eight runs at once on 8 cores): about 0.87 CPU minutes for each simulated microsecond, or about 2.9 CPU minutes for each clk period of wait, trim, calibration and conversion. A whole adc_dc run (91 us) takes about 80 CPU minutes and adc_sine (164.5 us) well over two hours, against the plan's 6 to 25. The DAC's 350 transistors, their drivers and the 513 unit capacitors dominate each iteration (about 5 ms for the whole converter), and the pre-charge and comparator loops keep the time step short through most of each period.
 
 ## Documents
 
