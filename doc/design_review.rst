@@ -20,7 +20,7 @@ Findings of the first review
      - Charge sharing attenuates the residue 1.0 times at the sign decision and 2.3 times at the last, so a 2 mV comparator offset moves the thresholds by 2 to 4.6 mV, gives missing codes and costs SNDR.
      - serious
      - Six-bit capacitive trim (0.15 to 0.25 mV a step) searched at start-up with xp shorted to xn, before gain calibration.
-     - The trim search runs in every whole-converter bench (adc_dc, adc_sine) and in the logic test, which checks that a planted offset of 5.3 steps is trimmed to within one step. The mismatch rows and the model's DNL with offset are pending.
+     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. The whole-converter benches run the trim on transistors but have not completed a run yet, and the mismatch rows and the model's DNL with offset are pending.
      - partly covered
    * - 2
      - A minimum NMOS switch at zero gate drive leaks 0.17 nA at fast_hot, so a unit plate waiting for its bit loses up to 0.6 LSB.
@@ -38,8 +38,8 @@ Findings of the first review
      - Calibration could run while the bias is still starting.
      - serious
      - The controller waits 8 clk periods and discards one conversion. The bias settles to 0.1% at 14 to 16 us.
-     - Every whole-converter bench starts from the 10 us supply ramp, and startup prints t_settle_fine_us.
-     - covered
+     - startup prints t_settle_fine_us (14.1 to 16.2 us over the corners). The whole-converter benches start from the 10 us supply ramp but have not completed a run yet.
+     - partly covered
    * - 5
      - The corrected code wrapped at full scale when the gain word exceeds one.
      - minor
@@ -56,14 +56,14 @@ Findings of the first review
      - CI time was underestimated two to five times.
      - serious
      - One conversion a DC level, a 32-sample sine, faults on short benches, and the measured rate of one conversion in the README.
-     - The README gives the measured rate and the CI time of .ci/run.
-     - covered
+     - The README gives the measured rate (about 2.9 CPU minutes a period) and the CI time of .ci/run. The whole-converter benches are far over the plan's minutes and run outside CI.
+     - still open
    * - 8
      - The span bound ignored the sampling parasitics, so codes near both ends were lost.
      - minor
      - The unit is sized for a span between 1.01 and 1.12, counting the parasitics.
-     - adc_dc prints span at each corner, and its outer levels sit at 0.499 V (second review, case 3).
-     - covered
+     - adc_dc prints span at each corner, and its outer levels sit at 0.499 V (second review, case 3). It has not completed a run yet.
+     - pending
    * - 9
      - The detector started every pre-charge already tripped.
      - serious
@@ -74,8 +74,8 @@ Findings of the first review
      - A timed-out conversion ran into the next pre-charge.
      - serious
      - The rising clk edge gates the comparator and every connect driver at once, and a pre-charge still running at the falling edge is ended there and flagged.
-     - adc_dc forces one late pre-charge (vref held high for a period) and prints recovery_error_lsb. The logic test has the late pre_done and slow comparator cases.
-     - covered
+     - The logic test has the late pre_done and slow comparator cases. adc_dc forces one late pre-charge (vref held high for a period) and prints recovery_error_lsb, but has not completed a run yet.
+     - partly covered
 
 Cases of the second review
 --------------------------
@@ -106,5 +106,5 @@ Cases of the second review
      - The converter could clip inside its full scale and still pass every row.
      - serious
      - The outer DC levels sit at plus and minus 0.499 V, and adc_dc prints the span.
-     - adc_dc at every corner.
-     - fixed
+     - adc_dc at every corner, which has not completed a run yet.
+     - still open, listed under dc_levels
