@@ -17,14 +17,14 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads and the logic co-simulated through d_cosim) and names the run that made it. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
+Every figure below is from the schematic (transistors with estimated wire loads) and comes from the clean-clone CI run of `signoff run signoff/slosar.toml` (its build/signoff/slosar/spec/values.csv), with the bench named in each row. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
 
 | row | limit | typ | slow_cold | fast_hot | run | state |
 |---|---|---|---|---|---|---|
 | startup, t_settle_us | at most 20 us | 8.50 | 10.65 | 6.40 | startup, schematic | met |
 | bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop, schematic | met |
-| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 947 | 1341 | 630 | precharge_ripple, schematic | met |
-| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 920 | 1291 | 617 | precharge_ripple, schematic | met |
+| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 947 | 1341 | 623 | precharge_ripple, schematic | met |
+| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 920 | 1291 | 611 | precharge_ripple, schematic | met |
 | charge_variation, dq_lsb | at most 0.4 LSB charge | 0.055 | 0.514 | 0.206 | precharge_step, schematic | missed at slow_cold, pending |
 | reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
 | conversion_tt, dc_levels, dc_levels_mismatch, conversion_time | | not measured | not measured | not measured | adc_sine and adc_dc, schematic with d_cosim | pending, see below |

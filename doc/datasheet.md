@@ -52,8 +52,8 @@ All figures are from the schematic with estimated wire loads. Each names its ben
 | IchS settled within 0.1% | 14.13 us | 16.20 us | 14.30 us | | startup |
 | IchS | 330.5 nA | 267.4 nA | 428.5 nA | | startup |
 | bias loop gain, peak | -9.42 dB | -9.42 dB | -9.45 dB | -3 dB | bias_loop |
-| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 947 ns | 1341 ns | 630 ns | 1500 ns | precharge_ripple |
-| the same, 13.56 MHz ripple | 920 ns | 1291 ns | 617 ns | 1500 ns | precharge_ripple |
+| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 947 ns | 1341 ns | 623 ns | 1500 ns | precharge_ripple |
+| the same, 13.56 MHz ripple | 920 ns | 1291 ns | 611 ns | 1500 ns | precharge_ripple |
 | differential charge change for a 50 mV step | 0.055 | 0.514 | 0.206 LSB charge | 0.4 | precharge_step |
 | bus capacitance | 1438 fF | 1560 fF | 1315 fF | | precharge_step |
 | IchL x Tc over the target charge | 0.778 | 0.787 | 0.775 | 0.65 to 0.92 | precharge_block (block bench) |
