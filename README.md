@@ -71,7 +71,7 @@ CI runs `.ci/run`, which installs the packages that it uses and calls `make test
 
 ## Simulation cost
 
-The rate was measured on the adc_dc runs of the whole signoff run (schematic, 13.56 MHz ripple, one ngspice thread each, eight runs at once on 8 cores): about 0.87 CPU minutes for each simulated microsecond, or about 2.9 CPU minutes for each clk period of wait, trim, calibration and conversion. A whole adc_dc run (91 us) takes about 80 CPU minutes and adc_sine (164.5 us) well over two hours, against the plan's 6 to 25. The DAC's 350 transistors, their drivers and the 513 unit capacitors dominate each iteration (about 5 ms for the whole converter), and the pre-charge and comparator loops keep the time step short through most of each period.
+The rate was measured on the adc_dc runs of the whole signoff run (schematic, 13.56 MHz ripple, one ngspice thread each, eight runs at once on 8 cores): about 0.87 CPU minutes for each simulated microsecond, or about 2.9 CPU minutes for each clk period of wait, trim, calibration and conversion. At that rate a whole adc_dc run (91 us) would take about 80 CPU minutes and adc_sine (164.5 us) over two hours, against the plan's 6 to 25; both are estimates from the rate, since neither run has finished. An 8 us run of the whole converter from its supply ramp took 3,724 iterations of about 4.7 ms each, where the DAC's 350 transistors and 513 unit capacitors are the largest part, and the pre-charge and comparator loops keep the time step short through most of each period.
 
 ## Documents
 
