@@ -67,7 +67,7 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took 299 s on a clean clone, most of it the pre-charge benches at the three corners, and it ends in SIGNOFF OPEN.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took 294 s on a clean clone, most of it the pre-charge benches at the three corners, and it ends in SIGNOFF OPEN.
 
 ## Simulation cost
 
