@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/control.sv
 
-.PHONY: all rtl sizing sim converter test pytest signoff pending clean blocks
+.PHONY: all rtl sizing sim test pytest signoff pending clean blocks
 
 all: rtl
 
@@ -15,19 +15,8 @@ build/rtl/cosim.vvp: $(RTL) rtl/cosim.sv
 sizing:
 	$(PYTHON) sizing/tables.py --out build/sizing
 
-# The whole-converter benches take longer than CI allows, so they run from a
-# copy of the configuration that adds them.
-build/converter/slosar.toml: signoff/slosar.toml benches/converter_benches.toml
-	mkdir -p build/converter
-	cat signoff/slosar.toml benches/converter_benches.toml > $@
-
-sim: rtl build/converter/slosar.toml
-	signoff sim build/converter/slosar.toml adc_sine --corner typ
-	@cat build/signoff/slosar.sim.adc_sine/spec/adc_sine/typ/post.log
-
-converter: rtl build/converter/slosar.toml
-	signoff sim build/converter/slosar.toml adc_sine --corner typ
-	for corner in typ slow_cold fast_hot; do signoff sim build/converter/slosar.toml adc_dc --corner $$corner; done
+sim: rtl
+	signoff sim signoff/slosar.toml adc_sine --corner typ
 
 pytest: rtl sizing
 	$(PYTHON) -m pytest -q tests

@@ -9,10 +9,16 @@ xrect vdd 0 rectifier mean={vdd} fripple=13.56meg tramp=10u
 vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 1.665666667u 3.333333333u)
 vrst rst_n 0 pwl(0 0 10u 0 10.001u {vdd})
 
-* one level a period from period 17, each changed at the falling edge before it,
-* then one period with vref forced high and one more at the same level
-vsignal_p source_p 0 pwl(0.000000u 0.799500 58.833333u 0.799500 58.843333u 0.300500 62.166667u 0.300500 62.176667u 0.706250 65.500000u 0.706250 65.510000u 0.393750 68.833333u 0.393750 68.843333u 0.643750 72.166667u 0.643750 72.176667u 0.456250 75.500000u 0.456250 75.510000u 0.581250 78.833333u 0.581250 78.843333u 0.518750 82.166667u 0.518750 82.176667u 0.675000 85.500000u 0.675000 85.510000u 0.675000)
-vsignal_n source_n 0 pwl(0.000000u 0.300500 58.833333u 0.300500 58.843333u 0.799500 62.166667u 0.799500 62.176667u 0.393750 65.500000u 0.393750 65.510000u 0.706250 68.833333u 0.706250 68.843333u 0.456250 72.166667u 0.456250 72.176667u 0.643750 75.500000u 0.643750 75.510000u 0.518750 78.833333u 0.518750 78.843333u 0.581250 82.166667u 0.581250 82.176667u 0.425000 85.500000u 0.425000 85.510000u 0.425000)
+* The controller calibrates until 40.5 us, so the first level is sampled in the
+* period that starts there. Each level is set at the falling edge that ends the
+* sample before it. The ninth period has vref forced high, and the tenth
+* converts the same 0.25 V once more to show the recovery.
+vsignal_p source_p 0 pwl(0u 0.799500 42.1667u 0.799500 42.1767u 0.300500 45.5000u 0.300500 45.5100u 0.706250
++ 48.8333u 0.706250 48.8433u 0.393750 52.1667u 0.393750 52.1767u 0.643750 55.5000u 0.643750 55.5100u 0.456250
++ 58.8333u 0.456250 58.8433u 0.581250 62.1667u 0.581250 62.1767u 0.518750 65.5000u 0.518750 65.5100u 0.675000)
+vsignal_n source_n 0 pwl(0u 0.300500 42.1667u 0.300500 42.1767u 0.799500 45.5000u 0.799500 45.5100u 0.393750
++ 48.8333u 0.393750 48.8433u 0.706250 52.1667u 0.706250 52.1767u 0.456250 55.5000u 0.456250 55.5100u 0.643750
++ 58.8333u 0.643750 58.8433u 0.518750 62.1667u 0.518750 62.1767u 0.581250 65.5000u 0.581250 65.5100u 0.425000)
 rsource_p source_p vinp 1k
 rsource_n source_n vinn 1k
 
@@ -22,19 +28,16 @@ vcal_n cal_n 0 0.315625
 rcal_p cal_p vcalp 1k
 rcal_n cal_n vcaln 1k
 
-* vref held high through the high half of period 25, so that its pre-charge never trips
-vreference reference 0 pwl(0.000000u {vref} 83.833333u {vref} 83.843333u 0.9 85.500000u 0.9 85.510000u {vref})
+* vref held high through the high half of the ninth period, so that its pre-charge never trips
+vreference reference 0 pwl(0u {vref} 67.1667u {vref} 67.1767u 0.9 68.8333u 0.9 68.8433u {vref})
 rreference reference vref_in 1k
 
-.option method=gear reltol=1e-4 chgtol=1e-16
+.option klu
 .control
 set num_threads=1
-save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cal_done) v(late) v(timeout)
-+ v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9) v(raw10) v(clk) v(ready)
-tran 10n 91.100u
-wrdata codes.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cal_done) v(late) v(timeout)
-wrdata raw.txt v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9) v(raw10)
-wrdata ready.txt v(clk) v(ready)
+set xtrtol=7
+save v(clk)
+tran 10n 74u
 rusage totcputime
 .endc
 .end

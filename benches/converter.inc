@@ -1,7 +1,7 @@
 * the converter with its logic through d_cosim, for whole-converter benches
 .include circuits/adc.sp
 
-.model to_logic adc_bridge in_low=0.55 in_high=0.65 rise_delay=50p fall_delay=50p
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim.vvp"] delay=100p
 

@@ -28,7 +28,7 @@ module control (
     WAIT, DISCARD, TRIM, VERIFY, CAL_POS1, CAL_NEG1, CAL_POS2, CAL_NEG2, NORMAL
   } mode_t;
 
-  localparam int WAIT_PERIODS = 8;
+  localparam int WAIT_PERIODS = 3;
   localparam logic [15:0] GAIN_DEFAULT = 16'd32768;
   localparam logic [12:0] OFFSET_DEFAULT = 13'd4094;
 

@@ -68,10 +68,13 @@ module cosim (
 );
 
   // ngspice writes an input only once it changes, so an undriven reset reads as
-  // asserted. The delay makes its first value an edge that every register
-  // sees, because the registers clocked by ready get no clock while in reset.
-  wire reset_n;
-  assign #1 reset_n = (rst_n === 1'b1);
+  // asserted. Its first value falls from 1 in the inactive region of time 0,
+  // so every register clocked by ready sees a reset edge without getting a
+  // clock. A delay here would put an event inside Icarus after time 0, and
+  // ngspice reports a time reversal when it then rejects its step.
+  logic reset_n = 1'b1;
+  initial #0 reset_n = (rst_n === 1'b1);
+  always @(rst_n) reset_n = (rst_n === 1'b1);
 
   control logic_top (
       .clk(clk),
@@ -96,5 +99,37 @@ module cosim (
       .late(late),
       .timeout(timeout)
   );
+
+  // record of each conversion for the benches, written at each rising clk
+  // edge once the registers have taken their new values
+  integer record;
+  integer decisions = 0;
+  integer conversion_mode = 0;
+  realtime falling = 0;
+  realtime conversion_time = 0;
+
+  initial begin
+    record = $fopen("logic.txt", "w");
+    $fdisplay(record, "time_ns mode decisions conversion_ns raw code cal_done late timeout trim gain offset4");
+  end
+
+  always @(negedge clk) begin
+    $fflush(record);
+    decisions = 0;
+    conversion_mode = logic_top.mode;
+    falling = $realtime;
+    conversion_time = 0;
+  end
+
+  always @(posedge ready) begin
+    decisions = decisions + 1;
+    conversion_time = $realtime - falling;
+  end
+
+  always @(posedge clk)
+    $fstrobe(record, "%0.3f %0d %0d %0.3f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime, conversion_mode, decisions,
+             conversion_time,
+             logic_top.raw_code, logic_top.code, logic_top.cal_done, logic_top.late, logic_top.timeout,
+             logic_top.trim, logic_top.gain, logic_top.offset4);
 
 endmodule

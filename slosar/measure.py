@@ -1,6 +1,7 @@
 """Measurements on ngspice records: SNDR, DC code error and integrated charge."""
 
 import math
+import pathlib
 
 import numpy as np
 
@@ -43,6 +44,42 @@ def read_wrdata(path, columns):
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
     return time, data[:, 1::2]
+
+
+LOGIC_COLUMNS = ("time_ns", "mode", "decisions", "conversion_ns", "raw", "code", "cal_done", "late",
+                 "timeout", "trim", "gain", "offset4")
+
+
+def read_logic_record(path):
+    """Read the controller's record, one line a rising clk edge.
+
+    Returns a dict of arrays, one for each column of LOGIC_COLUMNS. A missing
+    file, another header, a short or unparsed line, or no rows raise
+    MeasurementError.
+    """
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not lines or tuple(lines[0].split()) != LOGIC_COLUMNS:
+        raise MeasurementError(f"{path}: the header is not {' '.join(LOGIC_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(LOGIC_COLUMNS):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(LOGIC_COLUMNS)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+    if not rows:
+        raise MeasurementError(f"{path}: no records")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not rise from line to line")
+    return {name: data[:, k] for k, name in enumerate(LOGIC_COLUMNS)}
 
 
 def check_covers(time, start, stop, what):

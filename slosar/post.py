@@ -1,11 +1,10 @@
-"""Figures of the whole-converter benches from the records that their decks write.
+"""Figures of the whole-converter benches from the controller's record.
 
-    python3 -m slosar.post sine --period 3.333333333e-6 --first 60.5e-6 --count 32 --bin 13
-    python3 -m slosar.post dc --period 3.333333333e-6 --first 60.5e-6 --levels 0.499,-0.499,...
+    python3 -m slosar.post sine --count 32 --bin 13
+    python3 -m slosar.post dc --levels 0.499,-0.499,... --recovery 0.25
 
-Each reads codes.txt (code bits 0 to 9, cal_done, late, timeout), and dc also
-reads raw.txt (raw bits 0 to 10) and ready.txt (clk and ready) in the run folder,
-and prints `name = number` lines.
+Both read logic.txt in the run folder, which the co-simulated controller
+writes at each rising clk edge, and print `name = number` lines.
 """
 
 import argparse
@@ -17,130 +16,130 @@ import numpy as np
 
 from slosar import measure
 
-CODE_COLUMNS = 13
-RAW_COLUMNS = 11
+# controller modes, in the order of the mode type of the RTL
+DISCARD, TRIM, VERIFY, CAL_POS1, CAL_NEG1, CAL_POS2, CAL_NEG2, NORMAL = range(1, 9)
+DECISIONS = 11
+
+# 1920 half steps between the two polarity sums at a span of one
+SPAN_IDEAL = 2 * 1920
 
 
 def folder():
     return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def threshold(values):
-    # logic levels come from the bridges at 0 and the mean supply
-    return 0.5 * float(np.max(values))
-
-
-def codes_at(times):
-    time, values = measure.read_wrdata(folder() / "codes.txt", CODE_COLUMNS)
-    level = threshold(values[:, :10])
-    samples = measure.sample(time, values, times)
-    codes = measure.decode(samples[:, :10], level)
-    flags = samples[:, 10:] > level
-    return codes, flags, time, values, level
-
-
 def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def cal_done_time(time, values, level):
-    high = np.nonzero(values[:, 10] > level)[0]
-    if high.size == 0:
+def calibration(record):
+    """Span, trim, gain and offset words from the calibration conversions."""
+    raws = []
+    for mode in (CAL_POS1, CAL_NEG1, CAL_POS2, CAL_NEG2):
+        rows = np.nonzero(record["mode"] == mode)[0]
+        if rows.size != 1:
+            raise measure.MeasurementError(f"{rows.size} conversions in calibration mode {mode}, expected one")
+        raws.append(record["raw"][rows[0]])
+    distance = raws[0] + raws[2] - raws[1] - raws[3]
+    if distance <= 0:
+        raise measure.MeasurementError(f"the calibration polarities are {distance:g} half steps apart")
+    done = np.nonzero(record["cal_done"] > 0)[0]
+    if done.size == 0:
         raise measure.MeasurementError("cal_done never rose")
-    return time[high[0]]
+    last = done[0]
+    return {
+        "span": SPAN_IDEAL / distance,
+        "cal_done_us": record["time_ns"][last] * 1e-3,
+        "trim": record["trim"][last],
+        "gain": record["gain"][last],
+        "offset4": record["offset4"][last],
+    }
+
+
+def normal_rows(record, count):
+    rows = np.nonzero(record["mode"] == NORMAL)[0]
+    if rows.size < count:
+        raise measure.MeasurementError(f"{rows.size} conversions after calibration, expected {count}")
+    return rows[:count]
+
+
+def check_decisions(record):
+    """Every conversion from the discarded one on must take exactly eleven decisions."""
+    converting = record["mode"] >= DISCARD
+    counts = record["decisions"][converting]
+    if counts.size == 0:
+        raise measure.MeasurementError("no conversion in the record")
+    report("decisions_min", counts.min())
+    report("decisions_max", counts.max())
+    wrong = np.nonzero(converting & (record["decisions"] != DECISIONS))[0]
+    for row in wrong:
+        print(f"conversion at {record['time_ns'][row]:.1f} ns took {int(record['decisions'][row])} decisions")
+    return wrong.size == 0
+
+
+def print_calibration(words):
+    for name in ("span", "trim", "gain", "offset4", "cal_done_us"):
+        report(name, words[name])
 
 
 def run_sine(args):
-    times = args.first + args.period * np.arange(args.count)
-    codes, flags, time, values, level = codes_at(times)
-    done = cal_done_time(time, values, level)
-    if done > times[0]:
-        raise measure.MeasurementError(f"the record starts at {times[0]:g} s, before cal_done at {done:g} s")
+    record = measure.read_logic_record(folder() / "logic.txt")
+    words = calibration(record)
+    rows = normal_rows(record, args.count)
+    codes = record["code"][rows]
+    print("codes " + " ".join(str(int(code)) for code in codes))
     report("sndr_db", measure.sndr_db(codes, args.bin))
-    report("cal_done_us", done * 1e6)
-    report("late_count", int(flags[:, 1].sum()))
-    report("timeout_count", int(flags[:, 2].sum()))
-    report("code_min", int(codes.min()))
-    report("code_max", int(codes.max()))
-
-
-def ready_edges(path):
-    time, values = measure.read_wrdata(path, 2)
-    level = threshold(values)
-    clk = values[:, 0] > level
-    ready = values[:, 1] > level
-    falls = time[1:][clk[:-1] & ~clk[1:]]
-    rises = time[1:][~ready[:-1] & ready[1:]]
-    return falls, rises
-
-
-def conversion_times(falls, rises, period):
-    """End of sampling to the eleventh decision, for each conversion that ran."""
-    spans = []
-    for fall in falls:
-        inside = rises[(rises > fall) & (rises < fall + period / 2)]
-        if inside.size == 0:
-            continue
-        if inside.size != 11:
-            raise measure.MeasurementError(f"{inside.size} decisions after the falling edge at {fall:g} s")
-        spans.append(inside[-1] - fall)
-    if not spans:
-        raise measure.MeasurementError("no conversion in the record")
-    return np.array(spans)
+    print_calibration(words)
+    report("late_count", record["late"][rows].sum())
+    report("timeout_count", record["timeout"][rows].sum())
+    report("code_min", codes.min())
+    report("code_max", codes.max())
+    return check_decisions(record)
 
 
 def run_dc(args):
     levels = np.array([float(value) for value in args.levels.split(",")])
-    times = args.first + args.period * np.arange(len(levels))
-    codes, flags, time, values, level = codes_at(times)
-    done = cal_done_time(time, values, level)
-    if done > times[0]:
-        raise measure.MeasurementError(f"the levels start at {times[0]:g} s, before cal_done at {done:g} s")
+    record = measure.read_logic_record(folder() / "logic.txt")
+    words = calibration(record)
+    count = len(levels) + (2 if args.recovery is not None else 0)
+    rows = normal_rows(record, count)
+    codes = record["code"][rows[:len(levels)]]
     errors = measure.code_errors_lsb(codes, levels)
     for volts, code, error in zip(levels, codes, errors):
         print(f"level {volts:+.4f} V: code {int(code)}, error {error:+.2f} LSB")
     report("max_error_lsb", abs(measure.worst(errors)))
-    report("late_count", int(flags[:, 1].sum()))
-    report("timeout_count", int(flags[:, 2].sum()))
+    print_calibration(words)
+    report("late_count", record["late"][rows[:len(levels)]].sum())
+    report("timeout_count", record["timeout"][rows[:len(levels)]].sum())
 
     if args.recovery is not None:
-        recovery_time = args.first + args.period * (len(levels) + 1)
-        late_time = recovery_time - args.period
-        recovered, recovered_flags, *_ = codes_at([late_time, recovery_time])
-        error = measure.code_errors_lsb(recovered[1:], [args.recovery])[0]
-        report("late_flagged", int(recovered_flags[0, 1]))
+        late_row, recovery_row = rows[len(levels):]
+        error = measure.code_errors_lsb(record["code"][[recovery_row]], [args.recovery])[0]
+        report("late_flagged", record["late"][late_row])
         report("recovery_error_lsb", abs(error))
 
-    raw_time, raw_values = measure.read_wrdata(folder() / "raw.txt", RAW_COLUMNS)
-    raw_level = threshold(raw_values)
-    cal_times = args.first - args.period * (4 - np.arange(4))
-    raw = measure.decode(measure.sample(raw_time, raw_values, cal_times), raw_level)
-    positive = raw[0] + raw[2]
-    negative = raw[1] + raw[3]
-    # 1920 half steps a polarity pair is the ideal distance at a span of one
-    report("span", 2 * 1920 / (positive - negative))
-
-    falls, rises = ready_edges(folder() / "ready.txt")
-    report("conv_time_ns", conversion_times(falls, rises, args.period).max() * 1e9)
+    converting = (record["mode"] >= DISCARD) & (record["decisions"] == DECISIONS)
+    if not converting.any():
+        raise measure.MeasurementError("no complete conversion in the record")
+    report("conv_time_ns", record["conversion_ns"][converting].max())
+    return check_decisions(record)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("kind", choices=["sine", "dc"])
-    parser.add_argument("--period", type=float, required=True)
-    parser.add_argument("--first", type=float, required=True, help="time at which the first code is read")
     parser.add_argument("--count", type=int)
     parser.add_argument("--bin", type=int)
     parser.add_argument("--levels")
     parser.add_argument("--recovery", type=float, help="level converted right after the forced late period")
     args = parser.parse_args(argv)
     try:
-        if args.kind == "sine":
-            run_sine(args)
-        else:
-            run_dc(args)
+        complete = run_sine(args) if args.kind == "sine" else run_dc(args)
     except measure.MeasurementError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    if not complete:
+        print("measurement failed: a conversion did not take eleven decisions", file=sys.stderr)
         return 1
     return 0
 

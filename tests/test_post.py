@@ -1,0 +1,104 @@
+import math
+
+import numpy as np
+import pytest
+
+from slosar import measure, post
+
+HEADER = " ".join(measure.LOGIC_COLUMNS)
+
+
+def record_text(codes, raws=(1900, 148, 1902, 150), decisions=11, late_at=None):
+    """A controller record: discard, trim, verify, four calibrations, then the codes."""
+    lines = [HEADER]
+    time = 10500.0
+    for _ in range(3):
+        lines.append(f"{time:.3f} 0 0 0.000 0 512 0 0 0 32 32768 4094")
+        time += 3333.333
+    modes = [1, 2, 3, 4, 5, 6, 7]
+    raw_of = {4: raws[0], 5: raws[1], 6: raws[2], 7: raws[3]}
+    for mode in modes:
+        cal_done = 1 if mode == 7 else 0
+        lines.append(f"{time:.3f} {mode} 11 900.000 {raw_of.get(mode, 1024)} 512 {cal_done} 0 0 33 33000 4100")
+        time += 3333.333
+    for index, code in enumerate(codes):
+        late = 1 if index == late_at else 0
+        lines.append(f"{time:.3f} 8 {decisions} 950.000 1024 {int(code)} 1 {late} 0 33 33000 4100")
+        time += 3333.333
+    return "\n".join(lines) + "\n"
+
+
+def quantised_sine(count=32, signal_bin=13):
+    n = np.arange(count)
+    return np.round(512 + 456 * np.sin(2 * np.pi * signal_bin * n / count + 0.4))
+
+
+def run(tmp_path, monkeypatch, text, argv):
+    (tmp_path / "logic.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return post.main(argv)
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return values
+
+
+def test_sine_record_gives_its_sndr_and_span(tmp_path, monkeypatch, capsys):
+    codes = quantised_sine()
+    assert run(tmp_path, monkeypatch, record_text(codes), ["sine", "--count", "32", "--bin", "13"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["sndr_db"] == pytest.approx(measure.sndr_db(codes, 13), abs=1e-4)
+    # 1900 + 1902 - 148 - 150 = 3504 half steps against 3840 ideal
+    assert values["span"] == pytest.approx(3840 / 3504, abs=1e-5)
+    assert values["trim"] == 33
+    assert values["decisions_min"] == 11
+
+
+def test_a_short_conversion_fails_the_bench(tmp_path, monkeypatch, capsys):
+    text = record_text(quantised_sine(), decisions=10)
+    assert run(tmp_path, monkeypatch, text, ["sine", "--count", "32", "--bin", "13"]) == 1
+
+
+def test_dc_errors_worst_and_recovery(tmp_path, monkeypatch, capsys):
+    # 0.25 V is ideal code 768, 0.0625 V is 576; the late period's code is garbage
+    codes = [769, 574, 0, 768]
+    text = record_text(codes, late_at=2)
+    assert run(tmp_path, monkeypatch, text, ["dc", "--levels", "0.25,0.0625", "--recovery", "0.25"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["max_error_lsb"] == pytest.approx(2.0)
+    assert values["late_flagged"] == 1
+    assert values["recovery_error_lsb"] == pytest.approx(0.0)
+    assert values["conv_time_ns"] == pytest.approx(950.0)
+
+
+def test_too_few_codes_fail(tmp_path, monkeypatch):
+    text = record_text(quantised_sine()[:20])
+    assert run(tmp_path, monkeypatch, text, ["sine", "--count", "32", "--bin", "13"]) == 1
+
+
+def test_logic_record_missing_garbled_or_truncated_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_logic_record(tmp_path / "absent.txt")
+    wrong_header = tmp_path / "header.txt"
+    wrong_header.write_text("time mode\n1 2\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_logic_record(wrong_header)
+    text = record_text(quantised_sine())
+    truncated = tmp_path / "truncated.txt"
+    truncated.write_text(text[:-20])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_logic_record(truncated)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(text.replace(" 8 11 ", " 8 x1 ", 1))
+    with pytest.raises(measure.MeasurementError):
+        measure.read_logic_record(garbled)
+    backwards = tmp_path / "backwards.txt"
+    lines = text.splitlines()
+    backwards.write_text("\n".join([lines[0], lines[2], lines[1]] + lines[3:]) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_logic_record(backwards)
