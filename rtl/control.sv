@@ -28,6 +28,9 @@ module control (
     WAIT, DISCARD, TRIM, VERIFY, CAL_POS1, CAL_NEG1, CAL_POS2, CAL_NEG2, NORMAL
   } mode_t;
 
+  // The startup bench settles IchS to 0.1% by 16.2 us at the slowest corner, and
+  // rst_n rises at the end of the 10 us ramp, so three periods put the trim at
+  // about 20.5 us.
   localparam int WAIT_PERIODS = 3;
   localparam logic [15:0] GAIN_DEFAULT = 16'd32768;
   localparam logic [12:0] OFFSET_DEFAULT = 13'd4094;
