@@ -32,12 +32,15 @@ rcal_n cal_n vcaln 1k
 vreference reference 0 pwl(0u {vref} 67.1667u {vref} 67.1767u 0.9 68.8333u 0.9 68.8433u {vref})
 rreference reference vref_in 1k
 
+* The kit's MOS models are compiled Verilog-A, which ngspice restarts from the
+* last failed iterate after a rejected Newton step, so a step that crosses a
+* comparator decision or a pre-charge phase edge in one stride can stop the run.
+* The 0.5 ns step limit keeps every such edge inside a few steps.
 .option klu
 .control
 set num_threads=1
-set xtrtol=7
 save v(clk)
-tran 10n 74u
+tran 10n 74u 0 0.5n
 rusage totcputime
 .endc
 .end

@@ -26,12 +26,15 @@ rreference reference vref_in 1k
 
 * The controller calibrates until 40.5 us, and the 32nd code after it is
 * registered at 147.17 us.
+* The kit's MOS models are compiled Verilog-A, which ngspice restarts from the
+* last failed iterate after a rejected Newton step, so a step that crosses a
+* comparator decision or a pre-charge phase edge in one stride can stop the run.
+* The 0.5 ns step limit keeps every such edge inside a few steps.
 .option klu
 .control
 set num_threads=1
-set xtrtol=7
 save v(clk)
-tran 10n 147.3u
+tran 10n 147.3u 0 0.5n
 rusage totcputime
 .endc
 .end

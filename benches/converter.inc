@@ -1,11 +1,16 @@
 * the converter with its logic through d_cosim, for whole-converter benches
 .include circuits/adc.sp
 
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+* A step that ngspice rejects after Icarus has taken an input is a time reversal
+* in the shim, so each bridge hands its edge over once the edge has settled. dec
+* goes 0.6 ns after its crossing, which is before ready starts to move.
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model decision_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.6n fall_delay=0.6n
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cosim.vvp"] delay=100p
 
-ato_logic [clk rst_n ready dec pre_done] [logic_clk logic_rst_n logic_ready logic_dec logic_pre_done] to_logic
+ato_logic [clk rst_n ready pre_done] [logic_clk logic_rst_n logic_ready logic_pre_done] to_logic
+adecision_to_logic [dec] [logic_dec] decision_to_logic
 
 alogic [logic_clk logic_rst_n logic_ready logic_dec logic_pre_done]
 + [logic_sample_signal logic_sample_cal logic_sample_cross logic_sample_short logic_precharge logic_comparator_enable
