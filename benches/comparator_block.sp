@@ -1,18 +1,21 @@
 comparator block bench
 
 .include benches/rectifier.inc
-.option method=gear reltol=1e-4 chgtol=1e-16
 
 .param common=0.55
 .param vd=0.25m
 .param first=-0.25m
 .param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
 .param reference={vdd < 1.1 ? 150n : (vdd > 1.3 ? 260n : 200n)}
-.param enable_high=1.4u
+.param enable_high=1.45u
 
 * supply with its current sense
 xrect supply 0 rectifier mean={vdd} fripple=134.2k tramp=1n
 vsense supply vdd dc 0
+
+* The rest of the converter loads vdd with about 1.2 pF (ac run of the analog top at typ), so give the bench 1 pF of it.
+* Without it the 10 ohm rectifier model and the comparator's own 0.1 pF make a sub-ps pole that stops the trapezoidal rule.
+cother vdd 0 1p
 
 * sampled nodes behind the source resistance
 vinp sourcep 0 pwl(0 {common + first/2} 40n {common + first/2} 41n {common + vd/2})
@@ -69,9 +72,9 @@ foreach code 32 31 33 0 63
     alterparam vd = $guess
     alterparam first = $guess
     reset
-    tran 0.1n 36n
-    meas tran decision find v(dec) at=35n
-    meas tran supply_level find v(level) at=35n
+    tran 0.1n 60n
+    meas tran decision find v(dec) at=59n
+    meas tran supply_level find v(level) at=59n
     if decision > 0.5 * supply_level
       set top = $guess
     else
@@ -105,27 +108,37 @@ let above = $threshold_32 * 1e-3 + 0.25e-3
 alterparam first = $&below
 alterparam vd = $&above
 reset
-tran 0.1n 2.4u
+tran 0.2n 2.4u
+rusage time
+rusage tranpoints
 let half = v(level)[0] / 2
-meas tran t_decide trig v(en) val=$&half rise=1 targ v(ready) val=$&half rise=1 td=15n
+meas tran t_first trig v(en) val=$&half rise=1 td=15n targ v(xdut.clock) val=$&half rise=1 td=15n
+meas tran t_decide trig v(xdut.clock) val=$&half rise=1 td=15n targ v(ready) val=$&half rise=1 td=15n
+meas tran enable_rise when v(en)=$&half rise=1 td=15n
 meas tran ready1 when v(ready)=$&half rise=1 td=15n
 meas tran ready2 when v(ready)=$&half rise=2 td=15n
 meas tran ready3 when v(ready)=$&half rise=3 td=15n
+meas tran ready11 when v(ready)=$&half rise=11 td=15n
 meas tran clock3 when v(xdut.clock)=$&half rise=3 td=15n
 meas tran dec_rise when v(dec)=$&half rise=1 td=ready1
 let t_cycle = ready3 - ready2
 let t_settle = clock3 - ready2
 let t_dec_setup = ready2 - dec_rise
+let t_eleven = ready11 - enable_rise
 meas tran dec_first find v(dec) at=ready1
 meas tran dec_second find v(dec) at=ready2
+let t_first_ns = t_first * 1e9
 let t_decide_ns = t_decide * 1e9
 let t_cycle_ns = t_cycle * 1e9
 let t_settle_ns = t_settle * 1e9
 let t_dec_setup_ns = t_dec_setup * 1e9
+let t_eleven_ns = t_eleven * 1e9
+echo "t_first_ns = $&t_first_ns"
 echo "t_decide_ns = $&t_decide_ns"
 echo "t_cycle_ns = $&t_cycle_ns"
 echo "t_settle_ns = $&t_settle_ns"
 echo "t_dec_setup_ns = $&t_dec_setup_ns"
+echo "t_eleven_ns = $&t_eleven_ns"
 echo "dec_first = $&dec_first"
 echo "dec_second = $&dec_second"
 
