@@ -13,8 +13,8 @@ comparator block bench
 xrect supply 0 rectifier mean={vdd} fripple=134.2k tramp=1n
 vsense supply vdd dc 0
 
-* The rest of the converter loads vdd with about 1.2 pF (ac run of the analog top at typ), so give the bench 1 pF of it.
-* Without it the 10 ohm rectifier model and the comparator's own 0.1 pF make a sub-ps pole that stops the trapezoidal rule.
+* rest of the converter on vdd
+* The analog top loads vdd with about 1.2 pF (ac run at typ), so give the bench 1 pF of it.
 cother vdd 0 1p
 
 * sampled nodes behind the source resistance
@@ -45,6 +45,19 @@ cdec dec 0 5f
 .control
 set num_threads=1
 save v(en) v(ready) v(dec) v(xdut.clock) i(vsense) i(vkickp) i(vkickn) v(level)
+
+* simulation cost at a 1 ns maximum step, inputs 0.25 mV either side of zero
+tran 1n 1.6u
+rusage time
+let half = v(level)[0] / 2
+let above = v(ready) gt half
+let samples = length(above)
+let decisions = mean((above[1,samples-1] - above[0,samples-2]) gt 0) * (samples - 1)
+* A 1.6 us run at a 1 ns maximum step takes 1600 points with nothing switching.
+let points_per_decision = (length(time) - 1600) / decisions
+echo "cost_decisions = $&decisions"
+echo "cost_points = $&samples"
+echo "points_per_decision = $&points_per_decision"
 
 * threshold search at codes 32, 31, 33, 0 and 63
 foreach code 32 31 33 0 63
@@ -109,8 +122,6 @@ alterparam first = $&below
 alterparam vd = $&above
 reset
 tran 0.2n 2.4u
-rusage time
-rusage tranpoints
 let half = v(level)[0] / 2
 meas tran t_first trig v(en) val=$&half rise=1 td=15n targ v(xdut.clock) val=$&half rise=1 td=15n
 meas tran t_decide trig v(xdut.clock) val=$&half rise=1 td=15n targ v(ready) val=$&half rise=1 td=15n

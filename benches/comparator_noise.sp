@@ -1,7 +1,6 @@
 comparator noise bench
 
 .include benches/rectifier.inc
-.option method=gear reltol=1e-4 chgtol=1e-16
 
 .param common=0.55
 .param vd=0.25m
@@ -47,7 +46,7 @@ save v(xdut.clock) v(xdut.latchp) v(xdut.latchn) v(level)
 tran 0.02n 40n
 let half = v(level)[0] / 2
 let engage = v(level)[0] - 0.3
-meas tran t_integrate trig v(xdut.clock) val=$&half rise=1 targ v(xdut.latchp) val=$&engage fall=1
+meas tran t_integrate trig v(xdut.clock) val=$&half rise=1 td=15n targ v(xdut.latchp) val=$&engage fall=1 td=15n
 let t_integrate_ns = t_integrate * 1e9
 echo "t_integrate_ns = $&t_integrate_ns"
 let bandwidth = 1 / (2 * t_integrate)

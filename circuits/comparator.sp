@@ -91,17 +91,17 @@ xtrim_p0 drive0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps
 * trim capacitors, on when the drive is low
 * Size the unit for a 0.245 mV step at fast_hot, where the step is largest.
 * 32 units
-xtrim_cap_p5 drive5 p drive5 vss sg13_lv_nmos w=11.2u l=0.26u ng=32 as=2.233p ad=2.128p ps=24.66u pd=23.36u
+xtrim_cap_p5 drive5 p drive5 vss sg13_lv_nmos w=11.84u l=0.26u ng=32 as=2.361p ad=2.25p ps=25.34u pd=24u
 * 16 units
-xtrim_cap_p4 drive4 p drive4 vss sg13_lv_nmos w=5.6u l=0.26u ng=16 as=1.169p ad=1.064p ps=12.98u pd=11.68u
+xtrim_cap_p4 drive4 p drive4 vss sg13_lv_nmos w=5.92u l=0.26u ng=16 as=1.236p ad=1.125p ps=13.34u pd=12u
 * 8 units
-xtrim_cap_p3 drive3 p drive3 vss sg13_lv_nmos w=2.8u l=0.26u ng=8 as=0.637p ad=0.532p ps=7.14u pd=5.84u
+xtrim_cap_p3 drive3 p drive3 vss sg13_lv_nmos w=2.96u l=0.26u ng=8 as=0.6734p ad=0.5624p ps=7.34u pd=6u
 * 4 units
-xtrim_cap_p2 drive2 p drive2 vss sg13_lv_nmos w=1.4u l=0.26u ng=4 as=0.371p ad=0.266p ps=4.22u pd=2.92u
+xtrim_cap_p2 drive2 p drive2 vss sg13_lv_nmos w=1.48u l=0.26u ng=4 as=0.3922p ad=0.2812p ps=4.34u pd=3u
 * 2 units
-xtrim_cap_p1 drive1 p drive1 vss sg13_lv_nmos w=0.7u l=0.26u ng=2 as=0.238p ad=0.133p ps=2.76u pd=1.46u
+xtrim_cap_p1 drive1 p drive1 vss sg13_lv_nmos w=0.74u l=0.26u ng=2 as=0.2516p ad=0.1406p ps=2.84u pd=1.5u
 * 1 unit
-xtrim_cap_p0 drive0 p drive0 vss sg13_lv_nmos w=0.35u l=0.26u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+xtrim_cap_p0 drive0 p drive0 vss sg13_lv_nmos w=0.37u l=0.26u as=0.1258p ad=0.1258p ps=1.42u pd=1.42u
 
 * matching capacitors on q, fixed at code 32
 * as the bit 5 driver
@@ -109,9 +109,9 @@ xfixed_n fixed_on vdd vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.91
 * as bits 4 to 0 together
 xfixed_p fixed_off vss vdd vdd sg13_lv_pmos w=9.3u l=0.13u ng=4 as=2.466p ad=1.767p ps=16.28u pd=10.98u
 * 32 units
-xtrim_cap_q5 fixed_on q fixed_on vss sg13_lv_nmos w=11.2u l=0.26u ng=32 as=2.233p ad=2.128p ps=24.66u pd=23.36u
+xtrim_cap_q5 fixed_on q fixed_on vss sg13_lv_nmos w=11.84u l=0.26u ng=32 as=2.361p ad=2.25p ps=25.34u pd=24u
 * 31 units
-xtrim_cap_q4 fixed_off q fixed_off vss sg13_lv_nmos w=10.85u l=0.26u ng=31 as=2.114p ad=2.114p ps=23.28u pd=23.28u
+xtrim_cap_q4 fixed_off q fixed_off vss sg13_lv_nmos w=11.47u l=0.26u ng=31 as=2.235p ad=2.235p ps=23.92u pd=23.92u
 
 * output latch, dec high when latchp falls
 * nand, minimum
@@ -163,10 +163,13 @@ xmirror_out ramp icomp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u
 * about 1 ns reset
 xramp_reset ramp ready_b vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * delay capacitor, linear
-xramp_cap ramp vss cap_cmim w=4u l=4u
+xramp_cap ramp vss cap_cmim w=3.6u l=3.6u
 * long to limit crowbar on the slow ramp
 xdetect_n waiting ramp vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * long to limit crowbar on the slow ramp
-xdetect_p waiting ramp vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdetect_p waiting ramp vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Feed the ramp from waiting, so that the crossing regenerates on the ramp capacitor and ends in a clean edge that supply dips can't turn back.
+* weak, loses to the reset switch
+xramp_latch ramp waiting vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends
