@@ -8,6 +8,7 @@ comparator block bench
 .param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
 .param reference={vdd < 1.1 ? 150n : (vdd > 1.3 ? 260n : 200n)}
 .param enable_high=1.45u
+.param held=0 level_p=0.55 level_n=0.55
 
 * supply with its current sense
 xrect supply 0 rectifier mean={vdd} fripple=134.2k tramp=1n
@@ -18,10 +19,15 @@ vsense supply vdd dc 0
 cother vdd 0 1p
 
 * sampled nodes behind the source resistance
-vinp sourcep 0 pwl(0 {common + first/2} 40n {common + first/2} 41n {common + vd/2})
-vinn sourcen 0 pwl(0 {common - first/2} 40n {common - first/2} 41n {common - vd/2})
-rinp sourcep nodep 1k
-rinn sourcen noden 1k
+vinp sourcep 0 pwl(0 {held ? level_p : common + first/2} 40n {held ? level_p : common + first/2} 41n {held ? level_p : common + vd/2})
+vinn sourcen 0 pwl(0 {held ? level_n : common - first/2} 40n {held ? level_n : common - first/2} 41n {held ? level_n : common - vd/2})
+rinp sourcep drivep 1k
+rinn sourcen driven 1k
+* The sources let go of the sampled nodes at 15 ns when held is set, so that kickback stays on the 2.2 pF.
+shold_p drivep nodep release 0 hold_switch
+shold_n driven noden release 0 hold_switch
+vrelease release 0 pwl(0 1 15n 1 16n {1 - held})
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e14
 csamplep nodep 0 2.2p
 csamplen noden 0 2.2p
 vkickp nodep xp dc 0
@@ -178,5 +184,36 @@ echo "charge_cycle_pc = $&cycle_pc"
 echo "idle_ua = $&idle_ua"
 echo "supply_ua = $&conversion_ua"
 
+
+* kickback on held sampled nodes at five inputs, read before en, at the first decision and just before the second evaluation
+alterparam held = 1
+set count = 1
+foreach differential -0.45 -0.2 0 0.2 0.45
+  let upper = 0.55 + $differential / 2
+  let lower = 0.55 - $differential / 2
+  alterparam level_p = $&upper
+  alterparam level_n = $&lower
+  reset
+  tran 0.1n 150n
+  let half = v(level)[0] / 2
+  meas tran first_ready when v(ready)=$&half rise=1 td=15n
+  meas tran before_p find v(xp) at=19e-9
+  meas tran before_n find v(xn) at=19e-9
+  meas tran decided_p find v(xp) at=first_ready
+  meas tran decided_n find v(xn) at=first_ready
+  meas tran second_clock when v(xdut.clock)=$&half rise=2 td=15n
+  let later = second_clock - 1e-9
+  meas tran later_p find v(xp) at=$&later
+  meas tran later_n find v(xn) at=$&later
+  let kick_mv = ((decided_p - decided_n) - (before_p - before_n)) * 1e3
+  let kick_later_mv = ((later_p - later_n) - (before_p - before_n)) * 1e3
+  let kick_common_mv = ((decided_p + decided_n) - (before_p + before_n)) / 2 * 1e3
+  echo "kick_input_{$count}_v = $differential"
+  echo "kick_difference_{$count}_mv = $&kick_mv"
+  echo "kick_difference_kept_{$count}_mv = $&kick_later_mv"
+  echo "kick_common_{$count}_mv = $&kick_common_mv"
+  let next = $count + 1
+  set count = "$&next"
+end
 .endc
 .end
