@@ -28,7 +28,7 @@ xclock_n clock clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 xclock_p clock clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair and tail
-* long, about 50 uA in evaluation for lower noise and power
+* long, lower evaluation current for noise and power
 xtail tail clock vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * area for 1.6 mV pair sigma
 xinput_p p xp tail vss sg13_lv_nmos w=24u l=0.5u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
@@ -142,7 +142,7 @@ xvalid_pa valid latchp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 xvalid_pb valid latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ready
-* Keep ready 2 ns or more behind dec, because a bridge that sees both cross within one time step gives the logic a race.
+* Keep ready more than 1 ns behind dec, because a bridge that sees both cross within one time step gives the logic a race.
 * slow fall
 xready_n1 ready_b valid vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * about 15 fF
