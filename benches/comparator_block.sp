@@ -52,15 +52,16 @@ cdec dec 0 5f
 set num_threads=1
 save v(en) v(ready) v(dec) v(xdut.clock) i(vsense) i(vkickp) i(vkickn) v(level)
 
-* simulation cost at a 1 ns maximum step, inputs 0.25 mV either side of zero
-tran 1n 1.6u
+* simulation cost at a 0.5 ns maximum step, inputs 0.25 mV either side of zero
+* Longer steps stop ngspice at some decisions and ramp trips.
+tran 0.5n 1.6u
 rusage time
 let half = v(level)[0] / 2
 let above = v(ready) gt half
 let samples = length(above)
 let decisions = mean((above[1,samples-1] - above[0,samples-2]) gt 0) * (samples - 1)
-* A 1.6 us run at a 1 ns maximum step takes 1600 points with nothing switching.
-let points_per_decision = (length(time) - 1600) / decisions
+* A 1.6 us run at a 0.5 ns maximum step takes 3200 points with nothing switching.
+let points_per_decision = (length(time) - 3200) / decisions
 echo "cost_decisions = $&decisions"
 echo "cost_points = $&samples"
 echo "points_per_decision = $&points_per_decision"
