@@ -1,6 +1,5 @@
 detector and pretimer, two pre-charges back to back, an abort and a supply step
 .include benches/rectifier.inc
-.option method=gear reltol=1e-4 chgtol=1e-16
 
 * bias block stand-in, currents per corner picked by the corner supply
 .param dv=0

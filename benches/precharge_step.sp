@@ -8,20 +8,25 @@ pre-charge core and dac, two pre-charges at vdd - 25 mV and two at vdd + 25 mV
 xrect vdd 0 rectifier mean={vdd+step} ripple=0 tramp=1n
 
 * two pre-charges after the bias has settled, the second judged after a 2.4 us hold
-vprecharge precharge 0 pwl(0 0 20u 0 20.001u {precharge_high} 21.667u {precharge_high} 21.668u 0
+vcontrol control 0 pwl(0 0 20u 0 20.001u {precharge_high} 21.667u {precharge_high} 21.668u 0
 + 23.333u 0 23.334u {precharge_high} 25u {precharge_high} 25.001u 0)
 
 * bench current into the bus to weigh its capacitance, off until the last run
 ibus 0 vcap pulse(0 {bus_current} 21u 1n 1n 100n 2)
+.csparam vref_c={vref}
+.option klu
 
-.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-save v(vcap) v(pre_done) v(precharge)
+set xtrtol=7
+save v(vcap) v(pre_done) v(precharge) v(pre_l)
 
-tran 10n 27.6u
+tran 10n 27.6u 0 1n
 meas tran start_low when v(precharge)=0.6 rise=2
 meas tran done_low when v(pre_done)=0.6 rise=1 from=23.4u
+meas tran phase_one_end when v(pre_l)=0.5 fall=1 from=$&start_low
+meas tran v_phase_one find v(vcap) at=$&phase_one_end
+set ratio_tc_low = $&v_phase_one
 let read_low = done_low + 2.4u
 meas tran v_low find v(vcap) at=$&read_low
 set t_done_low_ns = $&done_low
@@ -30,7 +35,7 @@ set v_low_v = $&v_low
 
 alterparam step=25m
 reset
-tran 10n 27.6u
+tran 10n 27.6u 0 1n
 meas tran done_high when v(pre_done)=0.6 rise=1 from=23.4u
 let read_high = done_high + 2.4u
 meas tran v_high find v(vcap) at=$&read_high
@@ -41,7 +46,7 @@ alterparam step=0
 alterparam precharge_high=0
 alterparam bus_current=1u
 reset
-tran 10n 21.3u
+tran 10n 21.3u 0 1n
 meas tran v_before find v(vcap) at=20.99u
 meas tran v_after find v(vcap) at=21.2u
 
@@ -55,6 +60,10 @@ echo "cap_ff = $&cap_ff"
 echo "q_low_fc = $&q_low_fc"
 echo "q_high_fc = $&q_high_fc"
 echo "dq_lsb = $&dq_lsb"
+
+* phase one's share of the target charge at vdd - 25 mV, from the bus voltage when ichl stops
+let ratio_tc = $ratio_tc_low / vref_c
+echo "ratio_tc = $&ratio_tc"
 rusage totcputime
 .endc
 .end

@@ -1,6 +1,5 @@
 bias start-up from a supply ramp
 .include benches/rectifier.inc
-.option method=gear reltol=1e-4 chgtol=1e-16
 
 xrect vdd 0 rectifier mean={vdd} fripple=134.2k tramp=10u
 

@@ -1,8 +1,8 @@
 .subckt bias_core vdd vss pbias ncascode nbias mirror_gate
 
 * beta multiplier, weak inversion, about 100 nA a leg
-xreference pbias pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=3.44u pd=3.44u  $ gm/id 28 at 33 nA a finger
-xdegenerated ncascode pbias degenerated vdd sg13_lv_pmos w=24u l=1u ng=24 as=4.86p ad=4.56p ps=13.7u pd=9.12u  $ eight times the reference
+xreference pbias pbias vdd vdd sg13_lv_pmos w=3u l=1u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u  $ gm/id 28 at 33 nA a finger
+xdegenerated ncascode pbias degenerated vdd sg13_lv_pmos w=24u l=1u ng=24 as=4.86p ad=4.56p ps=35.72u pd=33.12u  $ eight times the reference
 * 23 segments of 50 um, about 12 kohm each
 xresistor1 vdd r1 vss rppd w=0.5u l=50u b=0
 xresistor2 r1 r2 vss rppd w=0.5u l=50u b=0
@@ -57,7 +57,7 @@ xpcascode_filter pcascode vdd cap_cmim w=18u l=18u
 * ichs, 3.33 times the reference
 * Each leg is switched by an NMOS at its output. Off, its gate is at 0 V with ich near
 * vref, which leaks far less than a PMOS cascode at zero gate drive.
-xichs_mirror ichs_source pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=8.4u pd=3.8u  $ 10 reference fingers
+xichs_mirror ichs_source pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u  $ 10 reference fingers
 xichs_cascode ichs_drain pcascode ichs_source vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ gm/id 27 at 330 nA
 xichs_switch ichs_drain ichs_on ich vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ small, 0.13 fC off injection
 xichs_inverter ichs_off pre_s vdd vss bias_inverter
@@ -65,19 +65,19 @@ xichs_driver ichs_on ichs_off vdd vss bias_inverter
 
 * ichl
 * l 0.5u keeps the gate area small, so the leg's turn-on kicks pbias by about 1 mV.
-xichl_mirror ichl_source pbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=21 as=4.14p ad=4.14p ps=10.3u pd=10.3u  $ about 1 uA, three times ichs
-xichl_cascode ichl_drain pcascode ichl_source vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=9.44u pd=9.44u  $ same density as the ichs cascode
+xichl_mirror ichl_source pbias vdd vdd sg13_lv_pmos w=21u l=0.5u ng=21 as=4.14p ad=4.14p ps=30.28u pd=30.28u  $ about 1 uA, three times ichs
+xichl_cascode ichl_drain pcascode ichl_source vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ same density as the ichs cascode
 xichl_switch ichl_drain ichl_on ich vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xichl_inverter ichl_off pre_l vdd vss bias_inverter
 xichl_driver ichl_on ichl_off vdd vss bias_inverter
 
 * reference sinks, 200 nA each, cascoded by ncascode
-xdetector_cascode idet ncascode detector_tail vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u
-xdetector_sink detector_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u  $ two diode fingers
-xtimer_cascode itimer ncascode timer_tail vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u
-xtimer_sink timer_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u
-xcomparator_cascode icomp ncascode comparator_tail vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u
-xcomparator_sink comparator_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=0.76u
+xdetector_cascode idet ncascode detector_tail vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xdetector_sink detector_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ two diode fingers
+xtimer_cascode itimer ncascode timer_tail vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xtimer_sink timer_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xcomparator_cascode icomp ncascode comparator_tail vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xcomparator_sink comparator_tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 .ends bias_outputs
 
 .subckt bias_inverter y a vdd vss
