@@ -59,5 +59,6 @@ let peak_db = vecmax(magnitude)
 let loop_dc_db = magnitude[0]
 echo "peak_db = $&peak_db"
 echo "loop_dc_db = $&loop_dc_db"
+rusage totcputime
 .endc
 .end

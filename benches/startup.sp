@@ -52,5 +52,6 @@ if abs(last) lt 10e-9
 end
 
 echo "t_settle_fine_us = $&t_settle_fine_us"
+rusage totcputime
 .endc
 .end

@@ -1,0 +1,3 @@
+# Phase one short at slow_cold in the full core
+
+In the full core precharge_step at slow_cold, IchL x Tc reached only 0.60 of the target charge, against 0.65 to 0.92, while a block bench with ideal currents gave 0.79. The IchL mirror had l 0.5 um against the reference's 1 um, so its current followed a different threshold and channel-length modulation from the reference at each corner, and the timer current it is compared with comes from the NMOS side of the reference. The mirror now has the reference's length with 28 fingers, and precharge_ripple prints IchL x Tc as the bus voltage at the end of phase one over vref. At 1.08 V with ripple it gives 0.79 at slow_cold and 0.83 at fast_hot.
