@@ -1,24 +1,33 @@
 comparator block bench
 
 .include benches/rectifier.inc
-.option method=gear reltol=1e-4 chgtol=1e-16
 
 .param common=0.55
 .param vd=0.25m
 .param first=-0.25m
 .param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
 .param reference={vdd < 1.1 ? 150n : (vdd > 1.3 ? 260n : 200n)}
-.param enable_high=1.4u
+.param enable_high=1.45u
+.param held=0 level_p=0.55 level_n=0.55
 
 * supply with its current sense
 xrect supply 0 rectifier mean={vdd} fripple=134.2k tramp=1n
 vsense supply vdd dc 0
 
+* rest of the converter on vdd
+* The analog top loads vdd with about 1.2 pF (ac run at typ), so give the bench 1 pF of it.
+cother vdd 0 1p
+
 * sampled nodes behind the source resistance
-vinp sourcep 0 pwl(0 {common + first/2} 40n {common + first/2} 41n {common + vd/2})
-vinn sourcen 0 pwl(0 {common - first/2} 40n {common - first/2} 41n {common - vd/2})
-rinp sourcep nodep 1k
-rinn sourcen noden 1k
+vinp sourcep 0 pwl(0 {held ? level_p : common + first/2} 40n {held ? level_p : common + first/2} 41n {held ? level_p : common + vd/2})
+vinn sourcen 0 pwl(0 {held ? level_n : common - first/2} 40n {held ? level_n : common - first/2} 41n {held ? level_n : common - vd/2})
+rinp sourcep drivep 1k
+rinn sourcen driven 1k
+* The sources let go of the sampled nodes at 15 ns when held is set, so that kickback stays on the 2.2 pF.
+shold_p drivep nodep release 0 hold_switch
+shold_n driven noden release 0 hold_switch
+vrelease release 0 pwl(0 1 15n 1 16n {1 - held})
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e14
 csamplep nodep 0 2.2p
 csamplen noden 0 2.2p
 vkickp nodep xp dc 0
@@ -42,6 +51,20 @@ cdec dec 0 5f
 .control
 set num_threads=1
 save v(en) v(ready) v(dec) v(xdut.clock) i(vsense) i(vkickp) i(vkickn) v(level)
+
+* simulation cost at a 0.5 ns maximum step, inputs 0.25 mV either side of zero
+* Longer steps stop ngspice at some decisions and ramp trips.
+tran 0.5n 1.6u
+rusage time
+let half = v(level)[0] / 2
+let above = v(ready) gt half
+let samples = length(above)
+let decisions = mean((above[1,samples-1] - above[0,samples-2]) gt 0) * (samples - 1)
+* A 1.6 us run at a 0.5 ns maximum step takes 3200 points with nothing switching.
+let points_per_decision = (length(time) - 3200) / decisions
+echo "cost_decisions = $&decisions"
+echo "cost_points = $&samples"
+echo "points_per_decision = $&points_per_decision"
 
 * threshold search at codes 32, 31, 33, 0 and 63
 foreach code 32 31 33 0 63
@@ -69,9 +92,9 @@ foreach code 32 31 33 0 63
     alterparam vd = $guess
     alterparam first = $guess
     reset
-    tran 0.1n 36n
-    meas tran decision find v(dec) at=35n
-    meas tran supply_level find v(level) at=35n
+    tran 0.1n 60n
+    meas tran decision find v(dec) at=59n
+    meas tran supply_level find v(level) at=59n
     if decision > 0.5 * supply_level
       set top = $guess
     else
@@ -105,27 +128,35 @@ let above = $threshold_32 * 1e-3 + 0.25e-3
 alterparam first = $&below
 alterparam vd = $&above
 reset
-tran 0.1n 2.4u
+tran 0.2n 2.4u
 let half = v(level)[0] / 2
-meas tran t_decide trig v(en) val=$&half rise=1 targ v(ready) val=$&half rise=1 td=15n
+meas tran t_first trig v(en) val=$&half rise=1 td=15n targ v(xdut.clock) val=$&half rise=1 td=15n
+meas tran t_decide trig v(xdut.clock) val=$&half rise=1 td=15n targ v(ready) val=$&half rise=1 td=15n
+meas tran enable_rise when v(en)=$&half rise=1 td=15n
 meas tran ready1 when v(ready)=$&half rise=1 td=15n
 meas tran ready2 when v(ready)=$&half rise=2 td=15n
 meas tran ready3 when v(ready)=$&half rise=3 td=15n
+meas tran ready11 when v(ready)=$&half rise=11 td=15n
 meas tran clock3 when v(xdut.clock)=$&half rise=3 td=15n
 meas tran dec_rise when v(dec)=$&half rise=1 td=ready1
 let t_cycle = ready3 - ready2
 let t_settle = clock3 - ready2
 let t_dec_setup = ready2 - dec_rise
+let t_eleven = ready11 - enable_rise
 meas tran dec_first find v(dec) at=ready1
 meas tran dec_second find v(dec) at=ready2
+let t_first_ns = t_first * 1e9
 let t_decide_ns = t_decide * 1e9
 let t_cycle_ns = t_cycle * 1e9
 let t_settle_ns = t_settle * 1e9
 let t_dec_setup_ns = t_dec_setup * 1e9
+let t_eleven_ns = t_eleven * 1e9
+echo "t_first_ns = $&t_first_ns"
 echo "t_decide_ns = $&t_decide_ns"
 echo "t_cycle_ns = $&t_cycle_ns"
 echo "t_settle_ns = $&t_settle_ns"
 echo "t_dec_setup_ns = $&t_dec_setup_ns"
+echo "t_eleven_ns = $&t_eleven_ns"
 echo "dec_first = $&dec_first"
 echo "dec_second = $&dec_second"
 
@@ -154,5 +185,36 @@ echo "charge_cycle_pc = $&cycle_pc"
 echo "idle_ua = $&idle_ua"
 echo "supply_ua = $&conversion_ua"
 
+
+* kickback on held sampled nodes at five inputs, read before en, at the first decision and just before the second evaluation
+alterparam held = 1
+set count = 1
+foreach differential -0.45 -0.2 0 0.2 0.45
+  let upper = 0.55 + $differential / 2
+  let lower = 0.55 - $differential / 2
+  alterparam level_p = $&upper
+  alterparam level_n = $&lower
+  reset
+  tran 0.1n 150n
+  let half = v(level)[0] / 2
+  meas tran first_ready when v(ready)=$&half rise=1 td=15n
+  meas tran before_p find v(xp) at=19e-9
+  meas tran before_n find v(xn) at=19e-9
+  meas tran decided_p find v(xp) at=first_ready
+  meas tran decided_n find v(xn) at=first_ready
+  meas tran second_clock when v(xdut.clock)=$&half rise=2 td=15n
+  let later = second_clock - 1e-9
+  meas tran later_p find v(xp) at=$&later
+  meas tran later_n find v(xn) at=$&later
+  let kick_mv = ((decided_p - decided_n) - (before_p - before_n)) * 1e3
+  let kick_later_mv = ((later_p - later_n) - (before_p - before_n)) * 1e3
+  let kick_common_mv = ((decided_p + decided_n) - (before_p + before_n)) / 2 * 1e3
+  echo "kick_input_{$count}_v = $differential"
+  echo "kick_difference_{$count}_mv = $&kick_mv"
+  echo "kick_difference_kept_{$count}_mv = $&kick_later_mv"
+  echo "kick_common_{$count}_mv = $&kick_common_mv"
+  let next = $count + 1
+  set count = "$&next"
+end
 .endc
 .end
