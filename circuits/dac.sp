@@ -1,89 +1,55 @@
 * charge-sharing dac: nine split floating bits, a half bit, bus reset and drivers
 
-* unit arrays, one kit instance a unit so that each unit draws its own mismatch
-.subckt dac_units1 plus minus
-* 1.25 um square, 2.54 fF, the span unit
-xunit plus minus cap_cmim w=1.25u l=1.25u
-.ends
-
-.subckt dac_units2 plus minus
-xa plus minus dac_units1
-xb plus minus dac_units1
-.ends
-
-.subckt dac_units4 plus minus
-xa plus minus dac_units2
-xb plus minus dac_units2
-.ends
-
-.subckt dac_units8 plus minus
-xa plus minus dac_units4
-xb plus minus dac_units4
-.ends
-
-.subckt dac_units16 plus minus
-xa plus minus dac_units8
-xb plus minus dac_units8
-.ends
-
-.subckt dac_units32 plus minus
-xa plus minus dac_units16
-xb plus minus dac_units16
-.ends
-
-.subckt dac_units64 plus minus
-xa plus minus dac_units32
-xb plus minus dac_units32
-.ends
-
-.subckt dac_units128 plus minus
-xa plus minus dac_units64
-xb plus minus dac_units64
-.ends
-
-* switches of one floating half bit
-* charged plate on the bus and the other plate grounded until the bit connects
+* switches of one bit
+* charged plate on the bus and empty plate grounded until the bit connects
 .subckt dac_switches charged empty vcap xp xn bus pos pos_b neg neg_b vdd vss
-* bus switch, its source sits at 0.4 V and its gate at 0 V once connected
-xbus charged bus vcap vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
++ wbus=0.3u wcharged=0.15u wempty=0.15u wpmos=0.15u
+* bus switch, small so that its turn-off charge on the bus stays small
+xbus charged bus vcap vss sg13_lv_nmos w={wbus} l=0.13u as={wbus*0.34u} ad={wbus*0.34u} ps={2*wbus+0.68u} pd={2*wbus+0.68u}
+* The dummies take back from the bus the charge that the bus switch leaves on it,
+* so the bits still waiting keep their charge. Only one of pos and neg rises.
+xdummy_pos vcap pos vcap vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdummy_neg vcap neg vcap vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * stacked ground switch, a single nmos at zero gate drive leaks at fast_hot
-xground_top empty bus stack vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xground_bottom stack bus vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xground_top empty bus ground_mid vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xground_bottom ground_mid bus vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* positive connection, charged plate to xp
-xpos_charged_n charged pos xp vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xpos_charged_p charged pos_b xp vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xpos_empty_n empty pos xn vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xpos_empty_p empty pos_b xn vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* positive connection, charged plate to xp and empty plate to xn
+* The charged plate only meets the lower sampled node, so an nmos serves alone
+* and no pmos drain couples the supply onto a held plate.
+xpos_charged charged pos xp vss sg13_lv_nmos w={wcharged} l=0.13u as={wcharged*0.34u} ad={wcharged*0.34u} ps={2*wcharged+0.68u} pd={2*wcharged+0.68u}
+xpos_empty_top empty pos pos_mid vss sg13_lv_nmos w={wempty} l=0.13u as={wempty*0.34u} ad={wempty*0.34u} ps={2*wempty+0.68u} pd={2*wempty+0.68u}
+xpos_empty_bottom pos_mid pos xn vss sg13_lv_nmos w={wempty} l=0.13u as={wempty*0.34u} ad={wempty*0.34u} ps={2*wempty+0.68u} pd={2*wempty+0.68u}
+xpos_empty_p empty pos_b xn vdd sg13_lv_pmos w={wpmos} l=0.13u as={wpmos*0.34u} ad={wpmos*0.34u} ps={2*wpmos+0.68u} pd={2*wpmos+0.68u}
 
-* negative connection, charged plate to xn
-xneg_charged_n charged neg xn vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xneg_charged_p charged neg_b xn vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xneg_empty_n empty neg xp vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xneg_empty_p empty neg_b xp vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* negative connection, charged plate to xn and empty plate to xp
+xneg_charged charged neg xn vss sg13_lv_nmos w={wcharged} l=0.13u as={wcharged*0.34u} ad={wcharged*0.34u} ps={2*wcharged+0.68u} pd={2*wcharged+0.68u}
+xneg_empty_top empty neg neg_mid vss sg13_lv_nmos w={wempty} l=0.13u as={wempty*0.34u} ad={wempty*0.34u} ps={2*wempty+0.68u} pd={2*wempty+0.68u}
+xneg_empty_bottom neg_mid neg xp vss sg13_lv_nmos w={wempty} l=0.13u as={wempty*0.34u} ad={wempty*0.34u} ps={2*wempty+0.68u} pd={2*wempty+0.68u}
+xneg_empty_p empty neg_b xp vdd sg13_lv_pmos w={wpmos} l=0.13u as={wpmos*0.34u} ad={wpmos*0.34u} ps={2*wpmos+0.68u} pd={2*wpmos+0.68u}
 .ends
 
 * bit driver
-* the bus switch opens one stage ahead of the transmission gates, and the two may
-* overlap as a bit disconnects because the bus is reset right after that
+* The bus gate falls with the connect input but rises only after both connect
+* gates are low, so the bus and ground switches are open whenever a plate meets
+* xp or xn. l 0.5u keeps the edges near 0.5 ns.
 .subckt dac_driver positive negative bus pos pos_b neg neg_b vdd vss
-* bus while neither connection is asked for
 xbus_n1 bus positive vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xbus_n2 bus negative vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xbus_p1 bus positive bus_mid vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xbus_p2 bus_mid negative vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xbus_p1 bus pos bus_mid vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbus_p2 bus_mid neg vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* positive gates, l 0.5u on the first stage for the non-overlap
-xposb_n pos_b positive vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xposb_p pos_b positive vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xpos_n pos pos_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpos_p pos pos_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* positive gates, l 1u on the first stage so that pos rises after bus falls
+xposb_n pos_b positive vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xposb_p pos_b positive vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpos_n pos pos_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpos_p pos pos_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * negative gates
-xnegb_n neg_b negative vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xnegb_p neg_b negative vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xneg_n neg neg_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xneg_p neg neg_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnegb_n neg_b negative vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnegb_p neg_b negative vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xneg_n neg neg_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xneg_p neg neg_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends
 
 .subckt dac vdd vss vcap xp xn precharge start
@@ -102,59 +68,58 @@ xdrive1 positive1 negative1 bus1 pos1 posb1 neg1 negb1 vdd vss dac_driver
 xdrive0 positive0 negative0 bus0 pos0 posb0 neg0 negb0 vdd vss dac_driver
 xdriveh positive_half negative_half bush posh posbh negh negbh vdd vss dac_driver
 
-* floating bits, a and b halves drawn with opposite plate orientation,
-* so half b charges its bottom plate and xp and xn see equal plate parasitics
-xcap8a top8a bottom8a dac_units128
-xcap8b top8b bottom8b dac_units128
-xsw8a top8a bottom8a vcap xp xn bus8 pos8 posb8 neg8 negb8 vdd vss dac_switches
-xsw8b bottom8b top8b vcap xp xn bus8 pos8 posb8 neg8 negb8 vdd vss dac_switches
-xcap7a top7a bottom7a dac_units64
-xcap7b top7b bottom7b dac_units64
-xsw7a top7a bottom7a vcap xp xn bus7 pos7 posb7 neg7 negb7 vdd vss dac_switches
-xsw7b bottom7b top7b vcap xp xn bus7 pos7 posb7 neg7 negb7 vdd vss dac_switches
-xcap6a top6a bottom6a dac_units32
-xcap6b top6b bottom6b dac_units32
-xsw6a top6a bottom6a vcap xp xn bus6 pos6 posb6 neg6 negb6 vdd vss dac_switches
-xsw6b bottom6b top6b vcap xp xn bus6 pos6 posb6 neg6 negb6 vdd vss dac_switches
-xcap5a top5a bottom5a dac_units16
-xcap5b top5b bottom5b dac_units16
-xsw5a top5a bottom5a vcap xp xn bus5 pos5 posb5 neg5 negb5 vdd vss dac_switches
-xsw5b bottom5b top5b vcap xp xn bus5 pos5 posb5 neg5 negb5 vdd vss dac_switches
-xcap4a top4a bottom4a dac_units8
-xcap4b top4b bottom4b dac_units8
-xsw4a top4a bottom4a vcap xp xn bus4 pos4 posb4 neg4 negb4 vdd vss dac_switches
-xsw4b bottom4b top4b vcap xp xn bus4 pos4 posb4 neg4 negb4 vdd vss dac_switches
-xcap3a top3a bottom3a dac_units4
-xcap3b top3b bottom3b dac_units4
-xsw3a top3a bottom3a vcap xp xn bus3 pos3 posb3 neg3 negb3 vdd vss dac_switches
-xsw3b bottom3b top3b vcap xp xn bus3 pos3 posb3 neg3 negb3 vdd vss dac_switches
-xcap2a top2a bottom2a dac_units2
-xcap2b top2b bottom2b dac_units2
-xsw2a top2a bottom2a vcap xp xn bus2 pos2 posb2 neg2 negb2 vdd vss dac_switches
-xsw2b bottom2b top2b vcap xp xn bus2 pos2 posb2 neg2 negb2 vdd vss dac_switches
-xcap1a top1a bottom1a dac_units1
-xcap1b top1b bottom1b dac_units1
-xsw1a top1a bottom1a vcap xp xn bus1 pos1 posb1 neg1 negb1 vdd vss dac_switches
-xsw1b bottom1b top1b vcap xp xn bus1 pos1 posb1 neg1 negb1 vdd vss dac_switches
-xcap0 top0 bottom0 dac_units1
-xsw0 top0 bottom0 vcap xp xn bus0 pos0 posb0 neg0 negb0 vdd vss dac_switches
+* floating bits
+* One instance a half bit, with the area and perimeter of its 1.29 um units
+* (2.70 fF each) so that it keeps their capacitance and mismatch. The unit is
+* 1.29 um rather than 1.25 um to hold the span near 1.06 with the parasitics on
+* xp and xn. Bits 4 to 0 are trimmed by 0.02 to 0.11 units, net of their
+* minimum switches' diffusion and injection, so that the steps stay binary. Half b is drawn with the plates
+* the other way round and wired crosswise, so the charged and empty nodes see
+* equal plate parasitics and one switch set serves both halves.
+xcap8a charged8 empty8 cap_cmim w=329.5937u l=0.6463u
+xcap8b empty8 charged8 cap_cmim w=329.5937u l=0.6463u
+xsw8 charged8 empty8 vcap xp xn bus8 pos8 posb8 neg8 negb8 vdd vss dac_switches wcharged=0.6u wempty=1.2u wpmos=1.2u
+xcap7a charged7 empty7 cap_cmim w=164.4725u l=0.6475u
+xcap7b empty7 charged7 cap_cmim w=164.4725u l=0.6475u
+xsw7 charged7 empty7 vcap xp xn bus7 pos7 posb7 neg7 negb7 vdd vss dac_switches wcharged=0.3u wempty=0.6u wpmos=0.6u
+xcap6a charged6 empty6 cap_cmim w=81.9099u l=0.6501u
+xcap6b empty6 charged6 cap_cmim w=81.9099u l=0.6501u
+xsw6 charged6 empty6 vcap xp xn bus6 pos6 posb6 neg6 negb6 vdd vss dac_switches wcharged=0.15u wempty=0.3u wpmos=0.3u
+xcap5a charged5 empty5 cap_cmim w=40.6246u l=0.6554u
+xcap5b empty5 charged5 cap_cmim w=40.6246u l=0.6554u
+xsw5 charged5 empty5 vcap xp xn bus5 pos5 posb5 neg5 negb5 vdd vss dac_switches
+xcap4a charged4 empty4 cap_cmim w=19.927u l=0.6666u
+xcap4b empty4 charged4 cap_cmim w=19.927u l=0.6666u
+xsw4 charged4 empty4 vcap xp xn bus4 pos4 posb4 neg4 negb4 vdd vss dac_switches
+xcap3a charged3 empty3 cap_cmim w=9.6017u l=0.6914u
+xcap3b empty3 charged3 cap_cmim w=9.6017u l=0.6914u
+xsw3 charged3 empty3 vcap xp xn bus3 pos3 posb3 neg3 negb3 vdd vss dac_switches
+xcap2a charged2 empty2 cap_cmim w=4.3219u l=0.7581u
+xcap2b empty2 charged2 cap_cmim w=4.3219u l=0.7581u
+xsw2 charged2 empty2 vcap xp xn bus2 pos2 posb2 neg2 negb2 vdd vss dac_switches
+xcap1a charged1 empty1 cap_cmim w=1.2605u l=1.2605u
+xcap1b empty1 charged1 cap_cmim w=1.2605u l=1.2605u
+xsw1 charged1 empty1 vcap xp xn bus1 pos1 posb1 neg1 negb1 vdd vss dac_switches
+xcap0 charged0 empty0 cap_cmim w=1.2153u l=1.2153u
+xsw0 charged0 empty0 vcap xp xn bus0 pos0 posb0 neg0 negb0 vdd vss dac_switches
 
 * half bit, two grounded units, one charged and one empty
-xcaph_charged toph_charged vss dac_units1
-xcaph_empty toph_empty vss dac_units1
-xswh toph_charged toph_empty vcap xp xn bush posh posbh negh negbh vdd vss dac_switches
+* the charged unit is the smallest the kit allows, net of its switches' 0.7 fF
+xcaph_charged chargedh vss cap_cmim w=1.14u l=1.14u
+xcaph_empty emptyh vss cap_cmim w=1.14u l=1.14u
+xswh chargedh emptyh vcap xp xn bush posh posbh negh negbh vdd vss dac_switches wbus=0.15u
 
 * bottom plate to substrate, about 2% of the plate, wire load
-cbottom8a bottom8a vss 6.5f
-cbottom8b bottom8b vss 6.5f
-cbottom7a bottom7a vss 3.3f
-cbottom7b bottom7b vss 3.3f
-cbottom6a bottom6a vss 1.6f
-cbottom6b bottom6b vss 1.6f
-cbottom5a bottom5a vss 0.8f
-cbottom5b bottom5b vss 0.8f
-cbottom4a bottom4a vss 0.4f
-cbottom4b bottom4b vss 0.4f
+cbottom8_charged charged8 vss 6.9f
+cbottom8_empty empty8 vss 6.9f
+cbottom7_charged charged7 vss 3.5f
+cbottom7_empty empty7 vss 3.5f
+cbottom6_charged charged6 vss 1.7f
+cbottom6_empty empty6 vss 1.7f
+cbottom5_charged charged5 vss 0.9f
+cbottom5_empty empty5 vss 0.9f
+cbottom4_charged charged4 vss 0.4f
+cbottom4_empty empty4 vss 0.4f
 * bus wire load
 cbus vcap vss 20f
 
@@ -177,16 +142,17 @@ xstart_p1 start_b precharge vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p 
 xstart_p2 start_b slow3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xstart_n1 start_b precharge start_mid vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xstart_n2 start_mid slow3 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xstart_inv_n start start_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xstart_inv_p start start_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* l 0.5u for a 0.5 ns edge into the pretimer
+xstart_inv_n start start_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xstart_inv_p start start_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * reset, precharge and not its delayed copy
-xreset_p1 reset precharge_b reset_mid vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xreset_p2 reset_mid slow3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xreset_n1 reset precharge_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xreset_n2 reset slow3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xreset_p1 reset precharge_b reset_mid vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xreset_p2 reset_mid slow3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xreset_n1 reset precharge_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreset_n2 reset slow3 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* stacked bus reset, 1.3 pF to ground in about 5 ns
-xclear_top vcap reset clear_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xclear_bottom clear_mid reset vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* stacked bus reset, 1.3 pF to ground in about 10 ns, no faster than the 40 ns needs
+xclear_top vcap reset clear_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xclear_bottom clear_mid reset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends
