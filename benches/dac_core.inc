@@ -5,7 +5,7 @@ xpretimer vdd 0 start cross vref_in itimer prec pre_l pre_s pre_done pretimer
 xdac vdd 0 vcap xp xn precharge start
 + positive8 positive7 positive6 positive5 positive4 positive3 positive2 positive1 positive0 positivehalf
 + negative8 negative7 negative6 negative5 negative4 negative3 negative2 negative1 negative0 negativehalf dac
-xsampler vdd 0 vinp vinn common common xp xn sample_signal 0 0 0 sampler
+xsampler vdd 0 vinp vinn calp caln xp xn sample_signal sample_cal 0 0 sampler
 
 * comparator's delay line as the load of icomp
 xcomparator_load icomp icomp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -28,6 +28,12 @@ cwire_icomp icomp 0 10f
 vcommon common 0 pwl(0 0 10u 0.55)
 rinput_p common vinp 1k
 rinput_n common vinn 1k
+
+* calibration level, 256 LSB with xp low, also through 1 kohm a side
+vlevel_p level_p 0 pwl(0 0 10u 0.425)
+vlevel_n level_n 0 pwl(0 0 10u 0.675)
+rlevel_p level_p calp 1k
+rlevel_n level_n caln 1k
 
 vreference reference 0 {vref}
 rreference reference vref_in 1k

@@ -4,10 +4,9 @@ dac bit steps with the pre-charge core and the sampler
 
 * supply, one ramp, then a 25 mV step in the last period between the trip and bit 8
 xrect supply 0 rectifier mean={vdd} ripple=0 tramp=10u
-vstep vdd supply pwl(0 0 61.6u 0 61.61u 25m)
+vstep vdd supply pwl(0 0 64.933u 0 64.943u 25m)
 
 * sampler tracks while clk is high, pre-charge from the fifth period on
-vsample sample_signal 0 pulse(0 {vdd} 0 1n 1n 1.66567u 3.333333u)
 vprecharge precharge 0 pulse(0 {vdd} 16.666667u 1n 1n 1.66567u 3.333333u)
 
 * In the first period a bench current puts 50 fC across the sampled nodes before
@@ -16,9 +15,35 @@ iweigh xn xp pwl(0 0 18.3667u 0 18.3677u 5u 18.3767u 5u 18.3777u 0
 + 19.6167u 0 19.6177u 5u 19.6267u 5u 19.6277u 0)
 
 * bits, bit 8 first and one every 100 ns
-* Period 1 and 12 hold the base pattern (bit 8 positive, every other bit negative),
-* periods 2 to 11 each flip one bit of it from bit 8 to the half bit, period 0
-* repeats it for the weighing and period 13 repeats period 3 with the supply step.
+* The base pattern (bit 8 positive, every other bit negative) is held in periods
+* 0, 1 and 13, and its negation in period 2. Periods 5 to 12 each flip one bit of
+* it from bit 6 to the half bit. A charged plate can't meet a node far above the
+* common mode at slow_cold, so bits 8 and 7 are told apart with the calibration
+* level (256 LSB, xp low) sampled in periods 3, 4 and 14: bit 7 positive and the
+* rest negative, then bit 7 negative and the rest positive. Period 14 repeats
+* period 3 with the supply step.
+vsample sample_signal 0 pwl(0 0
++ 3.3333u 0 3.3343u {vdd} 5.0000u {vdd} 5.0010u 0
++ 6.6667u 0 6.6677u {vdd} 8.3333u {vdd} 8.3343u 0
++ 10.0000u 0 10.0010u {vdd} 11.6667u {vdd} 11.6677u 0
++ 13.3333u 0 13.3343u {vdd} 15.0000u {vdd} 15.0010u 0
++ 16.6667u 0 16.6677u {vdd} 18.3333u {vdd} 18.3343u 0
++ 20.0000u 0 20.0010u {vdd} 21.6667u {vdd} 21.6677u 0
++ 23.3333u 0 23.3343u {vdd} 25.0000u {vdd} 25.0010u 0
++ 33.3333u 0 33.3343u {vdd} 35.0000u {vdd} 35.0010u 0
++ 36.6667u 0 36.6677u {vdd} 38.3333u {vdd} 38.3343u 0
++ 40.0000u 0 40.0010u {vdd} 41.6667u {vdd} 41.6677u 0
++ 43.3333u 0 43.3343u {vdd} 45.0000u {vdd} 45.0010u 0
++ 46.6667u 0 46.6677u {vdd} 48.3333u {vdd} 48.3343u 0
++ 50.0000u 0 50.0010u {vdd} 51.6667u {vdd} 51.6677u 0
++ 53.3333u 0 53.3343u {vdd} 55.0000u {vdd} 55.0010u 0
++ 56.6667u 0 56.6677u {vdd} 58.3333u {vdd} 58.3343u 0
++ 60.0000u 0 60.0010u {vdd} 61.6667u {vdd} 61.6677u 0)
+vcalibrate sample_cal 0 pwl(0 0
++ 26.6667u 0 26.6677u {vdd} 28.3333u {vdd} 28.3343u 0
++ 30.0000u 0 30.0010u {vdd} 31.6667u {vdd} 31.6677u 0
++ 63.3333u 0 63.3343u {vdd} 65.0000u {vdd} 65.0010u 0)
+
 vpositive8 positive8 0 pwl(0 0
 + 18.4333u 0 18.4343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 21.7667u 0 21.7677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -32,32 +57,49 @@ vpositive8 positive8 0 pwl(0 0
 + 51.7667u 0 51.7677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 55.1000u 0 55.1010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.4333u 0 58.4343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 61.7667u 0 61.7677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 61.7667u 0 61.7677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 65.1000u 0 65.1010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vpositive7 positive7 0 pwl(0 0
++ 25.2000u 0 25.2010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 28.5333u 0 28.5343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 61.8667u 0 61.8677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 65.2000u 0 65.2010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vpositive6 positive6 0 pwl(0 0
-+ 31.9667u 0 31.9677u {vdd} 33.3333u {vdd} 33.3343u 0)
++ 25.3000u 0 25.3010u {vdd} 26.6667u {vdd} 26.6677u 0
++ 31.9667u 0 31.9677u {vdd} 33.3333u {vdd} 33.3343u 0
++ 35.3000u 0 35.3010u {vdd} 36.6667u {vdd} 36.6677u 0)
 vpositive5 positive5 0 pwl(0 0
-+ 35.4000u 0 35.4010u {vdd} 36.6667u {vdd} 36.6677u 0)
++ 25.4000u 0 25.4010u {vdd} 26.6667u {vdd} 26.6677u 0
++ 32.0667u 0 32.0677u {vdd} 33.3333u {vdd} 33.3343u 0
++ 38.7333u 0 38.7343u {vdd} 40.0000u {vdd} 40.0010u 0)
 vpositive4 positive4 0 pwl(0 0
-+ 38.8333u 0 38.8343u {vdd} 40.0000u {vdd} 40.0010u 0)
++ 25.5000u 0 25.5010u {vdd} 26.6667u {vdd} 26.6677u 0
++ 32.1667u 0 32.1677u {vdd} 33.3333u {vdd} 33.3343u 0
++ 42.1667u 0 42.1677u {vdd} 43.3333u {vdd} 43.3343u 0)
 vpositive3 positive3 0 pwl(0 0
-+ 42.2667u 0 42.2677u {vdd} 43.3333u {vdd} 43.3343u 0)
++ 25.6000u 0 25.6010u {vdd} 26.6667u {vdd} 26.6677u 0
++ 32.2667u 0 32.2677u {vdd} 33.3333u {vdd} 33.3343u 0
++ 45.6000u 0 45.6010u {vdd} 46.6667u {vdd} 46.6677u 0)
 vpositive2 positive2 0 pwl(0 0
-+ 45.7000u 0 45.7010u {vdd} 46.6667u {vdd} 46.6677u 0)
++ 25.7000u 0 25.7010u {vdd} 26.6667u {vdd} 26.6677u 0
++ 32.3667u 0 32.3677u {vdd} 33.3333u {vdd} 33.3343u 0
++ 49.0333u 0 49.0343u {vdd} 50.0000u {vdd} 50.0010u 0)
 vpositive1 positive1 0 pwl(0 0
-+ 49.1333u 0 49.1343u {vdd} 50.0000u {vdd} 50.0010u 0)
++ 25.8000u 0 25.8010u {vdd} 26.6667u {vdd} 26.6677u 0
++ 32.4667u 0 32.4677u {vdd} 33.3333u {vdd} 33.3343u 0
++ 52.4667u 0 52.4677u {vdd} 53.3333u {vdd} 53.3343u 0)
 vpositive0 positive0 0 pwl(0 0
-+ 52.5667u 0 52.5677u {vdd} 53.3333u {vdd} 53.3343u 0)
++ 25.9000u 0 25.9010u {vdd} 26.6667u {vdd} 26.6677u 0
++ 32.5667u 0 32.5677u {vdd} 33.3333u {vdd} 33.3343u 0
++ 55.9000u 0 55.9010u {vdd} 56.6667u {vdd} 56.6677u 0)
 vpositivehalf positivehalf 0 pwl(0 0
-+ 56.0000u 0 56.0010u {vdd} 56.6667u {vdd} 56.6677u 0)
++ 26.0000u 0 26.0010u {vdd} 26.6667u {vdd} 26.6677u 0
++ 32.6667u 0 32.6677u {vdd} 33.3333u {vdd} 33.3343u 0
++ 59.3333u 0 59.3343u {vdd} 60.0000u {vdd} 60.0010u 0)
 vnegative8 negative8 0 pwl(0 0
 + 25.1000u 0 25.1010u {vdd} 26.6667u {vdd} 26.6677u 0)
 vnegative7 negative7 0 pwl(0 0
 + 18.5333u 0 18.5343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 21.8667u 0 21.8677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 25.2000u 0 25.2010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 31.8667u 0 31.8677u {vdd} 33.3333u {vdd} 33.3343u 0
 + 35.2000u 0 35.2010u {vdd} 36.6667u {vdd} 36.6677u 0
 + 38.5333u 0 38.5343u {vdd} 40.0000u {vdd} 40.0010u 0
@@ -66,13 +108,12 @@ vnegative7 negative7 0 pwl(0 0
 + 48.5333u 0 48.5343u {vdd} 50.0000u {vdd} 50.0010u 0
 + 51.8667u 0 51.8677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 55.2000u 0 55.2010u {vdd} 56.6667u {vdd} 56.6677u 0
-+ 58.5333u 0 58.5343u {vdd} 60.0000u {vdd} 60.0010u 0)
++ 58.5333u 0 58.5343u {vdd} 60.0000u {vdd} 60.0010u 0
++ 61.8667u 0 61.8677u {vdd} 63.3333u {vdd} 63.3343u 0)
 vnegative6 negative6 0 pwl(0 0
 + 18.6333u 0 18.6343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 21.9667u 0 21.9677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 25.3000u 0 25.3010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 28.6333u 0 28.6343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 35.3000u 0 35.3010u {vdd} 36.6667u {vdd} 36.6677u 0
 + 38.6333u 0 38.6343u {vdd} 40.0000u {vdd} 40.0010u 0
 + 41.9667u 0 41.9677u {vdd} 43.3333u {vdd} 43.3343u 0
 + 45.3000u 0 45.3010u {vdd} 46.6667u {vdd} 46.6677u 0
@@ -80,120 +121,114 @@ vnegative6 negative6 0 pwl(0 0
 + 51.9667u 0 51.9677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 55.3000u 0 55.3010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.6333u 0 58.6343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 61.9667u 0 61.9677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 61.9667u 0 61.9677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 65.3000u 0 65.3010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vnegative5 negative5 0 pwl(0 0
 + 18.7333u 0 18.7343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.0667u 0 22.0677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 25.4000u 0 25.4010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 28.7333u 0 28.7343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 32.0667u 0 32.0677u {vdd} 33.3333u {vdd} 33.3343u 0
-+ 38.7333u 0 38.7343u {vdd} 40.0000u {vdd} 40.0010u 0
++ 35.4000u 0 35.4010u {vdd} 36.6667u {vdd} 36.6677u 0
 + 42.0667u 0 42.0677u {vdd} 43.3333u {vdd} 43.3343u 0
 + 45.4000u 0 45.4010u {vdd} 46.6667u {vdd} 46.6677u 0
 + 48.7333u 0 48.7343u {vdd} 50.0000u {vdd} 50.0010u 0
 + 52.0667u 0 52.0677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 55.4000u 0 55.4010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.7333u 0 58.7343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 62.0667u 0 62.0677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 62.0667u 0 62.0677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 65.4000u 0 65.4010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vnegative4 negative4 0 pwl(0 0
 + 18.8333u 0 18.8343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.1667u 0 22.1677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 25.5000u 0 25.5010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 28.8333u 0 28.8343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 32.1667u 0 32.1677u {vdd} 33.3333u {vdd} 33.3343u 0
 + 35.5000u 0 35.5010u {vdd} 36.6667u {vdd} 36.6677u 0
-+ 42.1667u 0 42.1677u {vdd} 43.3333u {vdd} 43.3343u 0
++ 38.8333u 0 38.8343u {vdd} 40.0000u {vdd} 40.0010u 0
 + 45.5000u 0 45.5010u {vdd} 46.6667u {vdd} 46.6677u 0
 + 48.8333u 0 48.8343u {vdd} 50.0000u {vdd} 50.0010u 0
 + 52.1667u 0 52.1677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 55.5000u 0 55.5010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.8333u 0 58.8343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 62.1667u 0 62.1677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 62.1667u 0 62.1677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 65.5000u 0 65.5010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vnegative3 negative3 0 pwl(0 0
 + 18.9333u 0 18.9343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.2667u 0 22.2677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 25.6000u 0 25.6010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 28.9333u 0 28.9343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 32.2667u 0 32.2677u {vdd} 33.3333u {vdd} 33.3343u 0
 + 35.6000u 0 35.6010u {vdd} 36.6667u {vdd} 36.6677u 0
 + 38.9333u 0 38.9343u {vdd} 40.0000u {vdd} 40.0010u 0
-+ 45.6000u 0 45.6010u {vdd} 46.6667u {vdd} 46.6677u 0
++ 42.2667u 0 42.2677u {vdd} 43.3333u {vdd} 43.3343u 0
 + 48.9333u 0 48.9343u {vdd} 50.0000u {vdd} 50.0010u 0
 + 52.2667u 0 52.2677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 55.6000u 0 55.6010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.9333u 0 58.9343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 62.2667u 0 62.2677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 62.2667u 0 62.2677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 65.6000u 0 65.6010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vnegative2 negative2 0 pwl(0 0
 + 19.0333u 0 19.0343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.3667u 0 22.3677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 25.7000u 0 25.7010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 29.0333u 0 29.0343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 32.3667u 0 32.3677u {vdd} 33.3333u {vdd} 33.3343u 0
 + 35.7000u 0 35.7010u {vdd} 36.6667u {vdd} 36.6677u 0
 + 39.0333u 0 39.0343u {vdd} 40.0000u {vdd} 40.0010u 0
 + 42.3667u 0 42.3677u {vdd} 43.3333u {vdd} 43.3343u 0
-+ 49.0333u 0 49.0343u {vdd} 50.0000u {vdd} 50.0010u 0
++ 45.7000u 0 45.7010u {vdd} 46.6667u {vdd} 46.6677u 0
 + 52.3667u 0 52.3677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 55.7000u 0 55.7010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 59.0333u 0 59.0343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 62.3667u 0 62.3677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 62.3667u 0 62.3677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 65.7000u 0 65.7010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vnegative1 negative1 0 pwl(0 0
 + 19.1333u 0 19.1343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.4667u 0 22.4677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 25.8000u 0 25.8010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 29.1333u 0 29.1343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 32.4667u 0 32.4677u {vdd} 33.3333u {vdd} 33.3343u 0
 + 35.8000u 0 35.8010u {vdd} 36.6667u {vdd} 36.6677u 0
 + 39.1333u 0 39.1343u {vdd} 40.0000u {vdd} 40.0010u 0
 + 42.4667u 0 42.4677u {vdd} 43.3333u {vdd} 43.3343u 0
 + 45.8000u 0 45.8010u {vdd} 46.6667u {vdd} 46.6677u 0
-+ 52.4667u 0 52.4677u {vdd} 53.3333u {vdd} 53.3343u 0
++ 49.1333u 0 49.1343u {vdd} 50.0000u {vdd} 50.0010u 0
 + 55.8000u 0 55.8010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 59.1333u 0 59.1343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 62.4667u 0 62.4677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 62.4667u 0 62.4677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 65.8000u 0 65.8010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vnegative0 negative0 0 pwl(0 0
 + 19.2333u 0 19.2343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.5667u 0 22.5677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 25.9000u 0 25.9010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 29.2333u 0 29.2343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 32.5667u 0 32.5677u {vdd} 33.3333u {vdd} 33.3343u 0
 + 35.9000u 0 35.9010u {vdd} 36.6667u {vdd} 36.6677u 0
 + 39.2333u 0 39.2343u {vdd} 40.0000u {vdd} 40.0010u 0
 + 42.5667u 0 42.5677u {vdd} 43.3333u {vdd} 43.3343u 0
 + 45.9000u 0 45.9010u {vdd} 46.6667u {vdd} 46.6677u 0
 + 49.2333u 0 49.2343u {vdd} 50.0000u {vdd} 50.0010u 0
-+ 55.9000u 0 55.9010u {vdd} 56.6667u {vdd} 56.6677u 0
++ 52.5667u 0 52.5677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 59.2333u 0 59.2343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 62.5667u 0 62.5677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 62.5667u 0 62.5677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 65.9000u 0 65.9010u {vdd} 66.6667u {vdd} 66.6677u 0)
 vnegativehalf negativehalf 0 pwl(0 0
 + 19.3333u 0 19.3343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.6667u 0 22.6677u {vdd} 23.3333u {vdd} 23.3343u 0
-+ 26.0000u 0 26.0010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 29.3333u 0 29.3343u {vdd} 30.0000u {vdd} 30.0010u 0
-+ 32.6667u 0 32.6677u {vdd} 33.3333u {vdd} 33.3343u 0
 + 36.0000u 0 36.0010u {vdd} 36.6667u {vdd} 36.6677u 0
 + 39.3333u 0 39.3343u {vdd} 40.0000u {vdd} 40.0010u 0
 + 42.6667u 0 42.6677u {vdd} 43.3333u {vdd} 43.3343u 0
 + 46.0000u 0 46.0010u {vdd} 46.6667u {vdd} 46.6677u 0
 + 49.3333u 0 49.3343u {vdd} 50.0000u {vdd} 50.0010u 0
 + 52.6667u 0 52.6677u {vdd} 53.3333u {vdd} 53.3343u 0
-+ 59.3333u 0 59.3343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 62.6667u 0 62.6677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 56.0000u 0 56.0010u {vdd} 56.6667u {vdd} 56.6677u 0
++ 62.6667u 0 62.6677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 66.0000u 0 66.0010u {vdd} 66.6667u {vdd} 66.6677u 0)
 
 .option klu
 .control
 set num_threads=1
 save v(xp) v(xn) v(vcap)
-tran 10n 63u
+tran 10n 66.3u
 let vd = v(xp) - v(xn)
 
 * bus before the first connection and the difference after the last, each period
 let period = 10u/3
 let first = 50u/3
-let bus = vector(14)
-let final = vector(14)
+let bus = vector(15)
+let final = vector(15)
 let p = 0
-while p < 14
+while p < 15
   let t_bus = first + p*period + 1.55u
   let t_final = first + p*period + 2.9u
   meas tran bus_now find v(vcap) at=$&t_bus
@@ -205,20 +240,26 @@ end
 
 * differences scaled to the bus of period 1, so that each period holds the same charge
 let norm = final*bus[1]/bus
-let base = (norm[1] + norm[12])/2
-let repeat_lsb = 0
+let base = (norm[1] + norm[13])/2
 
-* bit weights in volts, from each flip against the base
+* bit weights in volts, bits 6 to the half bit from each flip against the base
 let nominal = vector(10)
 let weight = vector(10)
+let rest = 0
 let k = 0
 while k < 10
   let nominal[$&k] = 2^(8-k)
-  let weight[$&k] = (norm[$&k+2] - base)/2
+  if k gt 1
+    let weight[$&k] = (norm[$&k+3] - base)/2
+    let rest = rest + weight[$&k]
+  end
   let k = k + 1
 end
 let nominal[9] = 0.5
-let weight[0] = -weight[0]
+
+* bit 7 from the two calibration periods, bit 8 from the base and its negation
+let weight[1] = (norm[3] - norm[4])/2 + rest
+let weight[0] = (base - norm[2])/2 + weight[1] + rest
 
 * best-fit gain, then the worst bit or carry from binary counting
 let gain = mean(weight*nominal)/mean(nominal*nominal)
@@ -226,13 +267,13 @@ let bit_error = weight/gain - nominal
 let worst = vecmax(abs(bit_error))
 let k = 0
 while k < 9
-  let rest = 0
+  let below = 0
   let j = k + 1
   while j < 10
-    let rest = rest + weight[$&j]
+    let below = below + weight[$&j]
     let j = j + 1
   end
-  let carry = (weight[$&k] - rest)/gain - 0.5
+  let carry = (weight[$&k] - below)/gain - 0.5
   echo "carry $&k = $&carry"
   if abs(carry) gt worst
     let worst = abs(carry)
@@ -241,7 +282,7 @@ while k < 9
 end
 print bit_error
 let bit_error_lsb = worst
-let repeat_lsb = (norm[12] - norm[1])/gain
+let repeat_lsb = (norm[13] - norm[1])/gain
 
 * span from the weighing in period 0
 meas tran sampled_before find vd at=18.36u
@@ -250,8 +291,8 @@ meas tran connected_before find vd at=19.61u
 meas tran connected_after find vd at=19.65u
 let span = mean(weight)*length(weight)*(sampled_after - sampled_before)/(0.5*(connected_after - connected_before))
 
-* supply step, period 13 against period 3
-let supply_lsb = (norm[13] - norm[3])/gain
+* supply step, period 14 against period 3
+let supply_lsb = (norm[14] - norm[3])/gain
 let bus_v = bus[1]
 let lsb_mv = gain*1e3
 

@@ -3,7 +3,7 @@
 * switches of one bit
 * charged plate on the bus and empty plate grounded until the bit connects
 .subckt dac_switches charged empty vcap xp xn bus pos pos_b neg neg_b vdd vss
-+ wbus=0.3u wcharged=0.15u wempty=0.15u wpmos=0.15u
++ wbus=0.3u wcharged=0.3u wempty=0.15u wpmos=0.15u
 * bus switch, small so that its turn-off charge on the bus stays small
 xbus charged bus vcap vss sg13_lv_nmos w={wbus} l=0.13u as={wbus*0.34u} ad={wbus*0.34u} ps={2*wbus+0.68u} pd={2*wbus+0.68u}
 * The dummies take back from the bus the charge that the bus switch leaves on it,
@@ -16,7 +16,10 @@ xground_bottom ground_mid bus vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=
 
 * positive connection, charged plate to xp and empty plate to xn
 * The charged plate only meets the lower sampled node, so an nmos serves alone
-* and no pmos drain couples the supply onto a held plate.
+* and no pmos drain couples the supply onto a held plate. It still has to pass
+* 0.55 V with 0.5 V of gate drive at slow_cold, so it is wide. The empty-side
+* stack has the same gate area, so the two channels take equal charge from xp
+* and xn as the bit connects, whatever the supply.
 xpos_charged charged pos xp vss sg13_lv_nmos w={wcharged} l=0.13u as={wcharged*0.34u} ad={wcharged*0.34u} ps={2*wcharged+0.68u} pd={2*wcharged+0.68u}
 xpos_empty_top empty pos pos_mid vss sg13_lv_nmos w={wempty} l=0.13u as={wempty*0.34u} ad={wempty*0.34u} ps={2*wempty+0.68u} pd={2*wempty+0.68u}
 xpos_empty_bottom pos_mid pos xn vss sg13_lv_nmos w={wempty} l=0.13u as={wempty*0.34u} ad={wempty*0.34u} ps={2*wempty+0.68u} pd={2*wempty+0.68u}
@@ -32,8 +35,9 @@ xneg_empty_p empty neg_b xp vdd sg13_lv_pmos w={wpmos} l=0.13u as={wpmos*0.34u} 
 * bit driver
 * The bus gate falls with the connect input but rises only after both connect
 * gates are low, so the bus and ground switches are open whenever a plate meets
-* xp or xn. l 0.5u keeps the edges near 0.5 ns.
-.subckt dac_driver positive negative bus pos pos_b neg neg_b vdd vss
+* xp or xn. l 0.5u keeps the small bits' edges near 0.5 ns, and the output stage
+* grows with the connect switches that it drives.
+.subckt dac_driver positive negative bus pos pos_b neg neg_b vdd vss wdrive=0.15u ldrive=0.5u
 xbus_n1 bus positive vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xbus_n2 bus negative vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xbus_p1 bus pos bus_mid vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -42,14 +46,14 @@ xbus_p2 bus_mid neg vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0
 * positive gates, l 1u on the first stage so that pos rises after bus falls
 xposb_n pos_b positive vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xposb_p pos_b positive vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpos_n pos pos_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpos_p pos pos_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpos_n pos pos_b vss vss sg13_lv_nmos w={wdrive} l={ldrive} as={wdrive*0.34u} ad={wdrive*0.34u} ps={2*wdrive+0.68u} pd={2*wdrive+0.68u}
+xpos_p pos pos_b vdd vdd sg13_lv_pmos w={2*wdrive} l={ldrive} as={wdrive*0.68u} ad={wdrive*0.68u} ps={4*wdrive+0.68u} pd={4*wdrive+0.68u}
 
 * negative gates
 xnegb_n neg_b negative vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnegb_p neg_b negative vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xneg_n neg neg_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xneg_p neg neg_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xneg_n neg neg_b vss vss sg13_lv_nmos w={wdrive} l={ldrive} as={wdrive*0.34u} ad={wdrive*0.34u} ps={2*wdrive+0.68u} pd={2*wdrive+0.68u}
+xneg_p neg neg_b vdd vdd sg13_lv_pmos w={2*wdrive} l={ldrive} as={wdrive*0.68u} ad={wdrive*0.68u} ps={4*wdrive+0.68u} pd={4*wdrive+0.68u}
 .ends
 
 .subckt dac vdd vss vcap xp xn precharge start
@@ -57,9 +61,9 @@ xneg_p neg neg_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=
 + negative8 negative7 negative6 negative5 negative4 negative3 negative2 negative1 negative0 negative_half
 
 * drivers
-xdrive8 positive8 negative8 bus8 pos8 posb8 neg8 negb8 vdd vss dac_driver
-xdrive7 positive7 negative7 bus7 pos7 posb7 neg7 negb7 vdd vss dac_driver
-xdrive6 positive6 negative6 bus6 pos6 posb6 neg6 negb6 vdd vss dac_driver
+xdrive8 positive8 negative8 bus8 pos8 posb8 neg8 negb8 vdd vss dac_driver wdrive=0.5u ldrive=0.13u
+xdrive7 positive7 negative7 bus7 pos7 posb7 neg7 negb7 vdd vss dac_driver wdrive=0.3u ldrive=0.13u
+xdrive6 positive6 negative6 bus6 pos6 posb6 neg6 negb6 vdd vss dac_driver wdrive=0.15u ldrive=0.13u
 xdrive5 positive5 negative5 bus5 pos5 posb5 neg5 negb5 vdd vss dac_driver
 xdrive4 positive4 negative4 bus4 pos4 posb4 neg4 negb4 vdd vss dac_driver
 xdrive3 positive3 negative3 bus3 pos3 posb3 neg3 negb3 vdd vss dac_driver
@@ -71,41 +75,42 @@ xdriveh positive_half negative_half bush posh posbh negh negbh vdd vss dac_drive
 * floating bits
 * One instance a half bit, with the area and perimeter of its 1.29 um units
 * (2.70 fF each) so that it keeps their capacitance and mismatch. The unit is
-* 1.29 um rather than 1.25 um to hold the span near 1.06 with the parasitics on
-* xp and xn. Bits 4 to 0 are trimmed by 0.02 to 0.11 units, net of their
-* minimum switches' diffusion and injection, so that the steps stay binary. Half b is drawn with the plates
+* 1.29 um rather than 1.25 um to hold the span above 1.01 with the parasitics on
+* xp and xn. Bits 2 to 0 are trimmed by up to 0.15 units, net of their switches'
+* diffusion and injection, so that the steps stay binary. Half b is drawn with the plates
 * the other way round and wired crosswise, so the charged and empty nodes see
 * equal plate parasitics and one switch set serves both halves.
 xcap8a charged8 empty8 cap_cmim w=329.5937u l=0.6463u
 xcap8b empty8 charged8 cap_cmim w=329.5937u l=0.6463u
-xsw8 charged8 empty8 vcap xp xn bus8 pos8 posb8 neg8 negb8 vdd vss dac_switches wcharged=0.6u wempty=1.2u wpmos=1.2u
+xsw8 charged8 empty8 vcap xp xn bus8 pos8 posb8 neg8 negb8 vdd vss dac_switches wcharged=24u wempty=12u wpmos=6u
 xcap7a charged7 empty7 cap_cmim w=164.4725u l=0.6475u
 xcap7b empty7 charged7 cap_cmim w=164.4725u l=0.6475u
-xsw7 charged7 empty7 vcap xp xn bus7 pos7 posb7 neg7 negb7 vdd vss dac_switches wcharged=0.3u wempty=0.6u wpmos=0.6u
+xsw7 charged7 empty7 vcap xp xn bus7 pos7 posb7 neg7 negb7 vdd vss dac_switches wcharged=12u wempty=6u wpmos=3u
 xcap6a charged6 empty6 cap_cmim w=81.9099u l=0.6501u
 xcap6b empty6 charged6 cap_cmim w=81.9099u l=0.6501u
-xsw6 charged6 empty6 vcap xp xn bus6 pos6 posb6 neg6 negb6 vdd vss dac_switches wcharged=0.15u wempty=0.3u wpmos=0.3u
+xsw6 charged6 empty6 vcap xp xn bus6 pos6 posb6 neg6 negb6 vdd vss dac_switches wcharged=6u wempty=3u wpmos=1.5u
 xcap5a charged5 empty5 cap_cmim w=40.6246u l=0.6554u
 xcap5b empty5 charged5 cap_cmim w=40.6246u l=0.6554u
-xsw5 charged5 empty5 vcap xp xn bus5 pos5 posb5 neg5 negb5 vdd vss dac_switches
-xcap4a charged4 empty4 cap_cmim w=19.927u l=0.6666u
-xcap4b empty4 charged4 cap_cmim w=19.927u l=0.6666u
-xsw4 charged4 empty4 vcap xp xn bus4 pos4 posb4 neg4 negb4 vdd vss dac_switches
-xcap3a charged3 empty3 cap_cmim w=9.6017u l=0.6914u
-xcap3b empty3 charged3 cap_cmim w=9.6017u l=0.6914u
-xsw3 charged3 empty3 vcap xp xn bus3 pos3 posb3 neg3 negb3 vdd vss dac_switches
-xcap2a charged2 empty2 cap_cmim w=4.3219u l=0.7581u
-xcap2b empty2 charged2 cap_cmim w=4.3219u l=0.7581u
-xsw2 charged2 empty2 vcap xp xn bus2 pos2 posb2 neg2 negb2 vdd vss dac_switches
+xsw5 charged5 empty5 vcap xp xn bus5 pos5 posb5 neg5 negb5 vdd vss dac_switches wcharged=3u wempty=1.5u wpmos=0.75u
+xcap4a charged4 empty4 cap_cmim w=19.9916u l=0.6665u
+xcap4b empty4 charged4 cap_cmim w=19.9916u l=0.6665u
+xsw4 charged4 empty4 vcap xp xn bus4 pos4 posb4 neg4 negb4 vdd vss dac_switches wcharged=1.5u wempty=0.75u wpmos=0.4u
+xcap3a charged3 empty3 cap_cmim w=9.6987u l=0.691u
+xcap3b empty3 charged3 cap_cmim w=9.6987u l=0.691u
+xsw3 charged3 empty3 vcap xp xn bus3 pos3 posb3 neg3 negb3 vdd vss dac_switches wcharged=0.8u wempty=0.4u wpmos=0.2u
+xcap2a charged2 empty2 cap_cmim w=4.4136u l=0.7554u
+xcap2b empty2 charged2 cap_cmim w=4.4136u l=0.7554u
+xsw2 charged2 empty2 vcap xp xn bus2 pos2 posb2 neg2 negb2 vdd vss dac_switches wcharged=0.4u wempty=0.2u wpmos=0.15u
 xcap1a charged1 empty1 cap_cmim w=1.2605u l=1.2605u
 xcap1b empty1 charged1 cap_cmim w=1.2605u l=1.2605u
 xsw1 charged1 empty1 vcap xp xn bus1 pos1 posb1 neg1 negb1 vdd vss dac_switches
-xcap0 charged0 empty0 cap_cmim w=1.2153u l=1.2153u
+xcap0 charged0 empty0 cap_cmim w=1.1896u l=1.1896u
 xsw0 charged0 empty0 vcap xp xn bus0 pos0 posb0 neg0 negb0 vdd vss dac_switches
 
 * half bit, two grounded units, one charged and one empty
-* the charged unit is the smallest the kit allows, net of its switches' 0.7 fF
-xcaph_charged chargedh vss cap_cmim w=1.14u l=1.14u
+* The charged unit is larger than a unit. It lands on a node above vref and
+* gives part of its charge back, which cancels what the switches add to the bit.
+xcaph_charged chargedh vss cap_cmim w=1.6367u l=1.6367u
 xcaph_empty emptyh vss cap_cmim w=1.14u l=1.14u
 xswh chargedh emptyh vcap xp xn bush posh posbh negh negbh vdd vss dac_switches wbus=0.15u
 
