@@ -6,7 +6,7 @@ dac bit steps with the pre-charge core and the sampler
 xrect supply 0 rectifier mean={vdd} ripple=0 tramp=10u
 vstep vdd supply pwl(0 0 64.933u 0 64.943u 25m)
 
-* sampler tracks while clk is high, pre-charge from the fifth period on
+* pre-charge from the fifth period on, while clk is high
 vprecharge precharge 0 pulse(0 {vdd} 16.666667u 1n 1n 1.66567u 3.333333u)
 
 * In the first period a bench current puts 50 fC across the sampled nodes before
@@ -14,14 +14,7 @@ vprecharge precharge 0 pulse(0 {vdd} 16.666667u 1n 1n 1.66567u 3.333333u)
 iweigh xn xp pwl(0 0 18.3667u 0 18.3677u 5u 18.3767u 5u 18.3777u 0
 + 19.6167u 0 19.6177u 5u 19.6267u 5u 19.6277u 0)
 
-* bits, bit 8 first and one every 100 ns
-* The base pattern (bit 8 positive, every other bit negative) is held in periods
-* 0, 1 and 13, and its negation in period 2. Periods 5 to 12 each flip one bit of
-* it from bit 6 to the half bit. A charged plate can't meet a node far above the
-* common mode at slow_cold, so bits 8 and 7 are told apart with the calibration
-* level (256 LSB, xp low) sampled in periods 3, 4 and 14: bit 7 positive and the
-* rest negative, then bit 7 negative and the rest positive. Period 14 repeats
-* period 3 with the supply step.
+* sampler, the signal at zero in every period but the three on the calibration level
 vsample sample_signal 0 pwl(0 0
 + 3.3333u 0 3.3343u {vdd} 5.0000u {vdd} 5.0010u 0
 + 6.6667u 0 6.6677u {vdd} 8.3333u {vdd} 8.3343u 0
@@ -44,6 +37,14 @@ vcalibrate sample_cal 0 pwl(0 0
 + 30.0000u 0 30.0010u {vdd} 31.6667u {vdd} 31.6677u 0
 + 63.3333u 0 63.3343u {vdd} 65.0000u {vdd} 65.0010u 0)
 
+* bits, bit 8 first and one every 100 ns
+* The base pattern (bit 8 positive, every other bit negative) is held in periods
+* 0, 1 and 13, and its negation in period 2. Periods 5 to 12 each flip one bit of
+* it from bit 6 to the half bit. A charged plate can't meet a node far above the
+* common mode at slow_cold, so bits 8 and 7 are told apart with the calibration
+* level (256 LSB, xp low) sampled in periods 3, 4 and 14: bit 7 positive and the
+* rest negative, then bit 7 negative and the rest positive. Period 14 repeats
+* period 3 with the supply step.
 vpositive8 positive8 0 pwl(0 0
 + 18.4333u 0 18.4343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 21.7667u 0 21.7677u {vdd} 23.3333u {vdd} 23.3343u 0
