@@ -275,13 +275,14 @@ while k < 9
     let j = j + 1
   end
   let carry = (weight[$&k] - below)/gain - 0.5
-  echo "carry $&k = $&carry"
+  let step = bit_error[$&k]
+  let bit = 8 - k
+  echo "bit $&bit step error $&step, carry error $&carry"
   if abs(carry) gt worst
     let worst = abs(carry)
   end
   let k = k + 1
 end
-print bit_error
 let bit_error_lsb = worst
 let repeat_lsb = (norm[13] - norm[1])/gain
 

@@ -76,10 +76,12 @@ xdriveh positive_half negative_half bush posh posbh negh negbh vdd vss dac_drive
 * One instance a half bit, with the area and perimeter of its 1.29 um units
 * (2.70 fF each) so that it keeps their capacitance and mismatch. The unit is
 * 1.29 um rather than 1.25 um to hold the span above 1.01 with the parasitics on
-* xp and xn. Bits 2 to 0 are trimmed by up to 0.15 units, net of their switches'
-* diffusion and injection, so that the steps stay binary. Half b is drawn with the plates
-* the other way round and wired crosswise, so the charged and empty nodes see
-* equal plate parasitics and one switch set serves both halves.
+* xp and xn. Half b is drawn with the plates the other way round and wired
+* crosswise, so the charged and empty nodes see equal plate parasitics and one
+* switch set serves both halves. The connect switches scale with the bit down to
+* bit 3 so that each bit settles within 100 ns at slow_cold. Bits 4 to 0 are
+* trimmed by up to 0.15 units, net of their switches' diffusion and injection,
+* so that the steps stay binary.
 xcap8a charged8 empty8 cap_cmim w=329.5937u l=0.6463u
 xcap8b empty8 charged8 cap_cmim w=329.5937u l=0.6463u
 xsw8 charged8 empty8 vcap xp xn bus8 pos8 posb8 neg8 negb8 vdd vss dac_switches wcharged=24u wempty=12u wpmos=6u

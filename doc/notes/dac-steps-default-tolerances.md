@@ -1,3 +1,3 @@
 # dac_steps stops in the bias at default tolerances
 
-At typ with ngspice's default tolerances, with and without KLU, dac_steps stopped with 'timestep too small' on xbias.pbias within a few ns of an IchL or IchS enable edge (the start of the first or second pre-charge, or the trip), after singular-matrix warnings on the internal node of xbias.xcore.xresistor23. No DAC node was named. This is the bias fault already recorded as time step too small on pbias at the phase switch. Softer start and reset edges in the DAC (l 0.5u, a 0.3u bus reset) did not change it. Until the bias is mended the DAC figures come from the same deck run with method=gear reltol=1e-4 chgtol=1e-16 set in the configuration, not in the deck.
+At typ with ngspice's default tolerances, with and without KLU, dac_steps stopped with 'timestep too small' on xbias.pbias within a few ns of an IchL or IchS enable edge (16.94 us, the phase switch of the first pre-charge, in the last run), after singular-matrix warnings on the internal node of xbias.xcore.xresistor23. No DAC node was named. This is the bias fault already recorded as time step too small on pbias at the phase switch. Softer start and reset edges in the DAC (l 0.5u, a 0.3u bus reset) did not change it. Until the bias is mended the DAC figures come from the same deck run with method=gear reltol=1e-4 chgtol=1e-16 set in the configuration, not in the deck, which costs about 340 CPU s a run.
