@@ -1,4 +1,8 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
+
+// The shim reports a time reversal whenever ngspice rejects a step that Icarus
+// has already passed by more than one tick, so the tick is 1 ns, longer than
+// the benches' 0.5 ns step limit.
 
 // d_cosim's Icarus shim passes 32 bits a port, and the bits of a vector port
 // most significant first, so every port here is one bit and the order of
