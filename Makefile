@@ -39,11 +39,11 @@ clean:
 	rm -rf build
 
 # block benches of the design, at one corner, outside sign-off
-BLOCK_BENCHES := comparator_block comparator_noise detector_noise precharge_block
+BLOCK_BENCHES := comparator_block comparator_noise detector_noise precharge_block dac_steps
 CORNER ?= typ
 
 blocks:
 	mkdir -p build/blocks
-	printf 'include = "signoff/slosar.limits.toml"\n[library]\ncells = ["comparator", "detector", "pretimer"]\nschematic = "circuits/{cell}.sp"\n' > build/blocks/blocks.toml
+	printf 'include = "signoff/slosar.limits.toml"\n[library]\ncells = ["sampler", "dac", "comparator", "bias", "detector", "pretimer"]\nschematic = "circuits/{cell}.sp"\n' > build/blocks/blocks.toml
 	for bench in $(BLOCK_BENCHES); do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> build/blocks/blocks.toml; done
 	for bench in $(BLOCK_BENCHES); do signoff sim build/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; done

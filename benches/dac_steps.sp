@@ -220,7 +220,7 @@ vnegativehalf negativehalf 0 pwl(0 0
 .control
 set num_threads=1
 save v(xp) v(xn) v(vcap)
-tran 10n 66.3u
+tran 10n 66.3u 0 0.5n
 let vd = v(xp) - v(xn)
 
 * bus before the first connection and the difference after the last, each period

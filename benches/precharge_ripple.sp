@@ -17,7 +17,7 @@ vcontrol control 0 pwl(0 0 {first} 0 {first + 1n} {vdd} {first + 1.667u} {vdd} {
 set num_threads=1
 set xtrtol=7
 save v(pre_done) v(precharge) v(pre_l) v(vcap)
-tran 10n 29.5u 0 1n
+tran 10n 29.5u 0 0.5n
 meas tran edge when v(precharge)=0.6 rise=2
 meas tran done when v(pre_done)=0.6 rise=1 from=$&edge
 let t_done_ns = (done - edge) * 1e9

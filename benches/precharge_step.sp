@@ -21,7 +21,7 @@ set num_threads=1
 set xtrtol=7
 save v(vcap) v(pre_done) v(precharge) v(pre_l)
 
-tran 10n 27.6u 0 1n
+tran 10n 27.6u 0 0.5n
 meas tran start_low when v(precharge)=0.6 rise=2
 meas tran done_low when v(pre_done)=0.6 rise=1 from=23.4u
 meas tran phase_one_end when v(pre_l)=0.5 fall=1 from=$&start_low
@@ -35,7 +35,7 @@ set v_low_v = $&v_low
 
 alterparam step=25m
 reset
-tran 10n 27.6u 0 1n
+tran 10n 27.6u 0 0.5n
 meas tran done_high when v(pre_done)=0.6 rise=1 from=23.4u
 let read_high = done_high + 2.4u
 meas tran v_high find v(vcap) at=$&read_high
@@ -46,7 +46,7 @@ alterparam step=0
 alterparam precharge_high=0
 alterparam bus_current=1u
 reset
-tran 10n 21.3u 0 1n
+tran 10n 21.3u 0 0.5n
 meas tran v_before find v(vcap) at=20.99u
 meas tran v_after find v(vcap) at=21.2u
 

@@ -43,14 +43,22 @@ xintegrate_p vss p vss vss sg13_lv_nmos w=10u l=1.05u ng=4 as=2.65p ad=1.9p ps=1
 xintegrate_q vss q vss vss sg13_lv_nmos w=10u l=1.05u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * latch
+* The latch devices are small and their nodes carry 25 fF, so the latch
+* regenerates over a few hundred ps instead of tens. A faster latch left a
+* whole regeneration inside one time step, and the Newton failure there stopped
+* whole-converter runs.
 * regeneration gm
-xcross_np latchp latchn p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcross_np latchp latchn p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * regeneration gm
-xcross_nn latchn latchp q vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcross_nn latchn latchp q vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * regeneration gm
-xcross_pp latchp latchn vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcross_pp latchp latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * regeneration gm
-xcross_pn latchn latchp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcross_pn latchn latchp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* about 25 fF
+xlatch_cap_p latchp vss cap_cmim w=4u l=4u
+* about 25 fF
+xlatch_cap_n latchn vss cap_cmim w=4u l=4u
 
 * reset
 * recharges the integration node in about 1 ns
