@@ -108,3 +108,113 @@ Cases of the second review
      - The outer DC levels sit at plus and minus 0.499 V, and adc_dc prints the span.
      - adc_dc at every corner, which has not completed a run yet.
      - still open, listed under dc_levels
+
+Findings of the review of the first landing and of the revised DAC plan
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 11
+     - A whole-converter run cost about 350 CPU s a clk period with tight tolerances, so no run finished in CI.
+     - serious
+     - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a slower comparator latch, a 0.5 ns step limit, a 1 ns logic tick and a three-period start-up wait taken from the startup bench.
+     - adc_dc and adc_sine run in CI at every corner they are locked for, and the README gives their CPU time. See RUN_COST.
+     - RUN_STATE
+   * - 12
+     - Bridges with two thresholds counted an edge twice, so conversions ended after 6 of 11 decisions.
+     - serious
+     - One threshold at half the supply on every bridge into the logic.
+     - The controller's record counts the decisions of every conversion, and adc_dc and adc_sine fail when one has other than eleven.
+     - fixed
+   * - 13
+     - Every whole-converter log held a time reversal error from the Icarus shim.
+     - serious
+     - Reset edge at time 0 with no later event in the wrapper, and the logic on a 1 ns tick.
+     - Every whole-converter run, whose log signoff voids on any error.
+     - fixed
+   * - 14
+     - The small DAC bits were heavy by their switches' diffusion, about 2 LSB of DNL at each bit-4 carry.
+     - serious
+     - Connect switches scaled with the bit, bits 4 to 0 and the half bit trimmed net of their switches.
+     - dac_steps (make blocks) gives bit_error_lsb 0.047, 0.191 and 0.218 at typ, slow_cold and fast_hot, run with method gear, reltol 1e-4 and chgtol 1e-16 before the step limit was found. Not yet rerun, and not in CI.
+     - fixed on the schematic, bench outside CI
+   * - 15
+     - The empty-side connect switches held xp and xn off a grounded plate with one NMOS at zero gate drive.
+     - serious
+     - The empty-side NMOS is a stacked pair.
+     - No droop bench of the sampled nodes exists yet, so it stands in signoff/pending.
+     - fixed in the circuit, not measured
+   * - 16
+     - Phase one fell short at slow_cold, with the IchL mirror shorter than the reference.
+     - serious
+     - IchL mirror at the reference's length of 1 um, 28 fingers.
+     - precharge_ripple and precharge_step print ratio_tc from the full core. See RATIO.
+     - RATIO_STATE
+   * - 17
+     - charge_variation at slow_cold was set by a switch-off kick on vcap.
+     - serious
+     - Attempts 2 and 3 are recorded in the attempts file of the row.
+     - precharge_step at every corner.
+     - CV_STATE
+   * - 18
+     - precharge_step took its control from an ideal source and held xp and xn by an ideal source.
+     - serious
+     - The control comes through an inverter pair on the stepped supply, and the sampler holds xp and xn.
+     - precharge_step.
+     - fixed
+   * - 19
+     - The documents claimed more than was run.
+     - minor
+     - The README, datasheet, this table and signoff/pending say what each figure's run was.
+     - The README against the CI run of this landing.
+     - fixed
+   * - 20
+     - Sampling and the first decision shared one clk edge.
+     - minor
+     - The comparator holds its first evaluation 4.1 to 7.0 ns behind en.
+     - comparator_block prints t_first_ns (make blocks).
+     - fixed on the schematic
+   * - 21
+     - The first evaluation took 27.5 mV from xp at 0.8 V.
+     - serious
+     - Not yet mended. comparator_block reads the change of the held difference at five inputs (about 21 mV at plus and minus 0.45 V at typ, 4.7 to 5.7% of the input), mostly a gain error that calibration removes.
+     - comparator_block kickback lines, adc_sine's SNDR. The nonlinear rest in LSB is not yet printed.
+     - open, listed
+   * - 22
+     - The bus lost charge as the bits left it.
+     - serious
+     - Minimum bus switches with two dummies on the bus side, driven by the connect gates.
+     - dac_steps in the real disconnect order, as for finding 14.
+     - fixed on the schematic, bench outside CI
+   * - 23
+     - Off PMOS switches coupled the supply onto held plates.
+     - serious
+     - NMOS only on the charged side, so no PMOS drain touches the bus or a waiting plate.
+     - dac_steps prints supply_lsb for 25 mV between the trip and the first connection (-0.091, 0.002 and 0.125 LSB at typ, slow_cold and fast_hot, same run as finding 14).
+     - fixed on the schematic, bench outside CI
+   * - 24
+     - Releasing every bit at once trades one error for a larger one.
+     - serious
+     - Not taken. The bits wait on the bus.
+     - As finding 22.
+     - closed
+   * - 25
+     - A smaller comparator pair misses the trim range or the noise budget.
+     - serious
+     - The pair keeps its area and the trim unit grew. The trim reaches -4.94 to +4.49 mV at slow_cold against about 5.4 mV of 3 sigma offset.
+     - comparator_block and comparator_noise (make blocks), dc_levels_mismatch.
+     - open, listed
+   * - 26
+     - The CPU table counted too few periods.
+     - minor
+     - The CPU time of each whole-converter run is measured.
+     - The README's CPU figures.
+     - RUN_STATE
