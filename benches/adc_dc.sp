@@ -10,15 +10,16 @@ vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 1.665666667u 3.333333333u)
 vrst rst_n 0 pwl(0 0 10u 0 10.001u {vdd})
 
 * The controller calibrates until 40.5 us, so the first level is sampled in the
-* period that starts there. Each level is set at the falling edge that ends the
-* sample before it. The ninth period has vref forced high, and the tenth
-* converts the same 0.25 V once more to show the recovery.
-vsignal_p source_p 0 pwl(0u 0.799500 42.1667u 0.799500 42.1767u 0.300500 45.5000u 0.300500 45.5100u 0.706250
-+ 48.8333u 0.706250 48.8433u 0.393750 52.1667u 0.393750 52.1767u 0.643750 55.5000u 0.643750 55.5100u 0.456250
-+ 58.8333u 0.456250 58.8433u 0.581250 62.1667u 0.581250 62.1767u 0.518750 65.5000u 0.518750 65.5100u 0.675000)
-vsignal_n source_n 0 pwl(0u 0.300500 42.1667u 0.300500 42.1767u 0.799500 45.5000u 0.799500 45.5100u 0.393750
-+ 48.8333u 0.393750 48.8433u 0.706250 52.1667u 0.706250 52.1767u 0.456250 55.5000u 0.456250 55.5100u 0.643750
-+ 58.8333u 0.643750 58.8433u 0.518750 62.1667u 0.518750 62.1767u 0.581250 65.5000u 0.581250 65.5100u 0.425000)
+* period that starts there. Each level is set 100 ns after the falling edge that
+* ends the sample before it, once the sampler has opened. The ninth period has
+* vref forced to the supply, and the tenth converts the same 0.25 V once more to
+* show the recovery.
+vsignal_p source_p 0 pwl(0.0000u 0.799500 42.2667u 0.799500 42.2767u 0.300500 45.6000u 0.300500 45.6100u 0.706250 48.9333u 0.706250
++ 48.9433u 0.393750 52.2667u 0.393750 52.2767u 0.643750 55.6000u 0.643750 55.6100u 0.456250 58.9333u 0.456250
++ 58.9433u 0.581250 62.2667u 0.581250 62.2767u 0.518750 65.6000u 0.518750 65.6100u 0.675000)
+vsignal_n source_n 0 pwl(0.0000u 0.300500 42.2667u 0.300500 42.2767u 0.799500 45.6000u 0.799500 45.6100u 0.393750 48.9333u 0.393750
++ 48.9433u 0.706250 52.2667u 0.706250 52.2767u 0.456250 55.6000u 0.456250 55.6100u 0.643750 58.9333u 0.643750
++ 58.9433u 0.518750 62.2667u 0.518750 62.2767u 0.581250 65.6000u 0.581250 65.6100u 0.425000)
 rsource_p source_p vinp 1k
 rsource_n source_n vinn 1k
 
@@ -28,8 +29,8 @@ vcal_n cal_n 0 0.315625
 rcal_p cal_p vcalp 1k
 rcal_n cal_n vcaln 1k
 
-* vref held high through the high half of the ninth period, so that its pre-charge never trips
-vreference reference 0 pwl(0u {vref} 67.1667u {vref} 67.1767u 0.9 68.8333u 0.9 68.8433u {vref})
+* vref held at the supply through the high half of the ninth period, so that its pre-charge never trips
+vreference reference 0 pwl(0u {vref} 67.1667u {vref} 67.1767u {vdd} 68.8333u {vdd} 68.8433u {vref})
 rreference reference vref_in 1k
 
 * The kit's MOS models are compiled Verilog-A, which ngspice restarts from the

@@ -36,9 +36,9 @@ The whole-converter benches were run once. The adc_dc runs reached 65 us of thei
 
 | block | file | contents |
 |---|---|---|
-| sampler | circuits/sampler.sp | transmission gates for the signal, the calibration level straight and crossed, and the trim short, with their drivers and the 2 pF sampling capacitors |
-| dac | circuits/dac.sp | nine floating bits of cap_cmim units, bits 1 to 8 split in halves of opposite plate orientation, the half bit, the stacked bus reset with its 40 ns one-shot, and the bit drivers |
-| comparator | circuits/comparator.sp | StrongARM latch with a six-bit capacitive trim, output latch, ready detection and the asynchronous clock with its current-starved settling delay |
+| sampler | circuits/sampler.sp | transmission gates for the signal, the calibration level straight and crossed, and the trim short, one driver for each control, and the 2 pF sampling capacitors |
+| dac | circuits/dac.sp | nine floating bits and the half bit, one lumped cap_cmim instance a half bit, one switch set a bit with NMOS-only charged side and bus dummies, the bus reset with its 40 ns one-shot, and the bit drivers |
+| comparator | circuits/comparator.sp | StrongARM latch with a six-bit capacitive trim, delayed first evaluation, output latch, ready detection and the settling delay ramp timed from icomp |
 | bias | circuits/bias.sp | rppd beta multiplier with start-up, the IchL and IchS output legs with enables, and three 200 nA reference sinks |
 | detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low |
 | pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, and the phase outputs |

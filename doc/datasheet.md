@@ -2,23 +2,25 @@
 
 ## Design
 
-slosar converts a differential input of 1.0 Vppd full scale to a 10-bit offset binary code at 300 kS/s. It runs from a rectifier output of 1.08 to 1.32 V mean with 50 mVpp ripple and needs no reference regulator and no decoupling capacitor. The input is sampled on the top plates of two 2 pF cap_cmim capacitors while clk is high. During the same half period the DAC bus is grounded for about 25 ns and then filled by current: IchL (about 1 uA) for Tc, then IchS (about 330 nA) until the charge detector sees the bus at vref. The 512 pre-charged units wait on the bus until their bit connects, so no charged plate is held off by a single switch at zero gate drive.
+slosar converts a differential input of 1.0 Vppd full scale to a 10-bit offset binary code at 300 kS/s. It runs from a rectifier output of 1.08 to 1.32 V mean with 50 mVpp ripple and needs no reference regulator and no decoupling capacitor. The input is sampled on the top plates of two 2 pF cap_cmim capacitors while clk is high. During the same half period the DAC bus is grounded for about 40 ns and then filled by current: IchL for Tc, then IchS (about 330 nA at typical) until the charge detector sees the bus at vref. The pre-charged plates wait on the bus until their bit connects. Each bit's charged plate meets only the lower sampled node, so it connects through an NMOS alone and no PMOS drain couples the supply onto a held plate.
 
-On the falling edge of clk the conversion starts once the pre-charge has ended. Eleven decisions of the StrongARM comparator, each followed by about 80 ns of settling from its own delay line, connect the nine floating bits and the half bit with the polarity that reduces the residue. The raw code has 11 bits in half-LSB steps. The controller corrects it with the stored gain and offset words and registers the code on the next rising edge of clk.
+The DAC has one switch set a bit, shared by the bit's two halves, whose plates are wired crosswise so that both nodes see equal plate parasitics. Its unit is a 1.29 um square (2.70 fF), and each half bit is one cap_cmim instance with the summed area and perimeter of its units. The bus switches are minimum devices with two dummies on the bus side, so the bits still waiting keep their charge as the larger bits leave. Bits 4 to 0 and the half bit are sized net of their switches.
+
+On the falling edge of clk the conversion starts once the pre-charge has ended. The StrongARM comparator holds its first evaluation 4 to 7 ns behind its enable, so that the sampler has opened. Eleven decisions, each followed by about 80 ns (typ) of settling from the comparator's own delay ramp, connect the nine floating bits and the half bit with the polarity that reduces the residue. The raw code has 11 bits in half-LSB steps. The controller corrects it with the stored gain and offset words and registers the code on the next rising edge of clk.
 
 ## Operation
 
-After rst_n is released the controller waits through seven rising edges of clk, which is 7 to 8 periods depending on the phase of the release, discards one conversion, searches the comparator trim in two periods with the sampled nodes shorted at the input common mode, and converts the calibration level twice in each polarity. cal_done rises at the rising edge that captures the fourth calibration conversion. A pre-charge still running at the falling edge is ended there and the conversion is flagged late. A conversion still running at the next rising edge is closed with its remaining bits at zero and flagged as a timeout.
+After rst_n is released the controller waits for the third rising edge of clk, discards the conversion of the period that it starts, searches the comparator trim in two periods with the sampled nodes shorted at the input common mode, and converts the calibration level twice in each polarity. The wait follows the startup bench, which settles IchS to 0.1% by 16.5 us at the slowest corner, so the trim starts about 4 us later. cal_done rises at the rising edge that captures the fourth calibration conversion. A pre-charge still running at the falling edge is ended there and the conversion is flagged late. A conversion still running at the next rising edge is closed with its remaining bits at zero and flagged as a timeout.
 
 | rising edge after release | mode of the period that it starts | sampler |
 |---|---|---|
-| before 7 | wait | signal |
-| 7 | discard | signal |
-| 8 | trim search | short, both calibration paths |
-| 9 | trim check, one step at most | short, both calibration paths |
-| 10, 12 | calibration, positive | calibration level |
-| 11, 13 | calibration, negative | calibration level crossed |
-| 14 on | conversion | signal |
+| 1 and 2 | wait | signal |
+| 3 | discard | signal |
+| 4 | trim search | short, both calibration paths |
+| 5 | trim check, one step at most | short, both calibration paths |
+| 6, 8 | calibration, positive | calibration level |
+| 7, 9 | calibration, negative | calibration level crossed |
+| 10 on | conversion | signal |
 
 ## Registers
 
