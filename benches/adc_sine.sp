@@ -29,12 +29,13 @@ rreference reference vref_in 1k
 * The kit's MOS models are compiled Verilog-A, which ngspice restarts from the
 * last failed iterate after a rejected Newton step, so a step that crosses a
 * comparator decision or a pre-charge phase edge in one stride can stop the run.
-* The 0.5 ns step limit keeps every such edge inside a few steps.
+* A 0.5 ns limit still stopped one adc_sine run at its 28th sample, so the
+* whole-converter benches use 0.25 ns.
 .option klu
 .control
 set num_threads=1
 save v(clk)
-tran 10n 147.3u 0 0.5n
-rusage totcputime
+tran 10n 147.3u 0 0.25n
+rusage time
 .endc
 .end

@@ -28,6 +28,6 @@ meas tran phase_one_end when v(pre_l)=0.5 fall=1 from=$&edge
 meas tran v_phase_one find v(vcap) at=$&phase_one_end
 let ratio_tc = v_phase_one / vref_c
 echo "ratio_tc = $&ratio_tc"
-rusage totcputime
+rusage time
 .endc
 .end

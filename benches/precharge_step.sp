@@ -64,6 +64,6 @@ echo "dq_lsb = $&dq_lsb"
 * phase one's share of the target charge at vdd - 25 mV, from the bus voltage when ichl stops
 let ratio_tc = $ratio_tc_low / vref_c
 echo "ratio_tc = $&ratio_tc"
-rusage totcputime
+rusage time
 .endc
 .end

@@ -13,3 +13,5 @@ At slow_cold the held bus voltage is 0.40455 V after the low step and 0.40487 V 
 Attempt 2 went at the switch-off kick on vcap. In the first cut the detector's tail floated once prec fell, and the tail device's gate, parked at vdd, pulled it up through its overlap by an amount that follows vdd, so the input pair's gate charge on vcap moved with the supply. The tail and the pair's well are now grounded while the detector is off, so the pair always ends in the same state. The detector and timer sinks no longer fall out of saturation at each turn-on, which kicked the reference and so IchS. The bench now drives the pre-charge control through an inverter pair on the stepped supply and holds xp and xn through the sampler at 0.55 V through 1 kohm a side. slow_cold is met at 0.380 (held bus 0.40027 V and 0.40051 V). fast_hot now misses at 0.441, and its held bus ends below vref (0.39866 V and 0.39899 V after the 2.4 us hold), so with the sampler's real hold in place the droop through the DAC's switches at fast_hot (review finding 15) is part of this figure.
 
 Attempt 3 tested whether the supply moves the overshoot through the gate delays between the trip and the IchS switch. Ending phase two at the crossing lowered the held bus by about 0.5 mV at slow_cold, as expected of a shorter td, but the difference between the supply steps grew to 0.621 LSB charge there while fast_hot fell to 0.065. The gate delays are therefore not the main supply-dependent term, and the change was not kept. The figures of attempts 2 and 3 at each corner differ by more than their designs explain, so the next attempt should first measure how much of a 0.3 mV difference on vcap comes from the simulator, for example by repeating a run with a different maximum step.
+
+The DAC was then reworked for the whole converter (one lumped instance a half bit, one switch set a bit with an NMOS-only charged side and bus dummies), which is no attempt at this row. With it, precharge_step at a 0.5 ns maximum step gives 0.283, 2.519 and 0.038 LSB charge at typ, slow_cold and fast_hot (signoff run of this landing before CI). At slow_cold the held bus ends 2.5 mV (low step) and 1.0 mV (high step) below vref after the hold, and phase one ends at 0.926 of vref, at the ceiling of its budget, so the next attempt starts from that droop and from a shorter Tc.
