@@ -37,12 +37,12 @@ rreference reference vref_in 1k
 * last failed iterate after a rejected Newton step, so a step that crosses a
 * comparator decision or a pre-charge phase edge in one stride can stop the run.
 * A 0.5 ns limit still stopped one adc_sine run at its 28th sample, so the
-* whole-converter benches use 0.25 ns.
+* whole-converter benches use 0.4 ns, which CI's time allows.
 .option klu
 .control
 set num_threads=1
 save v(clk)
-tran 10n 74u 0 0.25n
+tran 10n 74u 0 0.4n
 rusage time
 .endc
 .end

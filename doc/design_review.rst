@@ -20,7 +20,7 @@ Findings of the first review
      - Charge sharing attenuates the residue 1.0 times at the sign decision and 2.3 times at the last, so a 2 mV comparator offset moves the thresholds by 2 to 4.6 mV, gives missing codes and costs SNDR.
      - serious
      - Six-bit capacitive trim (0.15 to 0.25 mV a step) searched at start-up with xp shorted to xn, before gain calibration.
-     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. The whole-converter benches run the trim on transistors but have not completed a run yet, and the mismatch rows and the model's DNL with offset are pending.
+     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. adc_dc and adc_sine run the trim on transistors and print the trim word, and adc_dc runs four fixed-seed mismatch samples. The model's DNL with offset is pending.
      - partly covered
    * - 2
      - A minimum NMOS switch at zero gate drive leaks 0.17 nA at fast_hot, so a unit plate waiting for its bit loses up to 0.6 LSB.
@@ -37,9 +37,9 @@ Findings of the first review
    * - 4
      - Calibration could run while the bias is still starting.
      - serious
-     - The controller waits 8 clk periods and discards one conversion. The bias settles to 0.1% at 14 to 16 us.
-     - startup prints t_settle_fine_us (14.1 to 16.2 us over the corners). The whole-converter benches start from the 10 us supply ramp but have not completed a run yet.
-     - partly covered
+     - The controller waits for the third rising clk edge after the release and discards that period's conversion, so the trim starts at about 20.5 us. The bias settles to 0.1% by 16.5 us.
+     - startup prints t_settle_fine_us (13.9 to 16.5 us over the corners). adc_dc and adc_sine start from the 10 us supply ramp at every corner.
+     - covered
    * - 5
      - The corrected code wrapped at full scale when the gain word exceeds one.
      - minor
@@ -56,14 +56,14 @@ Findings of the first review
      - CI time was underestimated two to five times.
      - serious
      - One conversion a DC level, a 32-sample sine, faults on short benches, and the measured rate of one conversion in the README.
-     - The README gives the measured rate (about 2.9 CPU minutes a period) and the CI time of .ci/run. The whole-converter benches are far over the plan's minutes and run outside CI.
-     - still open
+     - The README gives the CPU time of each whole-converter run and the CI time of .ci/run. The whole-converter benches run in CI, over the plan's minutes (finding 11).
+     - partly covered
    * - 8
      - The span bound ignored the sampling parasitics, so codes near both ends were lost.
      - minor
      - The unit is sized for a span between 1.01 and 1.12, counting the parasitics.
-     - adc_dc prints span at each corner, and its outer levels sit at 0.499 V (second review, case 3). It has not completed a run yet.
-     - pending
+     - adc_dc prints span at each corner, and its outer levels sit at 0.499 V (second review, case 3).
+     - covered, see the README
    * - 9
      - The detector started every pre-charge already tripped.
      - serious
@@ -74,8 +74,8 @@ Findings of the first review
      - A timed-out conversion ran into the next pre-charge.
      - serious
      - The rising clk edge gates the comparator and every connect driver at once, and a pre-charge still running at the falling edge is ended there and flagged.
-     - The logic test has the late pre_done and slow comparator cases. adc_dc forces one late pre-charge (vref held high for a period) and prints recovery_error_lsb, but has not completed a run yet.
-     - partly covered
+     - The logic test has the late pre_done and slow comparator cases. adc_dc forces one late pre-charge (vref held at the supply for a period) and prints late_flagged and recovery_error_lsb.
+     - covered, see the README
 
 Cases of the second review
 --------------------------
@@ -106,8 +106,8 @@ Cases of the second review
      - The converter could clip inside its full scale and still pass every row.
      - serious
      - The outer DC levels sit at plus and minus 0.499 V, and adc_dc prints the span.
-     - adc_dc at every corner, which has not completed a run yet.
-     - still open, listed under dc_levels
+     - adc_dc at every corner prints its span and the codes of plus and minus 0.499 V.
+     - covered, see the README
 
 Findings of the review of the first landing and of the revised DAC plan
 -----------------------------------------------------------------------
@@ -156,14 +156,14 @@ Findings of the review of the first landing and of the revised DAC plan
      - Phase one fell short at slow_cold, with the IchL mirror shorter than the reference.
      - serious
      - IchL mirror at the reference's length of 1 um, 28 fingers.
-     - precharge_ripple and precharge_step print ratio_tc from the full core. See RATIO.
-     - RATIO_STATE
+     - precharge_ripple and precharge_step print ratio_tc from the full core. ratio_tc is 0.856, 0.926 and 0.872 at typ, slow_cold and fast_hot in precharge_step.
+     - fixed, but 0.926 at slow_cold is above the 0.92 ceiling and is listed
    * - 17
      - charge_variation at slow_cold was set by a switch-off kick on vcap.
      - serious
      - Attempts 2 and 3 are recorded in the attempts file of the row.
      - precharge_step at every corner.
-     - CV_STATE
+     - missed at slow_cold, listed
    * - 18
      - precharge_step took its control from an ideal source and held xp and xn by an ideal source.
      - serious

@@ -17,15 +17,17 @@ import numpy as np
 
 from slosar import measure
 
-PERIOD = 3.333333333e-6
-FIRST = 61e-6
+NORMAL = 8
 LEVELS = [0.499, -0.499, 0.3125, -0.3125, 0.1875, -0.1875, 0.0625, -0.0625]
 
 
 def codes(folder, count):
-    time, values = measure.read_wrdata(folder / "codes.txt", 13)
-    at = FIRST + PERIOD * np.arange(count)
-    return measure.decode(measure.sample(time, values, at)[:, :10], 0.6)
+    """The first codes after calibration from the controller's record."""
+    record = measure.read_logic_record(folder / "logic.txt")
+    rows = np.nonzero(record["mode"] == NORMAL)[0][:count]
+    if rows.size < count:
+        raise measure.MeasurementError(f"{folder}: {rows.size} codes, expected {count}")
+    return record["code"][rows]
 
 
 def main():
@@ -47,7 +49,7 @@ def main():
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
     for corner in ("typ", "slow_cold", "fast_hot"):
         folder = run / "adc_dc" / corner
-        if (folder / "codes.txt").exists():
+        if (folder / "logic.txt").exists():
             errors = measure.code_errors_lsb(codes(folder, len(LEVELS)), LEVELS)
             axes.plot(LEVELS, errors, "o", label=corner)
     axes.axhline(3, color="grey", linestyle="--")

@@ -17,20 +17,11 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads) and comes from the clean-clone CI run of `signoff run signoff/slosar.toml` (its build/signoff/slosar/spec/values.csv), with the bench named in each row. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
+Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated through d_cosim) and comes from the clean-clone CI run of `signoff run signoff/slosar.toml` (its build/signoff/slosar/spec/values.csv), with the bench named in each row. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
 
-| row | limit | typ | slow_cold | fast_hot | run | state |
-|---|---|---|---|---|---|---|
-| startup, t_settle_us | at most 20 us | 8.50 | 10.65 | 6.40 | startup, schematic | met |
-| bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop, schematic | met |
-| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 947 | 1341 | 623 | precharge_ripple, schematic | met |
-| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 920 | 1291 | 611 | precharge_ripple, schematic | met |
-| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.055 | 0.514 | 0.206 | precharge_step, schematic | missed at slow_cold, pending |
-| reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
-| conversion_tt, dc_levels, dc_levels_mismatch, conversion_time | | not measured | not measured | not measured | adc_sine and adc_dc, schematic with d_cosim | pending, see below |
-| power, gain_error, sndr, model_agreement, logic_bench, slack and routing rows | | | | | | pending, not built |
+RESULTS_TABLE
 
-The whole-converter benches were run once. The adc_dc runs reached 65 us of their 91 us at every corner before their 60-minute limit stopped them, and adc_sine had not finished either, so no code was read and it is not yet shown that the converter converts on transistors. Because a run takes longer than CI allows, these benches are kept out of CI and run with `make converter` (now with a 240-minute limit). signoff/pending lists each row that is not met with its reason.
+signoff/pending lists each row that is not met with its reason, and the open items of the design that no row judges yet.
 
 ## Blocks
 
@@ -71,8 +62,10 @@ CI runs `.ci/run`, which installs the packages that it uses and calls `make test
 
 ## Simulation cost
 
-The rate was measured on the adc_dc runs of the whole signoff run (schematic, 13.56 MHz ripple, one ngspice thread each, eight runs at once on 8 cores): about 0.87 CPU minutes for each simulated microsecond, or about 2.9 CPU minutes for each clk period of wait, trim, calibration and conversion. At that rate a whole adc_dc run (91 us) would take about 80 CPU minutes and adc_sine (164.5 us) over two hours, against the plan's 6 to 25; both are estimates from the rate, since neither run has finished. An 8 us run of the whole converter from its supply ramp took 3,724 iterations of about 4.7 ms each, where the DAC's 350 transistors and 513 unit capacitors are the largest part, and the pre-charge and comparator loops keep the time step short through most of each period.
+The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.4 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that crosses a comparator decision or a pre-charge edge in one stride can stop a run for good (doc/notes/whole-converter-newton-restart.md). The step limit is what sets the cost.
+
+COST_TEXT
 
 ## Documents
 
-doc/datasheet.md is the datasheet, doc/design_review.rst keeps the review table, doc/notes/ holds one note for each design failure met on the way with its cause and fix, and doc/attempts/ records the attempts at a missed row. doc/plots.py draws the datasheet plots from a run of the whole-converter benches (it needs matplotlib), and none are committed yet because no such run has completed.
+doc/datasheet.md is the datasheet, doc/design_review.rst keeps the review table, doc/notes/ holds one note for each design failure met on the way with its cause and fix, and doc/attempts/ records the attempts at a missed row. doc/plots.py draws the datasheet plots from the whole-converter runs of a signoff run (it needs matplotlib, which the project installs only for it).

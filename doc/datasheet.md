@@ -46,32 +46,16 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 ## Results
 
-All figures are from the schematic with estimated wire loads. Each names its bench. Block figures marked "block bench" come from the block designers' own benches with bench current sources in place of the bias.
+All figures are from the schematic with estimated wire loads, with the logic co-simulated through d_cosim in the whole-converter benches. Each names its bench. Rows judged by signoff come from the clean-clone CI run of `signoff run signoff/slosar.toml`. Block figures marked "block bench" come from the block benches of `make blocks` at the corner named, each run once.
 
-| figure | typ | slow_cold | fast_hot | limit | bench |
-|---|---|---|---|---|---|
-| IchS settled within 10% after the ramp starts | 8.50 us | 10.65 us | 6.40 us | 20 us | startup |
-| IchS settled within 0.1% | 14.13 us | 16.20 us | 14.30 us | | startup |
-| IchS | 330.5 nA | 267.4 nA | 428.5 nA | | startup |
-| bias loop gain, peak | -9.42 dB | -9.42 dB | -9.45 dB | -3 dB | bias_loop |
-| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 947 ns | 1341 ns | 623 ns | 1500 ns | precharge_ripple |
-| the same, 13.56 MHz ripple | 920 ns | 1291 ns | 611 ns | 1500 ns | precharge_ripple |
-| differential charge change for a 50 mV step | 0.055 | 0.514 | 0.206 LSB charge | 0.4 | precharge_step |
-| bus capacitance | 1438 fF | 1560 fF | 1315 fF | | precharge_step |
-| IchL x Tc over the target charge | 0.778 | 0.787 | 0.775 | 0.65 to 0.92 | precharge_block (block bench) |
-| detector delay td | 33.6 ns | 42.9 ns | 20.0 ns | | precharge_block (block bench) |
-| comparator decision, 0.25 mV | 6.0 ns | 7.9 ns | 4.9 ns | 20 ns | comparator_block (block bench) |
-| comparator decision cycle | 85.2 ns | 105.7 ns | 71.8 ns | 120 ns | comparator_block (block bench) |
-| comparator trim step | 0.203 mV | 0.154 mV | 0.247 mV | 0.25 mV | comparator_block (block bench) |
-| comparator input noise, estimated from .noise | 74.8 uV | 64.3 uV | 84.3 uV | 90 uV | comparator_noise (block bench) |
-| detector input noise, estimated from .noise | 110 uV | not run | not run | 50 uV | detector_noise (block bench) |
-| outputs unknown after reset | 0 | | | 0 | logic |
+DATASHEET_TABLE
 
 ## Limitations
 
-- The whole converter has not yet completed a run on transistors, because a run takes longer than its time limit allowed, so no code, SNDR or DC error is given here yet.
-- charge_variation misses at slow_cold (0.514 LSB charge against 0.4).
-- The detector's input noise (110 uV rms at typical) is above its 50 uV budget.
-- The comparator trim range (-5.19 to +4.56 mV at slow_cold) does not cover the 3 sigma offset of its input pair (about 5.4 mV), and the comparator draws about 2.7 uW at typical against 2.1 uW.
-- The sampling transmission gates are near threshold at mid swing at slow_cold with the ripple trough, and have not been run there.
+- charge_variation misses at slow_cold with the reworked DAC (2.52 LSB charge against 0.4), and phase one ends at 0.926 of vref there, above its 0.92 ceiling.
+- A whole-converter clk period costs far more than the 30 CPU s budget, because the kit's compiled MOS models need a 0.4 ns step limit.
+- The detector's input noise (103 uV rms at typical, an estimate from .noise) is above its 50 uV budget.
+- The comparator trim reaches -4.94 to +4.49 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws about 2.75 uW at typical against 2.1 uW.
+- The kickback of the comparator's first evaluation is measured but not mended, and its nonlinear part is not yet given in LSB.
+- No bench yet reads the droop of the sampled nodes at fast_hot, and the blocks have not been run at the crossings of the corners.
 - There is no power figure, no real-number model, no drawn core and no flow run of the logic yet.
