@@ -126,8 +126,8 @@ Findings of the review of the first landing and of the revised DAC plan
      - A whole-converter run cost about 350 CPU s a clk period with tight tolerances, so no run finished in CI.
      - serious
      - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a slower comparator latch, a 0.5 ns step limit, a 1 ns logic tick and a three-period start-up wait taken from the startup bench.
-     - adc_dc and adc_sine run in CI at every corner they are locked for, and the README gives their CPU time. See RUN_COST.
-     - RUN_STATE
+     - adc_dc runs in CI at every corner and sample that it is locked for, at about 57 CPU s a clk period (21 CPU minutes a run). adc_sine would take about 42 CPU minutes and runs with make sim, outside CI.
+     - partly fixed, over budget, listed
    * - 12
      - Bridges with two thresholds counted an edge twice, so conversions ended after 6 of 11 decisions.
      - serious
@@ -216,5 +216,5 @@ Findings of the review of the first landing and of the revised DAC plan
      - The CPU table counted too few periods.
      - minor
      - The CPU time of each whole-converter run is measured.
-     - The README's CPU figures.
-     - RUN_STATE
+     - The README's CPU figures, from the adc_dc runs of CI.
+     - measured, over budget, listed

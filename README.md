@@ -53,18 +53,19 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 
 On a fresh machine:
 
-    make sim     # the whole converter at typical: prints its codes and SNDR
+    make sim     # adc_sine, the whole converter at typical: prints its codes and SNDR
     make test    # builds from source, runs pytest and signoff run on every configuration in signoff/, prints signoff/pending
+    make blocks  # the block benches at one corner (CORNER=typ), outside sign-off
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took 294 s on a clean clone, most of it the pre-charge benches at the three corners, and it ends in SIGNOFF OPEN.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. CI_TEXT
 
 ## Simulation cost
 
 The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.4 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that crosses a comparator decision or a pre-charge edge in one stride can stop a run for good (doc/notes/whole-converter-newton-restart.md). The step limit is what sets the cost.
 
-COST_TEXT
+The CI run of this landing (8 cores, eight runs at once, one ngspice thread each) gives the cost. An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion, and took 1145 to 1287 s of ngspice analysis time, about 57 CPU s a clk period. That is about twice the budget of 30 CPU s a period, and 21 CPU minutes a run against 14. adc_sine covers 147.3 us, so the same rate gives about 42 CPU minutes against 25. The precharge_ripple runs took 242 to 260 s each. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25).
 
 ## Documents
 

@@ -48,7 +48,28 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 All figures are from the schematic with estimated wire loads, with the logic co-simulated through d_cosim in the whole-converter benches. Each names its bench. Rows judged by signoff come from the clean-clone CI run of `signoff run signoff/slosar.toml`. Block figures marked "block bench" come from the block benches of `make blocks` at the corner named, each run once.
 
-DATASHEET_TABLE
+| figure | typ | slow_cold | fast_hot | limit | bench |
+|---|---|---|---|---|---|
+| IchS settled within 10% after the ramp starts | 8.67 us | 10.81 us | 6.41 us | 20 us | startup |
+| IchS settled within 0.1% | 13.89 us | 16.53 us | 14.37 us | | startup |
+| bias loop gain, peak | -9.42 dB | -9.42 dB | -9.45 dB | -3 dB | bias_loop |
+| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 727 ns | 865 ns | 529 ns | 1500 ns | precharge_ripple |
+| the same, 13.56 MHz ripple | 718 ns | 870 ns | 519 ns | 1500 ns | precharge_ripple |
+| phase one end over vref, 1.08 V, 134.2 kHz ripple | 0.882 | 0.928 | 0.879 | 0.65 to 0.92 | precharge_ripple |
+| differential charge change for a 50 mV step | 0.283 | 2.519 | 0.038 LSB charge | 0.4 | precharge_step |
+| bus capacitance | 1559 fF | 1691 fF | 1429 fF | | precharge_step |
+| worst DC level error after calibration, 13.56 MHz ripple | stopped at 66.3 us | 2 LSB | 4 LSB | 3 LSB | adc_dc |
+| span (DAC range over sampled full scale) | 1.061 | 1.058 | 1.071 | 1.01 to 1.12 | adc_dc |
+| trim word after the search | 26 | 31 | 21 | | adc_dc |
+| longest conversion, end of sampling to the eleventh decision | 908 ns (stopped run) | 1121 ns | 740 ns | 1400 ns | adc_dc |
+| recovery after the forced late pre-charge | stopped | 0 LSB | 6 LSB | | adc_dc |
+| comparator decision, 0.25 mV | | 11.1 ns | | 20 ns | comparator_block (block bench) |
+| comparator, eleventh ready after enable | | 1254 ns | | | comparator_block (block bench) |
+| comparator trim step | 0.204 mV | 0.149 mV | 0.247 mV | 0.25 mV | comparator_block (block bench, typ and fast_hot before the latch change) |
+| comparator input noise, estimated from .noise | 58.7 uV | | | 90 uV | comparator_noise (block bench) |
+| detector input noise, estimated from .noise | 103 uV | not run | not run | 50 uV | detector_noise (block bench) |
+| DAC bit steps, worst deviation from binary | 0.047 LSB | 0.191 LSB | 0.218 LSB | | dac_steps (block bench, gear, reltol 1e-4, chgtol 1e-16) |
+| outputs unknown after reset | 0 | | | 0 | logic |
 
 ## Limitations
 
