@@ -19,7 +19,19 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated through d_cosim) and comes from the clean-clone CI run of `signoff run signoff/slosar.toml` (its build/signoff/slosar/spec/values.csv), with the bench named in each row. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
 
-RESULTS_TABLE
+| row | limit | typ | slow_cold | fast_hot | run | state |
+|---|---|---|---|---|---|---|
+| startup, t_settle_us | at most 20 us | 8.67 | 10.81 | 6.41 | startup | met |
+| bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop | met |
+| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 727 | 865 | 529 | precharge_ripple | met |
+| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 718 | 870 | 519 | precharge_ripple | met |
+| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.283 | 2.519 | 0.038 | precharge_step | missed at slow_cold, pending |
+| dc_levels, max_error_lsb | at most 3 LSB | stopped at 66.3 us, 3.98 on the seven levels it converted | 2 | 4 | adc_dc | missed, pending |
+| dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 3, 3, 4.98, 4 | | | adc_dc | missed, pending |
+| conversion_time, conv_time_ns | at most 1400 ns | stopped, samples 905 to 1105 | 1121 | 740 | adc_dc | typ not measured, pending |
+| conversion_tt, sndr_db | at least 54 dB | not run in CI | | | adc_sine | pending, runs with make sim |
+| reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
+| power, gain_error, sndr, model_agreement, logic_bench, slack and routing rows | | | | | | pending, not built |
 
 signoff/pending lists each row that is not met with its reason, and the open items of the design that no row judges yet.
 
@@ -59,7 +71,7 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. CI_TEXT
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took about 33 minutes on a clean clone, almost all of it the seven adc_dc runs after the pre-charge benches, and it ends in SIGNOFF OPEN. adc_sine is not part of it.
 
 ## Simulation cost
 
