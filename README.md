@@ -77,7 +77,7 @@ CI runs `.ci/run`, which installs the packages that it uses and calls `make test
 
 The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.4 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that crosses a comparator decision or a pre-charge edge in one stride can stop a run for good (doc/notes/whole-converter-newton-restart.md). The step limit is what sets the cost.
 
-The CI run of this landing (8 cores, eight runs at once, one ngspice thread each) gives the cost. An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion, and took 1145 to 1287 s of ngspice analysis time, about 57 CPU s a clk period. That is about twice the budget of 30 CPU s a period, and 21 CPU minutes a run against 14. adc_sine covers 147.3 us, so the same rate gives about 42 CPU minutes against 25. The precharge_ripple runs took 242 to 260 s each. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25).
+The CI run of this landing (8 cores, eight runs at once, one ngspice thread each) gives the cost. An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion, and the six that completed took 1255 to 1287 s of ngspice analysis time, about 57 CPU s for each 3.33 us of the run, the ramp included. That is about twice the budget of 30 CPU s a period, and 21 CPU minutes a run against 14. adc_sine covers 147.3 us, so the same rate gives about 42 CPU minutes against 25. The precharge_ripple runs took 242 to 260 s each. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25).
 
 ## Documents
 
