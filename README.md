@@ -29,7 +29,7 @@ Every figure below is from the schematic (transistors with estimated wire loads,
 | dc_levels, max_error_lsb | at most 3 LSB | stopped at 66.3 us, 3.98 on the seven levels it converted | 2 | 4 | adc_dc | missed, pending |
 | dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 3, 3, 4.98, 4 | | | adc_dc | missed, pending |
 | conversion_time, conv_time_ns | at most 1400 ns | stopped, samples 905 to 1105 | 1121 | 740 | adc_dc | typ not measured, pending |
-| conversion_tt, sndr_db | at least 54 dB | not run in CI | | | adc_sine | pending, runs with make sim |
+| conversion_tt, sndr_db | at least 54 dB | not run in CI, no complete run yet | | | adc_sine | pending, runs with make sim |
 | reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
 | power, gain_error, sndr, model_agreement, logic_bench, slack and routing rows | | | | | | pending, not built |
 
@@ -71,7 +71,7 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took about 33 minutes on a clean clone, almost all of it the seven adc_dc runs after the pre-charge benches, and it ends in SIGNOFF OPEN. adc_sine is not part of it.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took about 33 minutes on a clean clone, almost all of it the seven adc_dc runs after the pre-charge benches, and it ends in SIGNOFF OPEN. adc_sine is not part of it, and its one make sim run of this landing was stopped at 80 us (12 of 32 codes) to leave CI its cores.
 
 ## Simulation cost
 
