@@ -71,7 +71,7 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took about 33 minutes on a clean clone, almost all of it the seven adc_dc runs after the pre-charge benches, and it ends in SIGNOFF OPEN. adc_sine is not part of it, and its one make sim run of this landing was stopped at 80 us (12 of 32 codes) to leave CI its cores.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took 2457 s (41 minutes) on a clean clone of the last circuit change, while a make sim run shared the cores for most of it, almost all of it the seven adc_dc runs after the pre-charge benches, and it ends in SIGNOFF OPEN. adc_sine is not part of it, and its one make sim run of this landing was stopped at 80 us (12 of 32 codes) to leave CI its cores.
 
 ## Simulation cost
 
