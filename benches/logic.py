@@ -15,7 +15,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "logic_reset.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / s) for s in SOURCES]], check=True)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
+    # The d_cosim wrapper writes its record into the working folder, so run there.
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600, cwd=folder)
     print(result.stdout)
     if result.returncode != 0:
         print(result.stderr, file=sys.stderr)

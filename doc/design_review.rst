@@ -185,7 +185,7 @@ Findings of the review of the first landing and of the revised DAC plan
    * - 21
      - The first evaluation took 27.5 mV from xp at 0.8 V.
      - serious
-     - Not yet mended. comparator_block reads the change of the held difference at five inputs (about 21 mV at plus and minus 0.45 V at typ, 4.7 to 5.7% of the input), mostly a gain error that calibration removes.
+     - Not yet mended. comparator_block reads the change of the held difference at five inputs (about 21 mV at plus and minus 0.45 V at typ, 4.7 to 5.7% of the input, comparator_block before the latch was slowed), mostly a gain error that calibration removes.
      - comparator_block kickback lines, adc_sine's SNDR. The nonlinear rest in LSB is not yet printed.
      - open, listed
    * - 22

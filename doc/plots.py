@@ -15,19 +15,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from slosar import measure
+from slosar import measure, post
 
-NORMAL = 8
 LEVELS = [0.499, -0.499, 0.3125, -0.3125, 0.1875, -0.1875, 0.0625, -0.0625]
 
 
 def codes(folder, count):
     """The first codes after calibration from the controller's record."""
     record = measure.read_logic_record(folder / "logic.txt")
-    rows = np.nonzero(record["mode"] == NORMAL)[0][:count]
-    if rows.size < count:
-        raise measure.MeasurementError(f"{folder}: {rows.size} codes, expected {count}")
-    return record["code"][rows]
+    return record["code"][post.normal_rows(record, count)]
 
 
 def main():
