@@ -15,12 +15,8 @@ build/rtl/cosim.vvp: $(RTL) rtl/cosim.sv
 sizing:
 	$(PYTHON) sizing/tables.py --out build/sizing
 
-build/sim/slosar.toml: signoff/slosar.toml benches/adc_sine.toml
-	mkdir -p build/sim
-	cat signoff/slosar.toml benches/adc_sine.toml > $@
-
-sim: rtl build/sim/slosar.toml
-	signoff sim build/sim/slosar.toml adc_sine --corner typ
+sim: rtl
+	signoff sim signoff/slosar.toml adc_sine --corner typ
 
 pytest: rtl sizing
 	$(PYTHON) -m pytest -q tests

@@ -27,15 +27,15 @@ rreference reference vref_in 1k
 * The controller calibrates until 40.5 us, and the 32nd code after it is
 * registered at 147.17 us.
 * The kit's MOS models are compiled Verilog-A, which ngspice restarts from the
-* last failed iterate after a rejected Newton step, so a step that crosses a
-* comparator decision or a pre-charge phase edge in one stride can stop the run.
-* A 0.5 ns limit still stopped one adc_sine run at its 28th sample, so the
-* whole-converter benches use 0.4 ns, which CI's time allows.
+* last failed iterate after a rejected Newton step, so a step that holds a
+* whole latch flip or gate cascade can stop the run. The comparator, detector
+* and pretimer load their self-timed nodes so that those edges outlast a step,
+* and the step is limited to 0.8 ns.
 .option klu
 .control
 set num_threads=1
 save v(clk)
-tran 10n 147.3u 0 0.4n
+tran 10n 147.3u 0 0.8n
 rusage time
 .endc
 .end

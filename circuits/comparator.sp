@@ -43,22 +43,22 @@ xintegrate_p vss p vss vss sg13_lv_nmos w=10u l=1.05u ng=4 as=2.65p ad=1.9p ps=1
 xintegrate_q vss q vss vss sg13_lv_nmos w=10u l=1.05u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * latch
-* The latch devices are small and their nodes carry 25 fF, so the latch
-* regenerates over a few hundred ps instead of tens. A faster latch left a
-* whole regeneration inside one time step, and the Newton failure there stopped
-* whole-converter runs.
-* regeneration gm
-xcross_np latchp latchn p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* regeneration gm
-xcross_nn latchn latchp q vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* regeneration gm
-xcross_pp latchp latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* regeneration gm
-xcross_pn latchn latchp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* about 25 fF
-xlatch_cap_p latchp vss cap_cmim w=4u l=4u
-* about 25 fF
-xlatch_cap_n latchn vss cap_cmim w=4u l=4u
+* The latch regenerates with a time constant of about 1 ns, longer than the
+* converter benches' time step. A latch that regenerated within a step left
+* Newton without a solution there, and the kit's compiled MOS models then
+* stopped the run (see the note on whole-converter step events).
+* regeneration gm, long for a slow latch
+xcross_np latchp latchn p vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* regeneration gm, long for a slow latch
+xcross_nn latchn latchp q vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* regeneration gm, long for a slow latch
+xcross_pp latchp latchn vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* regeneration gm, long for a slow latch
+xcross_pn latchn latchp vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* about 54 fF
+xlatch_cap_p latchp vss cap_cmim w=6u l=6u
+* about 54 fF
+xlatch_cap_n latchn vss cap_cmim w=6u l=6u
 
 * reset
 * recharges the integration node in about 1 ns
@@ -139,6 +139,11 @@ xdec_b_pa dec_b latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 * nand pull-up
 xdec_b_pb dec_b dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* About 20 fF on each side, so that the output latch flips over about 1 ns and
+* not inside one time step of the converter benches.
+xdec_cap dec vss cap_cmim w=3.6u l=3.6u
+xdec_b_cap dec_b vss cap_cmim w=3.6u l=3.6u
+
 * decision detect
 * nand, minimum
 xvalid_na valid latchp valid_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -153,8 +158,8 @@ xvalid_pb valid latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 * Keep ready more than 1 ns behind dec, because a bridge that sees both cross within one time step gives the logic a race.
 * slow fall
 xready_n1 ready_b valid vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* about 15 fF
-xready_cap ready_b vss cap_cmim w=3u l=3u
+* about 30 fF, so that ready follows dec's slower edge
+xready_cap ready_b vss cap_cmim w=4.5u l=4.5u
 * inverter, minimum
 xready_p1 ready_b valid vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * output driver
@@ -172,12 +177,14 @@ xmirror_out ramp icomp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u
 xramp_reset ramp ready_b vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * delay capacitor, linear
 xramp_cap ramp vss cap_cmim w=3.6u l=3.6u
+* Load waiting with about 38 fF, so that its fall is slow and carries enough
+* charge for the step control to shorten the step before the clock gate flips.
+* The ramp outruns the 13.56 MHz ripple on the inverter's threshold (about 14
+* mV/ns against 1 mV/ns), so it crosses once without the keeper that it had.
+xwaiting_cap waiting vss cap_cmim w=5u l=5u
 * long to limit crowbar on the slow ramp
 xdetect_n waiting ramp vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * long to limit crowbar on the slow ramp
 xdetect_p waiting ramp vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Feed the ramp from waiting, so that the crossing regenerates on the ramp capacitor and ends in a clean edge that supply dips can't turn back.
-* weak, loses to the reset switch
-xramp_latch ramp waiting vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends

@@ -39,4 +39,7 @@ xnor_p2 cross prec_b nor_mid vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4
 xnor_n1 cross out2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nor
 xnor_n2 cross prec_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nor
 
+* about 20 fF, so that the edge into the pretimer latch is seen by the step control
+xcross_cap cross vss cap_cmim w=3.6u l=3.6u
+
 .ends

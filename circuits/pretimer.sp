@@ -86,4 +86,15 @@ xcload trip_b bias_p vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.6
 xcgain trip_b cout1 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.67 uA/um
 xchold2 trip_b pre_l vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds not-tripped while off
 
+* latch and trip loads
+* About 20 fF on each latch node and on trip_b, so that a flip takes a few ns
+* and carries enough charge for the step control of the converter benches to
+* shorten the step. Flips inside one 0.8 ns step stopped whole-converter runs.
+xset_run_cap set_run vss cap_cmim w=3.6u l=3.6u
+xended_b_cap ended_b vss cap_cmim w=3.6u l=3.6u
+xtc_b_cap tc_b vss cap_cmim w=3.6u l=3.6u
+xtc_set_cap tc_set vss cap_cmim w=3.6u l=3.6u
+xaccept_b_cap accept_b vss cap_cmim w=3.6u l=3.6u
+xtrip_b_cap trip_b vss cap_cmim w=3.6u l=3.6u
+
 .ends
