@@ -125,8 +125,8 @@ Findings of the review of the first landing and of the revised DAC plan
    * - 11
      - A whole-converter run cost about 350 CPU s a clk period with tight tolerances, so no run finished in CI.
      - serious
-     - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a slower comparator latch, a 0.5 ns step limit, a 1 ns logic tick and a three-period start-up wait taken from the startup bench.
-     - adc_dc runs in CI at every corner and sample that it is locked for, at about 57 CPU s a clk period (21 CPU minutes a run). adc_sine would take about 42 CPU minutes and runs with make sim, outside CI.
+     - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a 1 ns logic tick and a three-period start-up wait taken from the startup bench. The comparator latch, its output latch, its delay detector, the detector output and the pretimer latches are loaded so that every self-timed edge outlasts the 0.8 ns step limit and is seen by the step control.
+     - adc_dc runs in CI at every corner and sample that it is locked for, at about 37 CPU s a clk period (813 to 838 s a run), and adc_sine runs in CI (1652 s), both in the clean-clone CI run on commit 75ea4a2.
      - partly fixed, over budget, listed
    * - 12
      - Bridges with two thresholds counted an edge twice, so conversions ended after 6 of 11 decisions.
@@ -216,5 +216,5 @@ Findings of the review of the first landing and of the revised DAC plan
      - The CPU table counted too few periods.
      - minor
      - The CPU time of each whole-converter run is measured.
-     - The README's CPU figures, from the adc_dc runs of CI.
+     - The README's CPU figures, from the adc_dc and adc_sine runs of CI.
      - measured, over budget, listed

@@ -17,19 +17,19 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated through d_cosim) and comes from the clean-clone CI run of `signoff run signoff/slosar.toml` (its build/signoff/slosar/spec/values.csv), with the bench named in each row. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
+Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated through d_cosim) and comes from the clean-clone CI run on commit 75ea4a2 of `signoff run signoff/slosar.toml` (its build/signoff/slosar/spec/values.csv), with the bench named in each row. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
 
 | row | limit | typ | slow_cold | fast_hot | run | state |
 |---|---|---|---|---|---|---|
 | startup, t_settle_us | at most 20 us | 8.67 | 10.81 | 6.41 | startup | met |
 | bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop | met |
-| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 727 | 865 | 529 | precharge_ripple | met |
-| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 718 | 870 | 519 | precharge_ripple | met |
-| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.283 | 2.519 | 0.038 | precharge_step | missed at slow_cold, pending |
-| dc_levels, max_error_lsb | at most 3 LSB | stopped at 66.3 us, 3.98 on the seven levels it converted | 2 | 4 | adc_dc | missed, pending |
-| dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 3, 3, 4.98, 4 | | | adc_dc | missed, pending |
-| conversion_time, conv_time_ns | at most 1400 ns | stopped, samples 905 to 1105 | 1121 | 740 | adc_dc | typ not measured, pending |
-| conversion_tt, sndr_db | at least 54 dB | not run in CI, no complete run yet | | | adc_sine | pending, runs with make sim |
+| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 703 | 836 | 507 | precharge_ripple | met |
+| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 687 | 839 | 499 | precharge_ripple | met |
+| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.196 | 2.180 | 0.126 | precharge_step | missed at slow_cold, pending |
+| dc_levels, max_error_lsb | at most 3 LSB | 1 | 1 | 1.98 | adc_dc | met |
+| dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 1, 1.02, 1, 5 | | | adc_dc | missed in sample 4, pending |
+| conversion_time, conv_time_ns | at most 1400 ns | 1049 | 1344 | 846 | adc_dc | met |
+| conversion_tt, sndr_db | at least 54 dB | 58.87 | | | adc_sine | met |
 | reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
 | power, gain_error, sndr, model_agreement, logic_bench, slack and routing rows | | | | | | pending, not built |
 
@@ -71,13 +71,13 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took 2457 s (41 minutes) on a clean clone of the last circuit change, while a make sim run shared the cores for most of it, almost all of it the seven adc_dc runs after the pre-charge benches, and it ends in SIGNOFF OPEN. adc_sine is not part of it, and its one make sim run of this landing was stopped at 80 us (12 of 32 codes) to leave CI its cores.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took 2334 s (39 minutes, 181 CPU minutes) on a clean clone of commit 75ea4a2, and it ends in SIGNOFF OPEN. That is over the 30 minutes that CI is sized for. Most of that is the adc_sine run, which starts once the pre-charge and adc_dc runs have taken their cores.
 
 ## Simulation cost
 
-The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.4 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that crosses a comparator decision or a pre-charge edge in one stride can stop a run for good (doc/notes/whole-converter-newton-restart.md). The step limit is what sets the cost.
+The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.8 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that holds a whole latch flip or gate cascade can stop a run for good. The comparator, detector and pretimer therefore load their self-timed nodes so that those edges outlast a step and carry enough charge for the step control to see them (see the note on whole-converter stops at self-timed events). Nearly every step of a run sits at the limit with two Newton iterations, so the limit sets the cost.
 
-The CI run of this landing (8 cores, eight runs at once, one ngspice thread each) gives the cost. An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion, and the six that completed took 1255 to 1287 s of ngspice analysis time, about 57 CPU s for each 3.33 us of the run, the ramp included. That is about twice the budget of 30 CPU s a period, and 21 CPU minutes a run against 14. adc_sine covers 147.3 us, so the same rate gives about 42 CPU minutes against 25. The precharge_ripple runs took 242 to 260 s each. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25).
+An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion. In the clean-clone CI run the seven adc_dc runs took 813 to 838 s of ngspice analysis time each, about 37 CPU s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 1652 s (28 CPU minutes against 25) in the same run. The precharge_ripple runs take about 5 CPU minutes each. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25), and device evaluation is 90% of the time, about 2.5 ms a Newton iteration. The whole-converter runs of CI add up to about 125 CPU minutes and all of CI to 181, about 91 minutes on 2 cores by that count. CI was not run on 2 cores.
 
 ## Documents
 

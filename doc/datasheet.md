@@ -53,30 +53,41 @@ All figures are from the schematic with estimated wire loads, with the logic co-
 | IchS settled within 10% after the ramp starts | 8.67 us | 10.81 us | 6.41 us | 20 us | startup |
 | IchS settled within 0.1% | 13.89 us | 16.53 us | 14.37 us | | startup |
 | bias loop gain, peak | -9.42 dB | -9.42 dB | -9.45 dB | -3 dB | bias_loop |
-| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 727 ns | 865 ns | 529 ns | 1500 ns | precharge_ripple |
-| the same, 13.56 MHz ripple | 718 ns | 870 ns | 519 ns | 1500 ns | precharge_ripple |
-| phase one end over vref, 1.08 V, 134.2 kHz ripple | 0.882 | 0.928 | 0.879 | 0.65 to 0.92 | precharge_ripple |
-| differential charge change for a 50 mV step | 0.283 | 2.519 | 0.038 LSB charge | 0.4 | precharge_step |
+| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 703 ns | 836 ns | 507 ns | 1500 ns | precharge_ripple |
+| the same, 13.56 MHz ripple | 687 ns | 839 ns | 499 ns | 1500 ns | precharge_ripple |
+| phase one end over vref, 1.08 V, 134.2 kHz ripple | 0.905 | 0.948 | 0.907 | 0.65 to 0.92 | precharge_ripple |
+| differential charge change for a 50 mV step | 0.196 | 2.180 | 0.126 LSB charge | 0.4 | precharge_step |
 | bus capacitance | 1559 fF | 1691 fF | 1429 fF | | precharge_step |
-| worst DC level error after calibration, 13.56 MHz ripple | stopped at 66.3 us | 2 LSB | 4 LSB | 3 LSB | adc_dc |
-| span (DAC range over sampled full scale) | 1.061 | 1.058 | 1.071 | 1.01 to 1.12 | adc_dc |
-| trim word after the search | 26 | 31 | 21 | | adc_dc |
-| longest conversion, end of sampling to the eleventh decision | 908 ns (stopped run) | 1121 ns | 740 ns | 1400 ns | adc_dc |
-| recovery after the forced late pre-charge | stopped | 0 LSB | 6 LSB | | adc_dc |
-| comparator decision, 0.25 mV | | 11.1 ns | | 20 ns | comparator_block (block bench) |
-| comparator, eleventh ready after enable | | 1254 ns | | | comparator_block (block bench) |
-| comparator trim step | 0.204 mV | 0.149 mV | 0.247 mV | 0.25 mV | comparator_block (block bench, typ and fast_hot before the latch change) |
+| worst DC level error after calibration, 13.56 MHz ripple | 1 LSB | 1 LSB | 1.98 LSB | 3 LSB | adc_dc |
+| span (DAC range over sampled full scale) | 1.065 | 1.059 | 1.066 | 1.01 to 1.12 | adc_dc |
+| trim word after the search | 32 | 32 | 31 | | adc_dc |
+| longest conversion, end of sampling to the eleventh decision | 1049 ns | 1344 ns | 846 ns | 1400 ns | adc_dc |
+| recovery after the forced late pre-charge | 0 LSB | 1 LSB | 1 LSB | | adc_dc |
+| worst DC level error over four fixed-seed mismatch samples | 1, 1.02, 1, 5 LSB | | | 3 LSB | adc_dc |
+| SNDR, -1 dBFS on bin 13 of 32, 134.2 kHz ripple | 58.87 dB | | | 54 dB | adc_sine |
+| comparator decision, 0.25 mV | 10.9 ns | not run | not run | 20 ns | comparator_block (block bench, typ, after the latch was slowed) |
+| comparator, eleventh ready after enable | 1073 ns | not run | not run | | comparator_block (block bench, typ, after the latch was slowed) |
+| comparator trim step | 0.190 mV | 0.149 mV | 0.247 mV | 0.25 mV | comparator_block (block bench, typ after the latch was slowed for the 0.8 ns step, slow_cold with the latch before it, fast_hot with the first-cut latch) |
 | comparator input noise, estimated from .noise | 58.7 uV | | | 90 uV | comparator_noise (block bench) |
 | detector input noise, estimated from .noise | 103 uV | not run | not run | 50 uV | detector_noise (block bench) |
 | DAC bit steps, worst deviation from binary | 0.047 LSB | 0.191 LSB | 0.218 LSB | | dac_steps (block bench, gear, reltol 1e-4, chgtol 1e-16) |
 | outputs unknown after reset | 0 | | | 0 | logic |
 
+## Plots
+
+Both are drawn by doc/plots.py from the clean-clone CI run on commit 75ea4a2.
+
+![Spectrum of the 32-code sine record at typ (adc_sine)](sine_spectrum.png)
+
+![Code error of the eight DC levels at each corner (adc_dc)](dc_levels.png)
+
 ## Limitations
 
-- charge_variation misses at slow_cold with the reworked DAC (2.52 LSB charge against 0.4), and phase one ends at 0.926 of vref there, above its 0.92 ceiling.
-- A whole-converter clk period costs far more than the 30 CPU s budget, because the kit's compiled MOS models need a 0.4 ns step limit.
+- charge_variation misses at slow_cold (2.18 LSB charge against 0.4), and phase one ends at 0.945 of vref there in precharge_step, above its 0.92 ceiling.
+- A whole-converter clk period costs about 38 CPU s against the 30 CPU s budget at the 0.8 ns step limit that the kit's compiled MOS models allow with the loaded self-timed nodes.
+- Mismatch sample 4 reads every DC level 1 to 5 LSB high, an offset that the calibration leaves, so dc_levels_mismatch misses there.
 - The detector's input noise (103 uV rms at typical, an estimate from .noise) is above its 50 uV budget.
-- The comparator trim reaches -4.94 to +4.49 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws about 2.75 uW at typical against 2.1 uW.
+- The comparator trim reaches -4.94 to +4.49 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws 2.90 uA at typical (about 3.5 uW) against 2.1 uW.
 - The kickback of the comparator's first evaluation is measured but not mended, and its nonlinear part is not yet given in LSB.
 - No bench yet reads the droop of the sampled nodes at fast_hot, and the blocks have not been run at the crossings of the corners.
 - There is no power figure, no real-number model, no drawn core and no flow run of the logic yet.

@@ -17,7 +17,7 @@ ngspice's step control weighs charge against chgtol (1e-14 C), so a node of a fe
 
 The fix gives each self-timed trigger enough charge for the step control to see it and slows each latch below the step. The comparator latch now has 0.5 um long cross devices and 54 fF a side, a time constant of about 1 ns instead of about 0.2 ns. The delay-ramp keeper is gone and waiting carries 38 fF. The pretimer's latch nodes, its Tc trip node and the detector output carry about 20 fF each.
 
-With these an adc_dc run at typ went through at 0.8 ns in 819 s of analysis, where the first-cut circuit took 959 s at 0.6 ns and about 1270 s at 0.4 ns, but the same circuit in an adc_sine run at 0.8 ns still stopped at 52.8 us, as the comparator's output latch (dec and dec_b, a few fF each) flipped inside one step. At 0.5 ns and 0.6 ns it stopped at 89 us. About 20 fF on dec and on dec_b, and 30 fF instead of 15 fF on ready_b so that ready still follows dec by 1.5 ns, took an adc_sine run at 0.8 ns through all 32 codes in 1642 s of analysis (make sim at typ, 58.87 dB).
+With these an adc_dc run at typ went through at 0.8 ns in 819 s of analysis, where the first-cut circuit took 959 s at 0.6 ns and about 1270 s at 0.4 ns, but the same circuit in an adc_sine run at 0.8 ns still stopped at 52.8 us, as the comparator's output latch (dec and dec_b, a few fF each) flipped inside one step. At 0.5 ns and 0.6 ns it stopped at 89 us. About 20 fF on dec and on dec_b, and 30 fF instead of 15 fF on ready_b so that ready still follows dec by 1.5 ns, took an adc_sine run at 0.8 ns through all 32 codes in 1642 s of analysis (make sim at typ, 58.87 dB), and every whole-converter run of the clean-clone CI run on commit 75ea4a2 went through.
 
 The comparator block bench at typ with all of these gives a decision of 10.9 ns for 0.25 mV, the eleventh ready 1073 ns after enable, dec settled 1.5 ns before ready, and 2.90 uA of supply current, and its first evaluation takes 32.2 fC from each sampled node instead of about 21 fC. The longest conversion at typ grew from about 905 ns to about 1050 ns.
 
