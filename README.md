@@ -77,7 +77,7 @@ CI runs `.ci/run`, which installs the packages that it uses and calls `make test
 
 The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.8 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that holds a whole latch flip or gate cascade can stop a run for good. The comparator, detector and pretimer therefore load their self-timed nodes so that those edges outlast a step and carry enough charge for the step control to see them (see the note on whole-converter stops at self-timed events). Nearly every step of a run sits at the limit with two Newton iterations, so the limit sets the cost.
 
-An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion. In the clean-clone CI run the seven adc_dc runs took 813 to 838 s of ngspice analysis time each, about 37 CPU s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 1652 s (28 CPU minutes against 25) in the same run. The precharge_ripple runs take about 5 CPU minutes each. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25), and device evaluation is 90% of the time, about 2.5 ms a Newton iteration. The whole-converter runs of CI add up to about 125 CPU minutes and all of CI to 181, about 91 minutes on 2 cores by that count. CI was not run on 2 cores.
+An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion. In the clean-clone CI run the seven adc_dc runs took 813 to 838 s of ngspice analysis time each, about 37 CPU s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 1652 s (28 CPU minutes against 25) in the same run. The precharge_ripple runs took 290 to 318 s each in the clean-clone CI run on 429a61c. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25), and device evaluation is 90% of the time, about 2.5 ms a Newton iteration. The whole-converter runs of CI add up to about 125 CPU minutes and all of CI to 181, about 91 minutes on 2 cores by that count. CI was not run on 2 cores.
 
 ## Documents
 

@@ -65,9 +65,9 @@ All figures are from the schematic with estimated wire loads, with the logic co-
 | recovery after the forced late pre-charge | 0 LSB | 1 LSB | 1 LSB | | adc_dc |
 | worst DC level error over four fixed-seed mismatch samples | 1, 1.02, 1, 5 LSB | | | 3 LSB | adc_dc |
 | SNDR, -1 dBFS on bin 13 of 32, 134.2 kHz ripple | 58.87 dB | | | 54 dB | adc_sine |
-| comparator decision, 0.25 mV | 10.9 ns | not run | not run | 20 ns | comparator_block (block bench, typ, after the latch was slowed) |
-| comparator, eleventh ready after enable | 1073 ns | not run | not run | | comparator_block (block bench, typ, after the latch was slowed) |
-| comparator trim step | 0.190 mV | 0.149 mV | 0.247 mV | 0.25 mV | comparator_block (block bench, typ after the latch was slowed for the 0.8 ns step, slow_cold with the latch before it, fast_hot with the first-cut latch) |
+| comparator decision, 0.25 mV | 10.9 ns | 15.0 ns | not run | 20 ns | comparator_block (block bench, slowed latch) |
+| comparator, eleventh ready after enable | 1073 ns | not within the 1.45 us enable | not run | | comparator_block (block bench, slowed latch) |
+| comparator trim step | 0.190 mV | 0.142 mV | 0.247 mV | 0.25 mV | comparator_block (block bench, typ and slow_cold with the slowed latch, fast_hot with the first-cut latch) |
 | comparator input noise, estimated from .noise | 58.7 uV | | | 90 uV | comparator_noise (block bench) |
 | detector input noise, estimated from .noise | 103 uV | not run | not run | 50 uV | detector_noise (block bench) |
 | DAC bit steps, worst deviation from binary | 0.047 LSB | 0.191 LSB | 0.218 LSB | | dac_steps (block bench, gear, reltol 1e-4, chgtol 1e-16) |
@@ -85,9 +85,10 @@ Both are drawn by doc/plots.py from the clean-clone CI run on commit 75ea4a2.
 
 - charge_variation misses at slow_cold (2.18 LSB charge against 0.4), and phase one ends at 0.945 of vref there in precharge_step, above its 0.92 ceiling.
 - A whole-converter clk period costs about 38 CPU s against the 30 CPU s budget at the 0.8 ns step limit that the kit's compiled MOS models allow with the loaded self-timed nodes.
+- At slow_cold with the block bench's 150 nA reference a comparator decision cycle takes 143 ns, so the block bench sees no eleventh ready within its 1.45 us enable, while the converter's slow_cold run converts in 1344 ns.
 - Mismatch sample 4 reads every DC level 1 to 5 LSB high, an offset that the calibration leaves, so dc_levels_mismatch misses there.
 - The detector's input noise (103 uV rms at typical, an estimate from .noise) is above its 50 uV budget.
-- The comparator trim reaches -4.94 to +4.49 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws 2.90 uA at typical (about 3.5 uW) against 2.1 uW.
+- The comparator trim reaches -4.63 to +4.37 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws 2.90 uA at typical (about 3.5 uW) against 2.1 uW.
 - The kickback of the comparator's first evaluation is measured but not mended, and its nonlinear part is not yet given in LSB.
 - No bench yet reads the droop of the sampled nodes at fast_hot, and the blocks have not been run at the crossings of the corners.
 - There is no power figure, no real-number model, no drawn core and no flow run of the logic yet.
