@@ -187,15 +187,16 @@ echo "supply_ua = $&conversion_ua"
 
 
 * kickback on held sampled nodes at five inputs, read before en, at the first decision and just before the second evaluation
+* The window holds the second clock at slow_cold, where a decision cycle takes about 145 ns.
 alterparam held = 1
 set count = 1
-foreach differential -0.45 -0.2 0 0.2 0.45
+foreach differential -0.45 -0.225 0 0.225 0.45
   let upper = 0.55 + $differential / 2
   let lower = 0.55 - $differential / 2
   alterparam level_p = $&upper
   alterparam level_n = $&lower
   reset
-  tran 0.1n 150n
+  tran 0.1n 250n
   let half = v(level)[0] / 2
   meas tran first_ready when v(ready)=$&half rise=1 td=15n
   meas tran before_p find v(xp) at=19e-9
@@ -213,8 +214,28 @@ foreach differential -0.45 -0.2 0 0.2 0.45
   echo "kick_difference_{$count}_mv = $&kick_mv"
   echo "kick_difference_kept_{$count}_mv = $&kick_later_mv"
   echo "kick_common_{$count}_mv = $&kick_common_mv"
+  set kept_{$count} = $&kick_later_mv
   let next = $count + 1
   set count = "$&next"
 end
+
+* The straight-line part of the kept kick is a gain error that the calibration
+* removes, so only the worst distance from the least-squares line counts, in
+* LSB of 1 V / 1024 differential.
+let inputs = (vector(5) - 2) * 0.225
+let kept = vector(5)
+let kept[0] = $kept_1
+let kept[1] = $kept_2
+let kept[2] = $kept_3
+let kept[3] = $kept_4
+let kept[4] = $kept_5
+let input_mean = mean(inputs)
+let kept_mean = mean(kept)
+let slope = mean((inputs - input_mean) * (kept - kept_mean)) / mean((inputs - input_mean) ^ 2)
+let residual = kept - (kept_mean + slope * (inputs - input_mean))
+let kick_gain_percent = slope / 1e3 * 100
+let kick_nonlinear_lsb = vecmax(abs(residual)) / (1e3 / 1024)
+echo "kick_gain_percent = $&kick_gain_percent"
+echo "kick_nonlinear_lsb = $&kick_nonlinear_lsb"
 .endc
 .end

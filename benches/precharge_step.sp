@@ -5,14 +5,16 @@ pre-charge core and dac, two pre-charges at vdd - 25 mV and two at vdd + 25 mV
 .param step=-25m
 .param precharge_high={vdd}
 .param bus_current=0
-xrect vdd 0 rectifier mean={vdd+step} ripple=0 tramp=1n
+* The supply starts at its level, so the operating point holds a settled bias
+* and the pre-charges need no wait. The startup bench covers the ramp.
+xrect vdd 0 rectifier mean={vdd+step} ripple=0 tramp=1n initial={vdd+step}
 
-* two pre-charges after the bias has settled, the second judged after a 2.4 us hold
-vcontrol control 0 pwl(0 0 20u 0 20.001u {precharge_high} 21.667u {precharge_high} 21.668u 0
-+ 23.333u 0 23.334u {precharge_high} 25u {precharge_high} 25.001u 0)
+* two pre-charges, the second judged after a 2.4 us hold
+vcontrol control 0 pwl(0 0 1u 0 1.001u {precharge_high} 2.667u {precharge_high} 2.668u 0
++ 4.333u 0 4.334u {precharge_high} 6u {precharge_high} 6.001u 0)
 
 * bench current into the bus to weigh its capacitance, off until the last run
-ibus 0 vcap pulse(0 {bus_current} 21u 1n 1n 100n 2)
+ibus 0 vcap pulse(0 {bus_current} 1u 1n 1n 100n 2)
 .csparam vref_c={vref}
 .option klu
 
@@ -21,9 +23,9 @@ set num_threads=1
 set xtrtol=7
 save v(vcap) v(pre_done) v(precharge) v(pre_l)
 
-tran 10n 27.6u 0 0.5n
+tran 10n 8.6u 0 0.5n
 meas tran start_low when v(precharge)=0.6 rise=2
-meas tran done_low when v(pre_done)=0.6 rise=1 from=23.4u
+meas tran done_low when v(pre_done)=0.6 rise=1 from=4.4u
 meas tran phase_one_end when v(pre_l)=0.5 fall=1 from=$&start_low
 meas tran v_phase_one find v(vcap) at=$&phase_one_end
 set ratio_tc_low = $&v_phase_one
@@ -35,8 +37,8 @@ set v_low_v = $&v_low
 
 alterparam step=25m
 reset
-tran 10n 27.6u 0 0.5n
-meas tran done_high when v(pre_done)=0.6 rise=1 from=23.4u
+tran 10n 8.6u 0 0.5n
+meas tran done_high when v(pre_done)=0.6 rise=1 from=4.4u
 let read_high = done_high + 2.4u
 meas tran v_high find v(vcap) at=$&read_high
 set v_high_v = $&v_high
@@ -46,9 +48,9 @@ alterparam step=0
 alterparam precharge_high=0
 alterparam bus_current=1u
 reset
-tran 10n 21.3u 0 0.5n
-meas tran v_before find v(vcap) at=20.99u
-meas tran v_after find v(vcap) at=21.2u
+tran 10n 1.3u 0 0.5n
+meas tran v_before find v(vcap) at=0.99u
+meas tran v_after find v(vcap) at=1.2u
 
 let cap_ff = 1e-6 * 101e-9 / (v_after - v_before) * 1e15
 let q_low_fc = cap_ff * $v_low_v

@@ -126,8 +126,8 @@ Findings of the review of the first landing and of the revised DAC plan
      - A whole-converter run cost about 350 CPU s a clk period with tight tolerances, so no run finished in CI.
      - serious
      - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a 1 ns logic tick and a three-period start-up wait taken from the startup bench. The comparator latch, its output latch, its delay detector, the detector output and the pretimer latches are loaded so that every self-timed edge outlasts the 0.8 ns step limit and is seen by the step control.
-     - adc_dc runs in CI at every corner and sample that it is locked for, at about 37 CPU s a clk period (813 to 838 s a run), and adc_sine runs in CI (1652 s), both in the clean-clone CI run on commit 75ea4a2.
-     - partly fixed, over budget, listed
+     - adc_dc runs in CI at every corner and sample that it is locked for, at about 37 CPU s a clk period (813 to 838 s a run), and adc_sine runs in CI (1652 s), both in the clean-clone CI run on commit 75ea4a2. A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs (the attempts file of simulation_cost).
+     - partly fixed, over budget, three attempts recorded, listed
    * - 12
      - Bridges with two thresholds counted an edge twice, so conversions ended after 6 of 11 decisions.
      - serious
@@ -144,14 +144,14 @@ Findings of the review of the first landing and of the revised DAC plan
      - The small DAC bits were heavy by their switches' diffusion, about 2 LSB of DNL at each bit-4 carry.
      - serious
      - Connect switches scaled with the bit, bits 4 to 0 and the half bit trimmed net of their switches.
-     - dac_steps (make blocks) gives bit_error_lsb 0.047, 0.191 and 0.218 at typ, slow_cold and fast_hot, run with method gear, reltol 1e-4 and chgtol 1e-16 before the step limit was found. Not yet rerun, and not in CI.
+     - dac_steps (make blocks) gave bit_error_lsb 0.047, 0.191 and 0.218 at typ, slow_cold and fast_hot, run with method gear, reltol 1e-4 and chgtol 1e-16 before the step limit was found. On the committed circuit at default tolerances it stops with 'timestep too small' at its first sampling edge, 3.333 us into the supply ramp, at typ and at every crossing. Not in CI.
      - fixed on the schematic, bench outside CI
    * - 15
      - The empty-side connect switches held xp and xn off a grounded plate with one NMOS at zero gate drive.
      - serious
      - The empty-side NMOS is a stacked pair.
-     - No droop bench of the sampled nodes exists yet, so it stands in signoff/pending.
-     - fixed in the circuit, not measured
+     - sampled_droop (make blocks) holds xp and xn through the sampler with every bit waiting for 1.4 us. It gives 1.41, 0.058 and 0.004 LSB at fast_hot, typ and slow_cold (signoff sim at each corner), against 0.1 LSB. A waiting bit's empty plate is grounded, so its off empty-side stack still leaks about a third of a single device.
+     - measured, missed at fast_hot, listed
    * - 16
      - Phase one fell short at slow_cold, with the IchL mirror shorter than the reference.
      - serious
@@ -186,8 +186,8 @@ Findings of the review of the first landing and of the revised DAC plan
      - The first evaluation took 27.5 mV from xp at 0.8 V.
      - serious
      - Not yet mended. comparator_block reads the change of the held difference at five inputs (about 21 mV at plus and minus 0.45 V at typ, 4.7 to 5.7% of the input, comparator_block before the latch was slowed), mostly a gain error that calibration removes.
-     - comparator_block kickback lines, adc_sine's SNDR. The nonlinear rest in LSB is not yet printed.
-     - open, listed
+     - comparator_block reads the kick kept until the second evaluation at five evenly spaced inputs and prints its distance from a straight line. It is 0.025, 0.004 and 0.142 LSB at typ, slow_cold and fast_hot (signoff sim at each corner), against 0.1 LSB, with a straight part of -0.08, -0.01 and -0.38% of the input. The nodes are held on ideal switches and 2.2 pF rather than through the sampler.
+     - open at fast_hot, listed
    * - 22
      - The bus lost charge as the bits left it.
      - serious
@@ -209,7 +209,7 @@ Findings of the review of the first landing and of the revised DAC plan
    * - 25
      - A smaller comparator pair misses the trim range or the noise budget.
      - serious
-     - The pair keeps its area and the trim unit grew. The trim reaches -4.94 to +4.49 mV at slow_cold against about 5.4 mV of 3 sigma offset.
+     - The pair keeps its area and the trim unit grew. The trim reaches -4.63 to +4.37 mV at slow_cold (comparator_block on the slowed latch) and -4.75 to +4.47 mV at the ss_fast_passives crossing, against about 5.4 mV of 3 sigma offset.
      - comparator_block and comparator_noise (make blocks), dc_levels_mismatch.
      - open, listed
    * - 26

@@ -1,0 +1,252 @@
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+root = Path(__file__).resolve().parent.parent
+build = root / "build" / "layout"
+
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+VIA3, METAL4, TOPMETAL1 = (49, 0), (50, 0), (126, 0)
+TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
+
+# one kit pcell per call, in the kit's python
+PCELL = """
+import os, sys
+base = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [base, base + "/pycell4klayout-api/source/python"]
+import klayout.db as db
+import sg13g2_pycell_lib
+kind, params, name, path = sys.argv[1], eval(sys.argv[2]), sys.argv[3], sys.argv[4]
+layout = db.Layout()
+top = layout.create_cell(name)
+top.insert(db.CellInstArray(layout.create_cell(kind, "SG13_dev", params).cell_index(), db.Trans()))
+top.flatten(True)
+layout.write(path)
+"""
+
+library = gdstk.Library("slosar")
+pcells = {}
+
+
+def pcell(kind, **params):
+    name = kind + "".join(f"_{key}{value}" for key, value in params.items()).replace(".", "p")
+    if name not in pcells:
+        path = build / "pcells" / f"{name}.gds"
+        if not path.exists():
+            # The kit's library writes its preprocessed modules under fixed names in TMPDIR, so give it a folder of its own.
+            path.parent.mkdir(parents=True, exist_ok=True)
+            (build / "tmp").mkdir(exist_ok=True)
+            environment = os.environ | {"TMPDIR": str(build / "tmp")}
+            values = {key: f"{value}u" if isinstance(value, float) else value for key, value in params.items()}
+            subprocess.run([os.environ["PYTHON_EXE"], "-c", PCELL, kind, repr(values), name, str(path)],
+                           env=environment, check=True)
+        pcells[name] = gdstk.read_gds(path).cells[0]
+        library.add(pcells[name])
+    return pcells[name]
+
+
+def schematic(name):
+    devices = {}
+    for line in (root / "circuits" / f"{name}.sp").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            size = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words if "=" in word)
+                    if key in ("w", "l", "ng")}
+            devices[words[0]] = (nets[:-1], nets[-1], size)
+    return devices
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (round(value / 0.005) * 0.005 for value in (x0, y0, x1, y1))
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), layer=layer[0], datatype=layer[1]))
+
+
+def contacts(cell, x0, x1, y):
+    x0, x1 = x0 + 0.1, x1 - 0.1
+    count = int((x1 - x0 - 0.16) // 0.36) + 1
+    start = round(((x0 + x1) / 2 - (count - 1) * 0.18) / 0.005) * 0.005
+    for n in range(count):
+        box(cell, CONT, start + 0.36 * n - 0.08, y - 0.08, start + 0.36 * n + 0.08, y + 0.08)
+
+
+def shapes(device, layer):
+    return [polygon.bounding_box() for polygon in device.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+def detector():
+    cell = library.new_cell("detector")
+    devices = schematic("detector")
+
+    # rows and channel
+    nmos_top, pmos_bottom = 3.0, 9.42
+    tracks = ["cross", "out2", "prec_b", "prec", "drive", "casc", "out1", "vref", "tail", "vcap", "bias_p", "idet"]
+    track_y = {net: 3.9 + 0.42 * n for n, net in enumerate(tracks)}
+    tail_tap_y = pmos_bottom + 2.5 + 0.6
+    tap_y = tail_tap_y + 0.8
+    gap = 0.5
+
+    pins, links, rails = [], {}, {}
+
+    def place(x, kind, w, l, ng, columns, gates, row, up):
+        device = pcell(kind, w=w, l=l, ng=ng)
+        activ = shapes(device, ACTIV)
+        left, bottom = min(b[0][0] for b in activ), min(b[0][1] for b in activ)
+        right, top = max(b[1][0] for b in activ), max(b[1][1] for b in activ)
+        y = pmos_bottom - bottom if row == "p" else nmos_top - top
+        cell.add(gdstk.Reference(device, (x - left, y)))
+        sign = 1 if row == "p" else -1
+        edge = pmos_bottom if row == "p" else nmos_top
+        metal = sorted({(round(b[0][0], 3), round(b[0][1], 3), round(b[1][0], 3), round(b[1][1], 3)) for b in shapes(device, METAL1)})
+        poly = sorted({(round(b[0][0], 3), round(b[1][0], 3)) for b in shapes(device, POLY)})
+        assert len(metal) == len(columns) and len(poly) == len(gates), (kind, w, l, ng)
+        for (x0, y0, x1, y1), net in zip(metal, columns):
+            centre = x - left + (x0 + x1) / 2
+            far = y + (y1 if row == "p" else y0)
+            if net == up:
+                rails.setdefault(net, []).append((centre, far))
+            if net in track_y:
+                pins.append((net, centre, edge + sign * 0.145, row))
+                box(cell, METAL1, centre - 0.105, edge, centre + 0.105, edge + sign * 0.45)
+            elif net != up:
+                links.setdefault(net, []).append((centre, edge + sign * 0.25, row))
+        runs = {}
+        for (x0, x1), net in zip(poly, gates):
+            runs.setdefault(net, []).append((x - left + x0, x - left + x1))
+        for net, fingers in runs.items():
+            for x0, x1 in fingers:
+                box(cell, POLY, x0, edge, x1, edge - sign * 0.45)
+            if len(fingers) > 1:
+                box(cell, POLY, fingers[0][0], edge - sign * 0.15, fingers[-1][1], edge - sign * 0.45)
+            centre = sum(fingers[len(fingers) // 2]) / 2
+            box(cell, CONT, centre - 0.08, edge - sign * 0.22, centre + 0.08, edge - sign * 0.38)
+            box(cell, METAL1, centre - 0.155, edge - sign * 0.145, centre + 0.155, edge - sign * 0.455)
+            if net in track_y:
+                pins.append((net, centre, edge - sign * 0.30, row))
+            else:
+                links.setdefault(net, []).append((centre, edge - sign * 0.30, "gate"))
+        return x - left + right
+
+    def row(names, x, kind, up):
+        last = None
+        for name in names:
+            abut, flip = name.startswith("+"), name.startswith("~")
+            nets, model, size = devices[name.lstrip("+~")]
+            drain, gate, source, _ = nets
+            ng = int(size.get("ng", 1))
+            columns = [source if n % 2 == 0 else drain for n in range(ng + 1)]
+            if flip or (abut and columns[0] != last):
+                columns = columns[::-1]
+            assert not abut or columns[0] == last, name
+            x = x - 0.30 if abut else x + gap
+            x = place(x, kind, size["w"], size["l"], ng, columns, [gate] * ng, kind[0], up)
+            last = columns[-1]
+        return x
+
+    # bias and tail source on vdd
+    start = 0.8
+    bias_right = row(["xprec_p", "xbias_off", "xbias_on", "xdiode", "xcasc_src", "xtail"], start - gap, "pmos", "vdd")
+
+    # input pair in common centroid, on a well of its own
+    # The tail well reaches 1.5 um past the pair on each side, so that both halves see the same well edge.
+    well_left = bias_right + 0.31 + 1.8
+    pair = well_left + 1.5
+    size = devices["xin_cap"][2]
+    assert devices["xin_ref"][2] == size
+    pair_right = place(pair, "pmos", size["w"], size["l"], 2, ["drive", "tail", "out1"], ["vcap", "vref"], "p", "tail")
+    pair_right = place(pair_right + gap, "pmos", size["w"], size["l"], 2, ["out1", "tail", "drive"], ["vref", "vcap"], "p", "tail")
+    well_right = pair_right + 1.5
+
+    # second stage and output on vdd
+    logic = well_right + 1.8 + 0.31
+    logic_right = row(["xload", "xhold2", "xnor_p1", "+xnor_p2"], logic - gap, "pmos", "vdd")
+
+    # nmos on vss, each part under its pmos
+    row(["xprec_n", "~xcasc_top", "+xcasc_bot"], start - gap, "nmos", "vss")
+    stage = ["xtail_off", "xhold1", "xdrive_off", "~xcasc_d", "~xmirror_d", "+xmirror_o", "xcasc_o"]
+    row(stage, (pair + pair_right) / 2 - 7.0 - gap, "nmos", "vss")
+    output = row(["xgain", "xnor_n1", "+xnor_n2"], logic - gap, "nmos", "vss")
+    stack = max(output, logic_right) + 0.85
+    right = stack + 0.85
+
+    # local wires in metal1
+    for net, ends in links.items():
+        gates = [end for end in ends if end[2] == "gate"]
+        columns = [end for end in ends if end[2] != "gate"]
+        if len(columns) > 1 and columns[0][0] != columns[-1][0]:
+            box(cell, METAL1, columns[0][0], columns[0][1] - 0.15, columns[-1][0], columns[0][1] + 0.15)
+        for x, y, _ in gates:
+            near = min(columns, key=lambda end: abs(end[0] - x))[0]
+            box(cell, METAL1, near - 0.08, nmos_top - 0.1, near + 0.08, y + 0.155)
+            box(cell, METAL1, near - 0.08, y - 0.155, x, y + 0.155)
+
+    # tracks on metal3, nmos stubs on metal2 and pmos stubs on metal4, so that the two rows never meet
+    for net, x, y, side in pins:
+        end = track_y[net]
+        vias = [VIA1, VIA2, VIA3] if side == "p" else [VIA1]
+        for layer in vias:
+            box(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if side == "p":
+            box(cell, METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.575)
+            box(cell, METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.575)
+        box(cell, METAL4 if side == "p" else METAL2, x - 0.1, y + (0.145 if side == "p" else -0.145),
+            x + 0.1, end - (0.145 if side == "p" else -0.145))
+        box(cell, VIA3 if side == "p" else VIA2, x - 0.095, end - 0.095, x + 0.095, end + 0.095)
+    stack = logic + 0.85
+    ends = {net: [x for other, x, _, _ in pins if other == net] for net in tracks}
+    ends["cross"].append(stack)
+    for net in ("prec", "idet"):
+        ends[net].append(0.145)
+    for net, y in track_y.items():
+        box(cell, METAL3, min(ends[net]) - 0.145, y - 0.1, max(ends[net]) + 0.145, y + 0.1)
+    for net in ("prec", "idet"):
+        cell.add(gdstk.Label(net, (0.2, track_y[net]), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+    for net in ("vcap", "vref", "cross"):
+        cell.add(gdstk.Label(net, (max(ends[net]), track_y[net]), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+
+    # substrate tie and vss rail
+    box(cell, METAL1, 0, 0, right, 0.6)
+    box(cell, ACTIV, 0.3, 0.12, right - 0.3, 0.48)
+    box(cell, PSD, 0.2, 0.02, right - 0.2, 0.58)
+    contacts(cell, 0.3, right - 0.3, 0.3)
+    for x, far in rails["vss"]:
+        box(cell, METAL1, x - 0.08, 0.3, x + 0.08, far)
+    cell.add(gdstk.Label("vss", (0.3, 0.3), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
+
+    # well ties and rails, the vdd rail passing over the tail well
+    box(cell, METAL1, 0, tap_y - 0.12, right, tap_y + 0.48)
+    wells = (("vdd", 0, start, bias_right, 2.0, tap_y), ("tail", well_left, pair, pair_right, 2.5, tail_tap_y),
+             ("vdd", logic - 0.31, logic, logic_right, 2.0, tap_y))
+    for net, x0, first, last, height, y in wells:
+        x1 = last + 0.31 if net == "vdd" else well_right
+        box(cell, METAL1, x0 + 0.3, y - 0.12, x1 - 0.3, y + 0.48)
+        box(cell, ACTIV, x0 + 0.3, y, x1 - 0.3, y + 0.36)
+        contacts(cell, x0 + 0.3, x1 - 0.3, y + 0.18)
+        box(cell, NWELL, x0, pmos_bottom - 0.31, x1, y + 0.66)
+        box(cell, PSD, first - 0.18, pmos_bottom - 0.3, last + 0.18, pmos_bottom + height + 0.3)
+    for net, y in (("vdd", tap_y), ("tail", tail_tap_y)):
+        for x, far in rails[net]:
+            box(cell, METAL1, x - 0.08, far, x + 0.08, y + 0.18)
+    cell.add(gdstk.Label("vdd", (0.6, tap_y + 0.18), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
+
+    # cross capacitor over the output nmos, top plate down to metal3 at the end of its track
+    capacitor = devices["xcross_cap"][2]
+    plate = pcell("cmim", w=capacitor["w"], l=capacitor["l"])
+    via_top = pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    via_bottom = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    cell.add(gdstk.Reference(via_top, (stack, track_y["cross"] - 0.5)))
+    box(cell, METAL3, stack - 0.35, track_y["cross"] - 0.5, stack + 0.35, track_y["cross"] + 0.1)
+    origin = (stack - 1.25 - 4.2, 0.6)
+    cell.add(gdstk.Reference(plate, origin))
+    cell.add(gdstk.Reference(via_bottom, (origin[0] + 1.8, 0.31)))
+    box(cell, TOPMETAL1, origin[0] + 0.54, track_y["cross"] - 1.32, stack + 0.82, track_y["cross"] + 0.32)
+    return cell
+
+
+if __name__ == "__main__":
+    build.mkdir(parents=True, exist_ok=True)
+    detector()
+    library.write_gds(build / "detector.gds")

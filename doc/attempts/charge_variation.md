@@ -15,3 +15,5 @@ Attempt 2 went at the switch-off kick on vcap. In the first cut the detector's t
 Attempt 3 tested whether the supply moves the overshoot through the gate delays between the trip and the IchS switch. Ending phase two at the crossing lowered the held bus by about 0.5 mV at slow_cold, as expected of a shorter td, but the difference between the supply steps grew to 0.621 LSB charge there while fast_hot fell to 0.065. The gate delays are therefore not the main supply-dependent term, and the change was not kept. The figures of attempts 2 and 3 at each corner differ by more than their designs explain, so the next attempt should first measure how much of a 0.3 mV difference on vcap comes from the simulator, for example by repeating a run with a different maximum step.
 
 The DAC was then reworked for the whole converter (one lumped instance a half bit, one switch set a bit with an NMOS-only charged side and bus dummies), which is no attempt at this row. With it, precharge_step at a 0.5 ns maximum step gives 0.283, 2.519 and 0.038 LSB charge at typ, slow_cold and fast_hot (signoff run of this landing before CI). At slow_cold the held bus ends 2.5 mV (low step) and 1.0 mV (high step) below vref after the hold, and phase one ends at 0.926 of vref, at the ceiling of its budget, so the next attempt starts from that droop and from a shorter Tc.
+
+precharge_step now starts from the operating point at its supply, with the first pre-charge at 1 us instead of 20 us after a 1 ns ramp, which cut its run from about 11.6 minutes to about 3.5 in CI. At a 0.5 ns maximum step it gives 0.179, 2.259 and 0.009 LSB charge at typ, slow_cold and fast_hot (signoff sim at each corner, scratch clone), against 0.196, 2.180 and 0.126 before. The figure is sensitive to the run itself: the same bench gave 0.183 at typ with its pre-charges 10 us after the ramp, 0.258 with them 0.5 us earlier than now, and 0.270 with a 1 ns maximum step, so differences of about 0.08 LSB charge between runs are not a change of the design. slow_cold is missed by far more than that.

@@ -1,0 +1,43 @@
+# Crossing runs
+
+The locked corners pair the slow process with the low supply and cold, and the fast process with the high supply and heat. The ranges also allow the other pairings, so each block's shortest bench was run once at four more corners, outside CI, with `make crossings` (benches/crossings.toml, `signoff sim` on the schematic, no mismatch).
+
+| corner | process | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_high_cold | ss | 1.32 V | 0 C | wcs |
+| ff_low_hot | ff | 1.08 V | 70 C | bcs |
+| ss_fast_passives | ss | 1.08 V | 0 C | bcs |
+| ff_slow_passives | ff | 1.32 V | 70 C | wcs |
+
+## Results
+
+| block | bench | figure | ss_high_cold | ff_low_hot | ss_fast_passives | ff_slow_passives | budget or limit |
+|---|---|---|---|---|---|---|---|
+| bias | startup | t_settle_us | 9.49 | 7.57 | 10.0 | 7.03 | at most 20 (startup row) |
+| bias | startup | t_settle_fine_us | 14.6 | 14.2 | 14.9 | 14.9 | |
+| bias | startup | ichs_na | 270 | 426 | 330 | 347 | |
+| bias | bias_loop | peak_db | -9.44 | -9.44 | -9.30 | -9.59 | at most -3 (bias_stability row) |
+| comparator | comparator_block | trim range, mV | -5.43 to +5.03 | -7.08 to +6.55 | -4.75 to +4.47 | -7.54 to +6.94 | about 5.4 mV of 3 sigma offset |
+| comparator | comparator_block | trim_step_mv | 0.165 | 0.215 | 0.146 | 0.228 | |
+| comparator | comparator_block | t_decide_ns | 12.2 | 10.5 | 13.7 | 10.0 | |
+| comparator | comparator_block | t_cycle_ns | 101 | 113 | 125 | 95 | |
+| comparator | comparator_block | eleventh ready, ns | 1055 | 1177 | 1298 | 990 | within the 1450 ns enable |
+| comparator | comparator_block | supply_ua | 3.10 | 2.95 | 2.17 | 4.27 | |
+| comparator | comparator_block | kick_nonlinear_lsb | 0.024 | 0.049 | 0.007 | 0.081 | |
+| detector, pretimer | precharge_block | t_done_ns | 538 | 915 | 913 | 537 | at most 1500 (precharge_time row) |
+| detector, pretimer | precharge_block | ratio_tc | 0.907 | 0.756 | 0.767 | 0.900 | |
+| detector, pretimer | precharge_block | phase one with the corner's DAC | 0.825 | 0.840 | 0.852 | 0.818 | 0.65 to 0.92 |
+| detector, pretimer | precharge_block | td_ns | 36.3 | 31.0 | 46.5 | 25.6 | |
+| sampler | sampled_droop | droop_lsb | 0.006 | 1.37 | 0.005 | 1.17 | 0.1 LSB |
+| dac | dac_steps | | stopped | stopped | stopped | stopped | |
+
+## What the runs show
+
+The bias starts and its loop stays stable at every crossing. The comparator decides and cycles within its enable at every crossing, and its kept kickback stays under 0.1 LSB away from a straight line.
+
+precharge_block takes the DAC's capacitance change from the supply (1.1 below 1.1 V, 0.9 above 1.3 V), which holds only at the locked corners. The row "phase one with the corner's DAC" therefore divides ratio_tc by the capacitance factor of each crossing's own passives (1.1 for wcs, 0.9 for bcs). It stays inside its budget at every crossing.
+
+Three findings stand in signoff/pending rather than here.
+- The comparator's trim reaches only -4.75 to +4.47 mV at ss_fast_passives, as at slow_cold (comparator_trim_range).
+- The sampled nodes droop by 1.37 and 1.17 LSB at the two fast crossings, as by 1.41 at fast_hot, through the empty-side connect switches of the waiting DAC bits (sampled_node_droop).
+- dac_steps stops with 'timestep too small' at 3.333 us, the first sampling edge during its supply ramp, at every crossing and also at typ, so the DAC has no crossing figure (dac_steps_ci).
