@@ -1,8 +1,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/slosar.toml
+# Block configurations run beside the converter's at low priority, so that they take the
+# cores that its last whole-converter run leaves idle.
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
 
-.PHONY: all rtl sizing sim test pytest signoff pending clean blocks crossings
+.PHONY: all rtl layout layout_plot sizing sim test pytest signoff pending clean blocks crossings
 
 all: rtl
 
@@ -11,6 +15,14 @@ rtl: build/rtl/cosim.vvp
 build/rtl/cosim.vvp: $(RTL) rtl/cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL) rtl/cosim.sv
+
+layout: build/layout/detector.gds
+
+build/layout/detector.gds: layout/core.py circuits/detector.sp
+	$(PYTHON) layout/core.py
+
+layout_plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py
 
 sizing:
 	$(PYTHON) sizing/tables.py --out build/sizing
@@ -21,12 +33,18 @@ sim: rtl
 pytest: rtl sizing
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF FAIL' && status=1; \
-		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF ERROR' && status=1; \
+	@for config in $(BLOCK_CONFIGS); do \
+		nice -n 10 signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	signoff run $(MAIN_CONFIG) | tee build/signoff-$$(basename $(MAIN_CONFIG) .toml).log; \
+	wait; \
+	status=0; for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		[ $$config = $(MAIN_CONFIG) ] || cat $$log; \
+		tail -n 1 $$log | grep -q '^SIGNOFF' || status=1; \
+		tail -n 1 $$log | grep -q -E '^SIGNOFF (FAIL|ERROR)' && status=1; \
 	done; exit $$status
 
 pending:

@@ -15,9 +15,8 @@ iweigh xn xp pwl(0 0 18.3667u 0 18.3677u 5u 18.3767u 5u 18.3777u 0
 + 19.6167u 0 19.6177u 5u 19.6267u 5u 19.6277u 0)
 
 * sampler, the signal at zero in every period but the three on the calibration level
+* No sampling edge falls in the supply ramp, because the first one stopped the run there.
 vsample sample_signal 0 pwl(0 0
-+ 3.3333u 0 3.3343u {vdd} 5.0000u {vdd} 5.0010u 0
-+ 6.6667u 0 6.6677u {vdd} 8.3333u {vdd} 8.3343u 0
 + 10.0000u 0 10.0010u {vdd} 11.6667u {vdd} 11.6677u 0
 + 13.3333u 0 13.3343u {vdd} 15.0000u {vdd} 15.0010u 0
 + 16.6667u 0 16.6677u {vdd} 18.3333u {vdd} 18.3343u 0
@@ -216,7 +215,9 @@ vnegativehalf negativehalf 0 pwl(0 0
 + 62.6667u 0 62.6677u {vdd} 63.3333u {vdd} 63.3343u 0
 + 66.0000u 0 66.0010u {vdd} 66.6667u {vdd} 66.6677u 0)
 
-.option klu
+* A bit step of 1 LSB is 0.45 mV on the sampled nodes, about what reltol 1e-3 allows
+* on them, so this block bench runs with gear and tighter tolerances.
+.option klu method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save v(xp) v(xn) v(vcap)

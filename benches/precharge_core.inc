@@ -16,7 +16,11 @@ xcontrol_p2 precharge control_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.
 * The sampler tracks the input common mode while precharge is high and holds xp and xn
 * after it, because floating sampled nodes near 0 V would let the off connect switches
 * drain the bus.
-xsampler vdd 0 input_p input_n input_p input_n xp xn precharge 0 0 0 sampler
+xsampler vdd 0 input_p input_n input_p input_n xp xn precharge settle 0 0 sampler
+
+* The calibration switches also track the common mode for the first 0.4 us, so
+* that xp and xn have a path at an operating point taken at the full supply.
+vsettle settle 0 pwl(0 {vdd} 0.4u {vdd} 0.401u 0)
 vcommon common 0 0.55
 rinput_p common input_p 1k
 rinput_n common input_n 1k

@@ -144,7 +144,7 @@ Findings of the review of the first landing and of the revised DAC plan
      - The small DAC bits were heavy by their switches' diffusion, about 2 LSB of DNL at each bit-4 carry.
      - serious
      - Connect switches scaled with the bit, bits 4 to 0 and the half bit trimmed net of their switches.
-     - dac_steps (make blocks) gave bit_error_lsb 0.047, 0.191 and 0.218 at typ, slow_cold and fast_hot, run with method gear, reltol 1e-4 and chgtol 1e-16 before the step limit was found. On the committed circuit at default tolerances it stops with 'timestep too small' at its first sampling edge, 3.333 us into the supply ramp, at typ and at every crossing. Not in CI.
+     - dac_steps (make blocks, with method gear, reltol 1e-4 and chgtol 1e-16 in the deck, since 1 LSB is 0.45 mV on the sampled nodes) gives bit_error_lsb 0.173, 0.206 and 0.282 at typ, slow_cold and fast_hot (signoff sim at each corner). Not in CI.
      - fixed on the schematic, bench outside CI
    * - 15
      - The empty-side connect switches held xp and xn off a grounded plate with one NMOS at zero gate drive.
@@ -198,7 +198,7 @@ Findings of the review of the first landing and of the revised DAC plan
      - Off PMOS switches coupled the supply onto held plates.
      - serious
      - NMOS only on the charged side, so no PMOS drain touches the bus or a waiting plate.
-     - dac_steps prints supply_lsb for 25 mV between the trip and the first connection (-0.091, 0.002 and 0.125 LSB at typ, slow_cold and fast_hot, same run as finding 14).
+     - dac_steps prints supply_lsb for 25 mV between the trip and the first connection (-0.109, -0.0004 and 0.103 LSB at typ, slow_cold and fast_hot, same runs as finding 14).
      - fixed on the schematic, bench outside CI
    * - 24
      - Releasing every bit at once trades one error for a larger one.

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 from pathlib import Path
@@ -14,15 +15,16 @@ TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
 
 # one kit pcell per call, in the kit's python
 PCELL = """
-import os, sys
+import json, os, sys
 base = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [base, base + "/pycell4klayout-api/source/python"]
-import klayout.db as db
+import klayout.db
 import sg13g2_pycell_lib
-kind, params, name, path = sys.argv[1], eval(sys.argv[2]), sys.argv[3], sys.argv[4]
-layout = db.Layout()
+kind, params, name, path = sys.argv[1], json.loads(sys.argv[2]), sys.argv[3], sys.argv[4]
+layout = klayout.db.Layout()
 top = layout.create_cell(name)
-top.insert(db.CellInstArray(layout.create_cell(kind, "SG13_dev", params).cell_index(), db.Trans()))
+device = layout.create_cell(kind, "SG13_dev", params)
+top.insert(klayout.db.CellInstArray(device.cell_index(), klayout.db.Trans()))
 top.flatten(True)
 layout.write(path)
 """
@@ -36,12 +38,13 @@ def pcell(kind, **params):
     if name not in pcells:
         path = build / "pcells" / f"{name}.gds"
         if not path.exists():
-            # The kit's library writes its preprocessed modules under fixed names in TMPDIR, so give it a folder of its own.
+            # Give the kit's library a TMPDIR of its own, since it writes its preprocessed modules there
+            # under fixed names.
             path.parent.mkdir(parents=True, exist_ok=True)
             (build / "tmp").mkdir(exist_ok=True)
             environment = os.environ | {"TMPDIR": str(build / "tmp")}
             values = {key: f"{value}u" if isinstance(value, float) else value for key, value in params.items()}
-            subprocess.run([os.environ["PYTHON_EXE"], "-c", PCELL, kind, repr(values), name, str(path)],
+            subprocess.run([os.environ["PYTHON_EXE"], "-c", PCELL, kind, json.dumps(values), name, str(path)],
                            env=environment, check=True)
         pcells[name] = gdstk.read_gds(path).cells[0]
         library.add(pcells[name])
@@ -81,38 +84,40 @@ def detector():
     cell = library.new_cell("detector")
     devices = schematic("detector")
 
-    # rows and channel
-    nmos_top, pmos_bottom = 3.0, 9.42
+    # rows and channel, tracks from the nmos row up
     tracks = ["cross", "out2", "prec_b", "prec", "drive", "casc", "out1", "vref", "tail", "vcap", "bias_p", "idet"]
-    track_y = {net: 3.9 + 0.42 * n for n, net in enumerate(tracks)}
+    nmos_top = 3.0
+    track_y = {net: nmos_top + 0.9 + 0.42 * n for n, net in enumerate(tracks)}
+    pmos_bottom = track_y[tracks[-1]] + 0.9
     tail_tap_y = pmos_bottom + 2.5 + 0.6
     tap_y = tail_tap_y + 0.8
     gap = 0.5
 
     pins, links, rails = [], {}, {}
 
-    def place(x, kind, w, l, ng, columns, gates, row, up):
+    def place(x, kind, w, l, ng, columns, gates, side, up):
         device = pcell(kind, w=w, l=l, ng=ng)
         activ = shapes(device, ACTIV)
-        left, bottom = min(b[0][0] for b in activ), min(b[0][1] for b in activ)
-        right, top = max(b[1][0] for b in activ), max(b[1][1] for b in activ)
-        y = pmos_bottom - bottom if row == "p" else nmos_top - top
+        left, bottom = min(low[0] for low, _ in activ), min(low[1] for low, _ in activ)
+        right, top = max(high[0] for _, high in activ), max(high[1] for _, high in activ)
+        y = pmos_bottom - bottom if side == "p" else nmos_top - top
         cell.add(gdstk.Reference(device, (x - left, y)))
-        sign = 1 if row == "p" else -1
-        edge = pmos_bottom if row == "p" else nmos_top
-        metal = sorted({(round(b[0][0], 3), round(b[0][1], 3), round(b[1][0], 3), round(b[1][1], 3)) for b in shapes(device, METAL1)})
-        poly = sorted({(round(b[0][0], 3), round(b[1][0], 3)) for b in shapes(device, POLY)})
+        sign = 1 if side == "p" else -1
+        edge = pmos_bottom if side == "p" else nmos_top
+        metal = sorted({tuple(round(value, 3) for value in (*low, *high)) for low, high in shapes(device, METAL1)})
+        poly = sorted({(round(low[0], 3), round(high[0], 3)) for low, high in shapes(device, POLY)})
         assert len(metal) == len(columns) and len(poly) == len(gates), (kind, w, l, ng)
         for (x0, y0, x1, y1), net in zip(metal, columns):
             centre = x - left + (x0 + x1) / 2
-            far = y + (y1 if row == "p" else y0)
+            far = y + (y1 if side == "p" else y0)
             if net == up:
                 rails.setdefault(net, []).append((centre, far))
             if net in track_y:
-                pins.append((net, centre, edge + sign * 0.145, row))
+                # Make the via pad 0.45 um long, since a 0.3 um finger's column alone is under the metal1 minimum area.
+                pins.append((net, centre, edge + sign * 0.145, side))
                 box(cell, METAL1, centre - 0.105, edge, centre + 0.105, edge + sign * 0.45)
             elif net != up:
-                links.setdefault(net, []).append((centre, edge + sign * 0.25, row))
+                links.setdefault(net, []).append((centre, edge + sign * 0.25, side))
         runs = {}
         for (x0, x1), net in zip(poly, gates):
             runs.setdefault(net, []).append((x - left + x0, x - left + x1))
@@ -125,7 +130,7 @@ def detector():
             box(cell, CONT, centre - 0.08, edge - sign * 0.22, centre + 0.08, edge - sign * 0.38)
             box(cell, METAL1, centre - 0.155, edge - sign * 0.145, centre + 0.155, edge - sign * 0.455)
             if net in track_y:
-                pins.append((net, centre, edge - sign * 0.30, row))
+                pins.append((net, centre, edge - sign * 0.30, side))
             else:
                 links.setdefault(net, []).append((centre, edge - sign * 0.30, "gate"))
         return x - left + right
@@ -134,7 +139,7 @@ def detector():
         last = None
         for name in names:
             abut, flip = name.startswith("+"), name.startswith("~")
-            nets, model, size = devices[name.lstrip("+~")]
+            nets, _, size = devices[name.lstrip("+~")]
             drain, gate, source, _ = nets
             ng = int(size.get("ng", 1))
             columns = [source if n % 2 == 0 else drain for n in range(ng + 1)]
@@ -151,13 +156,15 @@ def detector():
     bias_right = row(["xprec_p", "xbias_off", "xbias_on", "xdiode", "xcasc_src", "xtail"], start - gap, "pmos", "vdd")
 
     # input pair in common centroid, on a well of its own
-    # The tail well reaches 1.5 um past the pair on each side, so that both halves see the same well edge.
+    # Extend the tail well 1.5 um past the pair, so that its edge moves the threshold of the outer fingers little.
     well_left = bias_right + 0.31 + 1.8
     pair = well_left + 1.5
     size = devices["xin_cap"][2]
     assert devices["xin_ref"][2] == size
-    pair_right = place(pair, "pmos", size["w"], size["l"], 2, ["drive", "tail", "out1"], ["vcap", "vref"], "p", "tail")
-    pair_right = place(pair_right + gap, "pmos", size["w"], size["l"], 2, ["out1", "tail", "drive"], ["vref", "vcap"], "p", "tail")
+    halves = ((["drive", "tail", "out1"], ["vcap", "vref"]), (["out1", "tail", "drive"], ["vref", "vcap"]))
+    pair_right = pair - gap
+    for columns, gates in halves:
+        pair_right = place(pair_right + gap, "pmos", size["w"], size["l"], 2, columns, gates, "p", "tail")
     well_right = pair_right + 1.5
 
     # second stage and output on vdd
@@ -169,10 +176,10 @@ def detector():
     stage = ["xtail_off", "xhold1", "xdrive_off", "~xcasc_d", "~xmirror_d", "+xmirror_o", "xcasc_o"]
     row(stage, (pair + pair_right) / 2 - 7.0 - gap, "nmos", "vss")
     output = row(["xgain", "xnor_n1", "+xnor_n2"], logic - gap, "nmos", "vss")
-    stack = max(output, logic_right) + 0.85
-    right = stack + 0.85
+    stack = output + 0.85
+    right = max(stack + 0.85, logic_right + 0.31)
 
-    # local wires in metal1
+    # local wires in metal1, gate links on the nmos row only
     for net, ends in links.items():
         gates = [end for end in ends if end[2] == "gate"]
         columns = [end for end in ends if end[2] != "gate"]
@@ -183,7 +190,8 @@ def detector():
             box(cell, METAL1, near - 0.08, nmos_top - 0.1, near + 0.08, y + 0.155)
             box(cell, METAL1, near - 0.08, y - 0.155, x, y + 0.155)
 
-    # tracks on metal3, nmos stubs on metal2 and pmos stubs on metal4, so that the two rows never meet
+    # Run nmos stubs on metal2 and pmos stubs on metal4 to the tracks on metal3, so that stubs from
+    # the two rows never meet.
     for net, x, y, side in pins:
         end = track_y[net]
         vias = [VIA1, VIA2, VIA3] if side == "p" else [VIA1]
@@ -195,7 +203,6 @@ def detector():
         box(cell, METAL4 if side == "p" else METAL2, x - 0.1, y + (0.145 if side == "p" else -0.145),
             x + 0.1, end - (0.145 if side == "p" else -0.145))
         box(cell, VIA3 if side == "p" else VIA2, x - 0.095, end - 0.095, x + 0.095, end + 0.095)
-    stack = logic + 0.85
     ends = {net: [x for other, x, _, _ in pins if other == net] for net in tracks}
     ends["cross"].append(stack)
     for net in ("prec", "idet"):

@@ -47,6 +47,7 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, and the phase outputs |
 | adc | circuits/adc.sp | the analog top with estimated wire loads |
 | control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready, start-up wait, trim search, calibration, saturated correction and output register |
+| detector layout | layout/core.py | the detector drawn from IHP's PCells with gdstk, its input pair in common centroid, judged alone by signoff/detector.toml |
 
 ## Ports
 
@@ -68,8 +69,11 @@ On a fresh machine:
     make sim     # adc_sine, the whole converter at typical: prints its codes and SNDR
     make test    # builds from source, runs pytest and signoff run on every configuration in signoff/, prints signoff/pending
     make blocks  # the block benches at one corner (CORNER=typ), outside sign-off
+    make crossings  # the blocks' shortest benches at the four crossing corners, outside sign-off
+    make layout  # draws build/layout/detector.gds
+    make layout_plot  # draws doc/detector_layout.png from it, in the kit's python
 
-The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and gdstk, the kit's Python ($PYTHON_EXE) with KLayout, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took 2334 s (39 minutes, 181 CPU minutes) on a clean clone of commit 75ea4a2, and it ends in SIGNOFF OPEN. That is over the 30 minutes that CI is sized for. Most of that is the adc_sine run, which starts once the pre-charge and adc_dc runs have taken their cores.
 
@@ -81,4 +85,4 @@ An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, cal
 
 ## Documents
 
-doc/datasheet.md is the datasheet, doc/design_review.rst keeps the review table, doc/notes/ holds one note for each design failure met on the way with its cause and fix, and doc/attempts/ records the attempts at a missed row. doc/plots.py draws the datasheet plots from the whole-converter runs of a signoff run (it needs matplotlib, which the project installs only for it).
+doc/datasheet.md is the datasheet, doc/design_review.rst keeps the review table, doc/crossings.md holds the crossing runs, doc/notes/ holds one note for each design failure met on the way with its cause and fix, and doc/attempts/ records the attempts at a missed row. doc/plots.py draws the datasheet plots from the whole-converter runs of a signoff run (it needs matplotlib, which the project installs only for it).

@@ -46,7 +46,7 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, with the logic co-simulated through d_cosim in the whole-converter benches. Each names its bench. Rows judged by signoff come from the clean-clone CI run of `signoff run signoff/slosar.toml`. Block figures marked "block bench" come from the block benches of `make blocks` at the corner named, each run once.
+All figures are from the schematic with estimated wire loads, with the logic co-simulated through d_cosim in the whole-converter benches. Each names its bench. Rows judged by signoff come from the clean-clone CI run of `signoff run signoff/slosar.toml`. Block figures marked "block bench" come from the block benches of `make blocks` at the corner named, each run once with `signoff sim`.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -65,12 +65,14 @@ All figures are from the schematic with estimated wire loads, with the logic co-
 | recovery after the forced late pre-charge | 0 LSB | 1 LSB | 1 LSB | | adc_dc |
 | worst DC level error over four fixed-seed mismatch samples | 1, 1.02, 1, 5 LSB | | | 3 LSB | adc_dc |
 | SNDR, -1 dBFS on bin 13 of 32, 134.2 kHz ripple | 58.87 dB | | | 54 dB | adc_sine |
-| comparator decision, 0.25 mV | 10.9 ns | 15.0 ns | not run | 20 ns | comparator_block (block bench, slowed latch) |
-| comparator, eleventh ready after enable | 1073 ns | not within the 1.45 us enable | not run | | comparator_block (block bench, slowed latch) |
-| comparator trim step | 0.190 mV | 0.142 mV | 0.247 mV | 0.25 mV | comparator_block (block bench, typ and slow_cold with the slowed latch, fast_hot with the first-cut latch) |
+| comparator decision, 0.25 mV | 10.9 ns | 15.0 ns | 9.4 ns | 20 ns | comparator_block (block bench, slowed latch) |
+| comparator, eleventh ready after enable | 1073 ns | not within the 1.45 us enable | 855 ns | | comparator_block (block bench, slowed latch) |
+| comparator trim step | 0.190 mV | 0.142 mV | 0.232 mV | 0.25 mV | comparator_block (block bench, slowed latch) |
+| kick kept until the second evaluation, distance from a straight line | 0.025 LSB | 0.004 LSB | 0.142 LSB | 0.1 LSB | comparator_block (block bench, slowed latch, nodes held on ideal switches) |
+| sampled-node droop over 1.4 us, every bit waiting | 0.058 LSB | 0.004 LSB | 1.41 LSB | 0.1 LSB | sampled_droop (block bench) |
 | comparator input noise, estimated from .noise | 58.7 uV | | | 90 uV | comparator_noise (block bench) |
 | detector input noise, estimated from .noise | 103 uV | not run | not run | 50 uV | detector_noise (block bench) |
-| DAC bit steps, worst deviation from binary | 0.047 LSB | 0.191 LSB | 0.218 LSB | | dac_steps (block bench, gear, reltol 1e-4, chgtol 1e-16) |
+| DAC bit steps, worst deviation from binary | 0.173 LSB | 0.206 LSB | 0.282 LSB | | dac_steps (block bench, gear, reltol 1e-4, chgtol 1e-16) |
 | outputs unknown after reset | 0 | | | 0 | logic |
 
 ## Plots
@@ -81,6 +83,12 @@ Both are drawn by doc/plots.py from the clean-clone CI run on commit 75ea4a2.
 
 ![Code error of the eight DC levels at each corner (adc_dc)](dc_levels.png)
 
+## Layout
+
+The detector is drawn (layout/core.py), 45.79 by 13.98 um, 640 um². The kit's KLayout DRC deck finds nothing in it and its LVS matches the schematic (signoff run of signoff/detector.toml). Its input pair is in common centroid, with the pmos devices in a row over the nmos devices and one metal3 track a net between them. The other blocks are not drawn yet.
+
+![The drawn detector, drawn by doc/layout_plot.py](detector_layout.png)
+
 ## Limitations
 
 - charge_variation misses at slow_cold (2.18 LSB charge against 0.4), and phase one ends at 0.945 of vref there in precharge_step, above its 0.92 ceiling.
@@ -89,6 +97,7 @@ Both are drawn by doc/plots.py from the clean-clone CI run on commit 75ea4a2.
 - Mismatch sample 4 reads every DC level 1 to 5 LSB high, an offset that the calibration leaves, so dc_levels_mismatch misses there.
 - The detector's input noise (103 uV rms at typical, an estimate from .noise) is above its 50 uV budget.
 - The comparator trim reaches -4.63 to +4.37 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws 2.90 uA at typical (about 3.5 uW) against 2.1 uW.
-- The kickback of the comparator's first evaluation is measured but not mended, and its nonlinear part is not yet given in LSB.
-- No bench yet reads the droop of the sampled nodes at fast_hot, and the blocks have not been run at the crossings of the corners.
-- There is no power figure, no real-number model, no drawn core and no flow run of the logic yet.
+- The kick that the comparator's first evaluation leaves on the sampled nodes is 0.142 LSB from a straight line at fast_hot, above the 0.1 LSB that the architecture allows.
+- The sampled nodes droop by 1.41 LSB over 1.4 us at fast_hot with every bit waiting, through the off empty-side connect stacks of the waiting bits, against 0.1 LSB.
+- The blocks' shortest benches were run at four crossings of process, supply, temperature and passives (doc/crossings.md), except the DAC, whose dac_steps bench stops with 'timestep too small' at default tolerances at every corner.
+- There is no power figure, no real-number model and no flow run of the logic yet, and of the pre-charge core only the detector is drawn.
