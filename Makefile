@@ -5,8 +5,9 @@ MAIN_CONFIG := signoff/slosar.toml
 # cores that its last whole-converter run leaves idle.
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
+LAYOUTS := detector
 
-.PHONY: all rtl layout layout_plot sizing sim test pytest signoff pending clean blocks crossings
+.PHONY: all rtl layout layout_plot rules sizing sim test pytest signoff pending clean blocks crossings
 
 all: rtl
 
@@ -20,6 +21,10 @@ layout: build/layout/detector.gds
 
 build/layout/detector.gds: layout/core.py circuits/detector.sp
 	$(PYTHON) layout/core.py
+
+# the project's own measure of two kit rules that the kit's deck checks loosely
+rules: layout
+	@for cell in $(LAYOUTS); do $(PYTHON) layout/rules.py build/layout/$$cell.gds $$cell || exit 1; done
 
 layout_plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py
@@ -51,7 +56,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 clean:
 	rm -rf build

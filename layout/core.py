@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -253,7 +254,234 @@ def detector():
     return cell
 
 
+def bias():
+    cell = library.new_cell("bias")
+    devices = schematic("bias")
+
+    # rows and channel, tracks from the nmos row up
+    # Leave a free slot on each side of a landing track, since the kit's via stack has a 0.61 um metal3 pad.
+    tracks = ["ich", "idet", "itimer", "icomp", "detector_tail", "timer_tail", "comparator_tail", "mirror",
+              "pcascode_tail", "nbias", "ncascode", "ichs_drain", "ichl_drain", "pre_s", "pre_l", "ichs_off",
+              "ichl_off", "ichs_on", "ichl_on", "ichs_source", "ichl_source", "degenerated", None, "start", None,
+              "pbias", None, "pcascode"]
+    nmos_top = 2.4
+    track_y = {net: nmos_top + 0.9 + 0.42 * n for n, net in enumerate(tracks) if net}
+    pmos_bottom = track_y["pcascode"] + 0.9
+    height = 4.0
+    tap_y = pmos_bottom + height + 0.8
+    gap = 0.5
+
+    pins, rails, drawn = set(), {}, {}
+
+    def place(x, kind, size, ng, columns, gate):
+        finger = size["w"] / size.get("ng", 1)
+        device = pcell(kind, w=round(finger * ng, 3), l=size["l"], ng=ng)
+        activ = shapes(device, ACTIV)
+        left, bottom = min(low[0] for low, _ in activ), min(low[1] for low, _ in activ)
+        right, top = max(high[0] for _, high in activ), max(high[1] for _, high in activ)
+        side, rail = ("p", "vdd") if kind == "pmos" else ("n", "vss")
+        sign = 1 if side == "p" else -1
+        edge = pmos_bottom if side == "p" else nmos_top
+        y = edge - bottom if side == "p" else edge - top
+        cell.add(gdstk.Reference(device, (x - left, y)))
+        metal = sorted({tuple(round(value, 3) for value in (*low, *high)) for low, high in shapes(device, METAL1)})
+        poly = sorted({(round(low[0], 3), round(high[0], 3)) for low, high in shapes(device, POLY)})
+        assert len(metal) == len(columns) and len(poly) == ng, (kind, size, ng)
+        for (x0, y0, x1, y1), net in zip(metal, columns):
+            centre = x - left + (x0 + x1) / 2
+            if net == rail:
+                rails.setdefault(net, []).append((centre, y + (y1 if side == "p" else y0)))
+            else:
+                # Make the via pad 0.45 um long, since a narrow finger's column alone is under the metal1 minimum area.
+                pins.add((net, centre, edge + sign * 0.145, side))
+                box(cell, METAL1, centre - 0.105, edge, centre + 0.105, edge + sign * 0.45)
+        fingers = [(x - left + x0, x - left + x1) for x0, x1 in poly]
+        for x0, x1 in fingers:
+            box(cell, POLY, x0, edge, x1, edge - sign * 0.55)
+        centre = sum(fingers[len(fingers) // 2]) / 2
+        end = x - left + right
+        if size["l"] < 0.3:
+            # Take a short gate's contact out past its drain, since its pad and stub would meet the columns' own.
+            centre = end + 0.45
+            end = centre + 0.2
+        box(cell, POLY, min(fingers[0][0], centre - 0.15), edge - sign * 0.25, max(fingers[-1][1], centre + 0.15),
+            edge - sign * 0.55)
+        box(cell, CONT, centre - 0.08, edge - sign * 0.32, centre + 0.08, edge - sign * 0.48)
+        box(cell, METAL1, centre - 0.155, edge - sign * 0.245, centre + 0.155, edge - sign * 0.555)
+        pins.add((gate, centre, edge - sign * 0.40, side))
+        return end
+
+    def part(name, ng, first="s", abut=False):
+        (drain, gate, source, _), _, size = devices[name]
+        gate = "nbias" if gate == "mirror_gate" else gate
+        drawn[name] = drawn.get(name, 0) + ng
+        order = [source, drain] if first == "s" else [drain, source]
+        return size, ng, [order[n % 2] for n in range(ng + 1)], gate, abut
+
+    def inverter(kind, output, gate, first, abut=False):
+        rail = "vdd" if kind == "pmos" else "vss"
+        size = devices["xp" if kind == "pmos" else "xn"][2]
+        return size, 1, [output, rail] if first == "d" else [rail, output], gate, abut
+
+    def row(x, kind, parts):
+        last = None
+        for size, ng, columns, gate, abut in parts:
+            assert not abut or columns[0] == last
+            x = place(x - 0.30 if abut else x + gap, kind, size, ng, columns, gate)
+            last = columns[-1]
+        return x
+
+    # pmos row, cascode bias and start-up first
+    start = 0.8
+    left = row(start - gap, "pmos", [
+        part("xpcascode", 1, "d"), part("xstart", 1), part("xrelease", 1),
+        inverter("pmos", "ichl_off", "pre_l", "d"), inverter("pmos", "ichl_on", "ichl_off", "s", True),
+        part("xichl_cascode", 3)])
+
+    # landings, kept clear of pmos stubs
+    landing = {"start": left + 1.5}
+    landing["pbias"] = landing["start"] + 3.3
+    landing["pcascode"] = landing["pbias"] + 4.5
+    descent = landing["pcascode"] + 1.0
+
+    # beta multiplier and output mirrors in one row, symmetric about the reference
+    mirrors = [part("xichl_mirror", 14), part("xdegenerated", 6), part("xichs_mirror", 5), part("xdegenerated", 6),
+               part("xreference", 3), part("xdegenerated", 6), part("xichs_mirror", 5, "d"),
+               part("xdegenerated", 6), part("xichl_mirror", 14)]
+    pmos_right = row(descent + 1.0, "pmos", [
+        part("xichs_cascode", 1), inverter("pmos", "ichs_off", "pre_s", "d"),
+        inverter("pmos", "ichs_on", "ichs_off", "s", True), *mirrors])
+
+    # nmos row, sinks grouped with the diode in the middle
+    nmos_right = row(descent + 1.0, "nmos", [
+        inverter("nmos", "ichs_off", "pre_s", "d"), inverter("nmos", "ichs_on", "ichs_off", "s", True),
+        part("xichs_switch", 1), part("xdetector_cascode", 2), part("xtimer_cascode", 2),
+        part("xmirror_cascode", 1), part("xpcascode_sink", 1, "d"), part("xdetector_sink", 2, "s", True),
+        part("xdiode", 1, "s", True), part("xmirror", 1, "d"), part("xtimer_sink", 2, "s", True),
+        part("xcomparator_sink", 2, "s", True), part("xdiode_cascode", 1), part("xpcascode_cascode", 1),
+        part("xcomparator_cascode", 2), part("xichl_switch", 1),
+        inverter("nmos", "ichl_off", "pre_l", "d"), inverter("nmos", "ichl_on", "ichl_off", "s", True)])
+    for name, count in drawn.items():
+        assert count == devices[name][2].get("ng", 1), name
+
+    # stubs, nmos on metal2 and pmos on metal4, to the tracks on metal3
+    for net, x, y, side in sorted(pins):
+        end = track_y[net]
+        if side == "p":
+            for layer in (VIA1, VIA2, VIA3):
+                box(cell, layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            box(cell, METAL2, x - 0.1, y - 0.145, x + 0.1, y + 0.575)
+            box(cell, METAL3, x - 0.1, y - 0.145, x + 0.1, y + 0.575)
+            box(cell, METAL4, x - 0.1, y + 0.145, x + 0.1, end - 0.145)
+            box(cell, VIA3, x - 0.095, end - 0.095, x + 0.095, end + 0.095)
+        else:
+            box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            box(cell, METAL2, x - 0.1, y - 0.145, x + 0.1, end + 0.145)
+            box(cell, VIA2, x - 0.095, end - 0.095, x + 0.095, end + 0.095)
+    ends = {net: [x for other, x, _, _ in pins if other == net] for net in track_y}
+    for net, x in landing.items():
+        ends[net].append(x)
+    ends["degenerated"].append(descent)
+    for net, y in track_y.items():
+        box(cell, METAL3, min(ends[net]) - 0.145, y - 0.1, max(ends[net]) + 0.145, y + 0.1)
+    for net in ("ich", "idet", "itimer", "icomp", "pre_s", "pre_l"):
+        cell.add(gdstk.Label(net, (min(ends[net]), track_y[net]), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+
+    # substrate tie and vss rail
+    right = max(pmos_right, nmos_right) + 0.5
+    box(cell, METAL1, 0, 0, right, 0.6)
+    box(cell, ACTIV, 0.3, 0.12, right - 0.3, 0.48)
+    box(cell, PSD, 0.2, 0.02, right - 0.2, 0.58)
+    contacts(cell, 0.3, right - 0.3, 0.3)
+    for x, far in rails["vss"]:
+        box(cell, METAL1, x - 0.08, 0.3, x + 0.08, far)
+    cell.add(gdstk.Label("vss", (0.3, 0.3), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
+
+    # one well, one pSD and the well tie under the vdd rail
+    box(cell, METAL1, 0, tap_y - 0.12, right, tap_y + 0.48)
+    box(cell, ACTIV, 0.3, tap_y, right - 0.3, tap_y + 0.36)
+    contacts(cell, 0.3, right - 0.3, tap_y + 0.18)
+    box(cell, NWELL, 0, pmos_bottom - 0.31, right, tap_y + 0.66)
+    box(cell, PSD, start - 0.18, pmos_bottom - 0.3, pmos_right + 0.18, pmos_bottom + height + 0.3)
+    for x, far in rails["vdd"]:
+        box(cell, METAL1, x - 0.08, far, x + 0.08, tap_y + 0.18)
+    cell.add(gdstk.Label("vdd", (0.6, tap_y + 0.18), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
+
+    # capacitors, each top plate straight down to a via stack on its track
+    via_top = pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    via_bottom = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
+
+    def capacitor(name):
+        size = devices[name][2]
+        plate = pcell("cmim", w=size["w"], l=size["l"])
+        inset = shapes(plate, TOPMETAL1)[0][0][0]
+        return plate, size["w"], inset
+
+    plate, side, inset = capacitor("xfilter")
+    filter_origin = (landing["pbias"] + 0.82 - side + inset, tap_y + 0.45)
+    cell.add(gdstk.Reference(plate, filter_origin))
+    cell.add(gdstk.Reference(via_bottom, (filter_origin[0] + 1.0, tap_y + 0.18)))
+    plate, side, inset = capacitor("xpcascode_filter")
+    cascode_origin = (landing["pcascode"] - 0.82 - inset, tap_y + 0.45)
+    cell.add(gdstk.Reference(plate, cascode_origin))
+    cell.add(gdstk.Reference(via_bottom, (cascode_origin[0] + side - 1.0, tap_y + 0.18)))
+    for net in ("pbias", "pcascode"):
+        box(cell, TOPMETAL1, landing[net] - 0.82, track_y[net], landing[net] + 0.82, tap_y + 1.5)
+    cascode_right = cascode_origin[0] + side + 0.6
+
+    # hold capacitor over the empty end of the nmos row, bottom plate on the vss rail
+    plate, side, inset = capacitor("xhold")
+    hold_origin = (landing["start"] - 0.82 - inset - 0.05, 0.6)
+    cell.add(gdstk.Reference(plate, hold_origin))
+    cell.add(gdstk.Reference(via_bottom, (hold_origin[0] + side - 1.5, 0.31)))
+    box(cell, TOPMETAL1, landing["start"] - 0.82, hold_origin[1] + side / 2, landing["start"] + 0.82,
+        track_y["start"])
+    for net, x in landing.items():
+        cell.add(gdstk.Reference(via_top, (x, track_y[net])))
+
+    # resistor segments across the top, a shorted dummy at each end
+    size = devices["xresistor1"][2]
+    chain = [name for name in devices if name.startswith("xresistor")]
+    assert len(chain) == 23 and all(devices[name][2] == size for name in chain)
+    segment = pcell("rppd", w=size["w"], l=size["l"], b=0)
+    origin = cascode_right + 1.0 + 50.61
+    bottom = tap_y + 0.66 + 1.4
+    rows = [bottom + 1.3 * k for k in range(25)]
+    for y in rows:
+        cell.add(gdstk.Reference(segment, (origin, y), rotation=math.pi / 2))
+    west, east = origin - 50.28, origin + 0.28
+    pad = [y + 0.25 for y in rows]
+    for k in range(1, 23):
+        x = west if k % 2 else east
+        box(cell, METAL1, x - 0.15, pad[k], x + 0.15, pad[k + 1])
+
+    # first segment and the lower dummy on the vdd rail
+    box(cell, METAL1, west - 0.15, tap_y + 0.18, west + 0.15, pad[0])
+    box(cell, METAL1, east - 0.15, tap_y + 0.18, east + 0.15, pad[1])
+
+    # upper dummy shorted along its body and strapped on metal2 to the lower one
+    box(cell, METAL1, west - 0.15, rows[24] + 0.1, east + 0.15, rows[24] + 0.4)
+    for y in (pad[0], pad[24]):
+        box(cell, VIA1, east - 0.095, y - 0.095, east + 0.095, y + 0.095)
+    box(cell, METAL2, east - 0.1, pad[0] - 0.145, east + 0.1, pad[24] + 0.145)
+
+    # last segment down to the degenerated track on metal4, beside the landings
+    y = pad[23]
+    for layer in (VIA1, VIA2, VIA3):
+        box(cell, layer, west - 0.095, y - 0.095, west + 0.095, y + 0.095)
+    for layer in (METAL2, METAL3):
+        box(cell, layer, west - 0.19, y - 0.19, west + 0.19, y + 0.19)
+    box(cell, METAL4, descent - 0.1, y - 0.1, west + 0.145, y + 0.1)
+    box(cell, METAL4, descent - 0.1, track_y["degenerated"] - 0.145, descent + 0.1, y + 0.1)
+    box(cell, VIA3, descent - 0.095, track_y["degenerated"] - 0.095, descent + 0.095, track_y["degenerated"] + 0.095)
+    return cell
+
+
 if __name__ == "__main__":
     build.mkdir(parents=True, exist_ok=True)
     detector()
     library.write_gds(build / "detector.gds")
+    top = bias()
+    single = gdstk.Library("slosar")
+    single.add(top, *top.dependencies(True))
+    single.write_gds(build / "bias.gds")

@@ -29,15 +29,16 @@ The locked corners pair the slow process with the low supply and cold, and the f
 | detector, pretimer | precharge_block | phase one with the corner's DAC | 0.825 | 0.840 | 0.852 | 0.818 | 0.65 to 0.92 |
 | detector, pretimer | precharge_block | td_ns | 36.3 | 31.0 | 46.5 | 25.6 | |
 | sampler | sampled_droop | droop_lsb | 0.006 | 1.37 | 0.005 | 1.17 | 0.1 LSB |
-| dac | dac_steps | | stopped | stopped | stopped | stopped | |
+| dac | dac_steps | bit_error_lsb | 0.148 | 0.355 | 0.327 | 0.154 | |
+| dac | dac_steps | span | 1.084 | 1.081 | 1.081 | 1.074 | 1.01 to 1.12 |
+| dac | dac_steps | supply_lsb | -0.186 | 0.141 | -0.003 | 0.086 | |
 
 ## What the runs show
 
-The bias starts and its loop stays stable at every crossing. The comparator decides and cycles within its enable at every crossing, and its kept kickback stays under 0.1 LSB away from a straight line.
+The bias starts and its loop stays stable at every crossing. The DAC's steps stay within 0.36 LSB of binary and its span within its range (dac_steps with gear, reltol 1e-4 and chgtol 1e-16 set in the deck, since 1 LSB is 0.45 mV on the sampled nodes). The comparator decides and cycles within its enable at every crossing, and its kept kickback stays under 0.1 LSB away from a straight line.
 
 precharge_block takes the DAC's capacitance change from the supply (1.1 below 1.1 V, 0.9 above 1.3 V), which holds only at the locked corners. The row "phase one with the corner's DAC" therefore divides ratio_tc by the capacitance factor of each crossing's own passives (1.1 for wcs, 0.9 for bcs). It stays inside its budget at every crossing.
 
-Three findings stand in signoff/pending rather than here.
+Two findings stand in signoff/pending rather than here.
 - The comparator's trim reaches only -4.75 to +4.47 mV at ss_fast_passives, as at slow_cold (comparator_trim_range).
 - The sampled nodes droop by 1.37 and 1.17 LSB at the two fast crossings, as by 1.41 at fast_hot, through the empty-side connect switches of the waiting DAC bits (sampled_node_droop).
-- dac_steps stops with 'timestep too small' at 3.333 us, the first sampling edge during its supply ramp, at every crossing and also at typ, so the DAC has no crossing figure (dac_steps_ci).

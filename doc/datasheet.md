@@ -99,5 +99,5 @@ The detector is drawn (layout/core.py), 45.79 by 13.98 um, 640 um². The kit's K
 - The comparator trim reaches -4.63 to +4.37 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws 2.90 uA at typical (about 3.5 uW) against 2.1 uW.
 - The kick that the comparator's first evaluation leaves on the sampled nodes is 0.142 LSB from a straight line at fast_hot, above the 0.1 LSB that the architecture allows.
 - The sampled nodes droop by 1.41 LSB over 1.4 us at fast_hot with every bit waiting, through the off empty-side connect stacks of the waiting bits, against 0.1 LSB.
-- The blocks' shortest benches were run at four crossings of process, supply, temperature and passives (doc/crossings.md), except the DAC, whose dac_steps bench stops with 'timestep too small' at default tolerances at every corner.
+- The blocks' shortest benches were run once at four crossings of process, supply, temperature and passives (doc/crossings.md), outside CI. The trim range and the droop miss there as at slow_cold and fast_hot.
 - There is no power figure, no real-number model and no flow run of the logic yet, and of the pre-charge core only the detector is drawn.
