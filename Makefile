@@ -5,7 +5,7 @@ MAIN_CONFIG := signoff/slosar.toml
 # cores that its last whole-converter run leaves idle.
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
-LAYOUTS := detector
+LAYOUTS := detector bias
 
 .PHONY: all rtl layout layout_plot rules sizing sim test pytest signoff pending clean blocks crossings
 
@@ -19,7 +19,8 @@ build/rtl/cosim.vvp: $(RTL) rtl/cosim.sv
 
 layout: build/layout/detector.gds
 
-build/layout/detector.gds: layout/core.py circuits/detector.sp
+# one run draws every cell
+build/layout/detector.gds: layout/core.py $(addprefix circuits/,$(addsuffix .sp,$(LAYOUTS)))
 	$(PYTHON) layout/core.py
 
 # the project's own measure of two kit rules that the kit's deck checks loosely

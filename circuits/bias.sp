@@ -64,7 +64,7 @@ xichs_inverter ichs_off pre_s vdd vss bias_inverter
 xichs_driver ichs_on ichs_off vdd vss bias_inverter
 
 * ichl
-xichl_mirror ichl_source pbias vdd vdd sg13_lv_pmos w=28u l=1u ng=28 as=5.62p ad=5.32p ps=41.24u pd=38.64u  $ l of the reference, 28 fingers for ichl x tc near 0.8
+xichl_mirror ichl_source pbias vdd vdd sg13_lv_pmos w=26u l=1u ng=26 as=5.22p ad=4.92p ps=38.44u pd=35.84u  $ l of the reference, 26 fingers for ichl x tc under 0.92 at slow_cold
 xichl_cascode ichl_drain pcascode ichl_source vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ same density as the ichs cascode
 xichl_switch ichl_drain ichl_on ich vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xichl_inverter ichl_off pre_l vdd vss bias_inverter

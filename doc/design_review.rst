@@ -155,9 +155,9 @@ Findings of the review of the first landing and of the revised DAC plan
    * - 16
      - Phase one fell short at slow_cold, with the IchL mirror shorter than the reference.
      - serious
-     - IchL mirror at the reference's length of 1 um, 28 fingers.
-     - precharge_ripple and precharge_step print ratio_tc from the full core. ratio_tc is 0.856, 0.926 and 0.872 at typ, slow_cold and fast_hot in precharge_step.
-     - fixed, but 0.926 at slow_cold is above the 0.92 ceiling and is listed
+     - IchL mirror at the reference's length of 1 um. With 28 fingers phase one ended at 0.945 of vref at slow_cold, above the 0.92 ceiling, so it has 26.
+     - precharge_ripple and precharge_step print ratio_tc from the full core. precharge_step gives 0.824, 0.892 and 0.842 at typ, slow_cold and fast_hot, and precharge_ripple 0.846 to 0.892 over corners and ripples (signoff sim at each corner with 26 fingers). The crossings stay between 0.818 and 0.852 (precharge_block, doc/crossings.md, with 28 fingers).
+     - fixed
    * - 17
      - charge_variation at slow_cold was set by a switch-off kick on vcap.
      - serious

@@ -91,7 +91,7 @@ def detector():
     track_y = {net: nmos_top + 0.9 + 0.42 * n for n, net in enumerate(tracks)}
     pmos_bottom = track_y[tracks[-1]] + 0.9
     tail_tap_y = pmos_bottom + 2.5 + 0.6
-    tap_y = tail_tap_y + 0.8
+    tap_y = tail_tap_y + 0.82
     gap = 0.5
 
     pins, links, rails = [], {}, {}
@@ -259,11 +259,12 @@ def bias():
     devices = schematic("bias")
 
     # rows and channel, tracks from the nmos row up
+    # Keep the output legs' nets, which swing as a leg switches, below the sinks and away from the bias nets.
     # Leave a free slot on each side of a landing track, since the kit's via stack has a 0.61 um metal3 pad.
-    tracks = ["ich", "idet", "itimer", "icomp", "detector_tail", "timer_tail", "comparator_tail", "mirror",
-              "pcascode_tail", "nbias", "ncascode", "ichs_drain", "ichl_drain", "pre_s", "pre_l", "ichs_off",
-              "ichl_off", "ichs_on", "ichl_on", "ichs_source", "ichl_source", "degenerated", None, "start", None,
-              "pbias", None, "pcascode"]
+    tracks = ["ich", None, "ichs_drain", "ichl_drain", "pre_s", "pre_l", "ichs_off", "ichl_off", "ichs_on", "ichl_on",
+              "ichs_source", "ichl_source", "idet", "itimer", "icomp", "detector_tail", "timer_tail", "comparator_tail",
+              "mirror", "pcascode_tail", "nbias", "ncascode", "degenerated", None, "start", None, "pbias", None,
+              "pcascode"]
     nmos_top = 2.4
     track_y = {net: nmos_top + 0.9 + 0.42 * n for n, net in enumerate(tracks) if net}
     pmos_bottom = track_y["pcascode"] + 0.9
@@ -292,7 +293,6 @@ def bias():
             if net == rail:
                 rails.setdefault(net, []).append((centre, y + (y1 if side == "p" else y0)))
             else:
-                # Make the via pad 0.45 um long, since a narrow finger's column alone is under the metal1 minimum area.
                 pins.add((net, centre, edge + sign * 0.145, side))
                 box(cell, METAL1, centre - 0.105, edge, centre + 0.105, edge + sign * 0.45)
         fingers = [(x - left + x0, x - left + x1) for x0, x1 in poly]
@@ -301,7 +301,7 @@ def bias():
         centre = sum(fingers[len(fingers) // 2]) / 2
         end = x - left + right
         if size["l"] < 0.3:
-            # Take a short gate's contact out past its drain, since its pad and stub would meet the columns' own.
+            # Take a short gate's contact out past the device, since its pad and stub would meet the columns' own.
             centre = end + 0.45
             end = centre + 0.2
         box(cell, POLY, min(fingers[0][0], centre - 0.15), edge - sign * 0.25, max(fingers[-1][1], centre + 0.15),
@@ -331,36 +331,38 @@ def bias():
             last = columns[-1]
         return x
 
-    # pmos row, cascode bias and start-up first
+    # pmos row, output legs, cascode bias and start-up first
     start = 0.8
     left = row(start - gap, "pmos", [
-        part("xpcascode", 1, "d"), part("xstart", 1), part("xrelease", 1),
-        inverter("pmos", "ichl_off", "pre_l", "d"), inverter("pmos", "ichl_on", "ichl_off", "s", True),
-        part("xichl_cascode", 3)])
+        inverter("pmos", "ichs_off", "pre_s", "d"), inverter("pmos", "ichs_on", "ichs_off", "s", True),
+        part("xichs_cascode", 1, "d"), part("xichl_cascode", 3, "d"),
+        inverter("pmos", "ichl_on", "ichl_off", "d"), inverter("pmos", "ichl_off", "pre_l", "s", True),
+        part("xpcascode", 1, "d"), part("xstart", 1), part("xrelease", 1)])
 
     # landings, kept clear of pmos stubs
+    # Space them 3.3 and 4.5 um apart, since TopMetal1 needs 1.64 um and the filters' plates meet between the last two.
     landing = {"start": left + 1.5}
     landing["pbias"] = landing["start"] + 3.3
     landing["pcascode"] = landing["pbias"] + 4.5
     descent = landing["pcascode"] + 1.0
 
     # beta multiplier and output mirrors in one row, symmetric about the reference
-    mirrors = [part("xichl_mirror", 14), part("xdegenerated", 6), part("xichs_mirror", 5), part("xdegenerated", 6),
+    mirrors = [part("xichl_mirror", 13), part("xdegenerated", 6), part("xichs_mirror", 5), part("xdegenerated", 6),
                part("xreference", 3), part("xdegenerated", 6), part("xichs_mirror", 5, "d"),
-               part("xdegenerated", 6), part("xichl_mirror", 14)]
-    pmos_right = row(descent + 1.0, "pmos", [
-        part("xichs_cascode", 1), inverter("pmos", "ichs_off", "pre_s", "d"),
-        inverter("pmos", "ichs_on", "ichs_off", "s", True), *mirrors])
+               part("xdegenerated", 6), part("xichl_mirror", 13, "d")]
+    pmos_right = row(descent + 1.0, "pmos", mirrors)
 
-    # nmos row, sinks grouped with the diode in the middle
-    nmos_right = row(descent + 1.0, "nmos", [
+    # nmos row, switches under their legs, then sinks grouped with the diode in the middle
+    row(start - gap, "nmos", [
         inverter("nmos", "ichs_off", "pre_s", "d"), inverter("nmos", "ichs_on", "ichs_off", "s", True),
-        part("xichs_switch", 1), part("xdetector_cascode", 2), part("xtimer_cascode", 2),
+        part("xichs_switch", 1), part("xichl_switch", 1),
+        inverter("nmos", "ichl_on", "ichl_off", "d"), inverter("nmos", "ichl_off", "pre_l", "s", True)])
+    nmos_right = row(descent + 1.0, "nmos", [
+        part("xdetector_cascode", 2), part("xtimer_cascode", 2),
         part("xmirror_cascode", 1), part("xpcascode_sink", 1, "d"), part("xdetector_sink", 2, "s", True),
         part("xdiode", 1, "s", True), part("xmirror", 1, "d"), part("xtimer_sink", 2, "s", True),
         part("xcomparator_sink", 2, "s", True), part("xdiode_cascode", 1), part("xpcascode_cascode", 1),
-        part("xcomparator_cascode", 2), part("xichl_switch", 1),
-        inverter("nmos", "ichl_off", "pre_l", "d"), inverter("nmos", "ichl_on", "ichl_off", "s", True)])
+        part("xcomparator_cascode", 2)])
     for name, count in drawn.items():
         assert count == devices[name][2].get("ng", 1), name
 
@@ -382,13 +384,16 @@ def bias():
     for net, x in landing.items():
         ends[net].append(x)
     ends["degenerated"].append(descent)
+    for net in ("ich", "pre_s", "pre_l"):
+        ends[net].append(0.145)
     for net, y in track_y.items():
-        box(cell, METAL3, min(ends[net]) - 0.145, y - 0.1, max(ends[net]) + 0.145, y + 0.1)
-    for net in ("ich", "idet", "itimer", "icomp", "pre_s", "pre_l"):
+        low = min(ends[net]) - 0.145
+        box(cell, METAL3, low, y - 0.1, max(max(ends[net]) + 0.145, low + 0.8), y + 0.1)
+    for net in ("ich", "pre_s", "pre_l", "idet", "itimer", "icomp"):
         cell.add(gdstk.Label(net, (min(ends[net]), track_y[net]), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
+    right = max(pmos_right, nmos_right) + 0.5
 
     # substrate tie and vss rail
-    right = max(pmos_right, nmos_right) + 0.5
     box(cell, METAL1, 0, 0, right, 0.6)
     box(cell, ACTIV, 0.3, 0.12, right - 0.3, 0.48)
     box(cell, PSD, 0.2, 0.02, right - 0.2, 0.58)
@@ -398,7 +403,8 @@ def bias():
     cell.add(gdstk.Label("vss", (0.3, 0.3), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
 
     # one well, one pSD and the well tie under the vdd rail
-    box(cell, METAL1, 0, tap_y - 0.12, right, tap_y + 0.48)
+    # Draw the rail 0.62 um high, so that the filters' via stacks on it leave no metal1 notch.
+    box(cell, METAL1, 0, tap_y - 0.13, right, tap_y + 0.49)
     box(cell, ACTIV, 0.3, tap_y, right - 0.3, tap_y + 0.36)
     contacts(cell, 0.3, right - 0.3, tap_y + 0.18)
     box(cell, NWELL, 0, pmos_bottom - 0.31, right, tap_y + 0.66)
@@ -407,7 +413,7 @@ def bias():
         box(cell, METAL1, x - 0.08, far, x + 0.08, tap_y + 0.18)
     cell.add(gdstk.Label("vdd", (0.6, tap_y + 0.18), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
 
-    # capacitors, each top plate straight down to a via stack on its track
+    # filters above the vdd rail, each top plate straight down to a via stack on its track
     via_top = pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
     via_bottom = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
 
@@ -417,24 +423,25 @@ def bias():
         inset = shapes(plate, TOPMETAL1)[0][0][0]
         return plate, size["w"], inset
 
-    plate, side, inset = capacitor("xfilter")
-    filter_origin = (landing["pbias"] + 0.82 - side + inset, tap_y + 0.45)
+    plate, width, inset = capacitor("xfilter")
+    filter_origin = (landing["pbias"] + 0.82 - width + inset, tap_y + 0.45)
+    assert filter_origin[0] > 0.6
     cell.add(gdstk.Reference(plate, filter_origin))
     cell.add(gdstk.Reference(via_bottom, (filter_origin[0] + 1.0, tap_y + 0.18)))
-    plate, side, inset = capacitor("xpcascode_filter")
+    plate, width, inset = capacitor("xpcascode_filter")
     cascode_origin = (landing["pcascode"] - 0.82 - inset, tap_y + 0.45)
     cell.add(gdstk.Reference(plate, cascode_origin))
-    cell.add(gdstk.Reference(via_bottom, (cascode_origin[0] + side - 1.0, tap_y + 0.18)))
+    cell.add(gdstk.Reference(via_bottom, (cascode_origin[0] + width - 1.0, tap_y + 0.18)))
     for net in ("pbias", "pcascode"):
         box(cell, TOPMETAL1, landing[net] - 0.82, track_y[net], landing[net] + 0.82, tap_y + 1.5)
-    cascode_right = cascode_origin[0] + side + 0.6
+    cascode_right = cascode_origin[0] + width + 0.6
 
-    # hold capacitor over the empty end of the nmos row, bottom plate on the vss rail
-    plate, side, inset = capacitor("xhold")
+    # hold capacitor over the empty part of the nmos row, bottom plate on the vss rail
+    plate, width, inset = capacitor("xhold")
     hold_origin = (landing["start"] - 0.82 - inset - 0.05, 0.6)
     cell.add(gdstk.Reference(plate, hold_origin))
-    cell.add(gdstk.Reference(via_bottom, (hold_origin[0] + side - 1.5, 0.31)))
-    box(cell, TOPMETAL1, landing["start"] - 0.82, hold_origin[1] + side / 2, landing["start"] + 0.82,
+    cell.add(gdstk.Reference(via_bottom, (hold_origin[0] + width - 1.5, 0.31)))
+    box(cell, TOPMETAL1, landing["start"] - 0.82, hold_origin[1] + width / 2, landing["start"] + 0.82,
         track_y["start"])
     for net, x in landing.items():
         cell.add(gdstk.Reference(via_top, (x, track_y[net])))
@@ -444,13 +451,17 @@ def bias():
     chain = [name for name in devices if name.startswith("xresistor")]
     assert len(chain) == 23 and all(devices[name][2] == size for name in chain)
     segment = pcell("rppd", w=size["w"], l=size["l"], b=0)
-    origin = cascode_right + 1.0 + 50.61
-    bottom = tap_y + 0.66 + 1.4
-    rows = [bottom + 1.3 * k for k in range(25)]
+    # the pcell runs along y, turned a quarter to run along x
+    low, high = segment.bounding_box()
+    origin = cascode_right + 1.0 + high[1]
+    bottom = tap_y + 0.66 + 1.2 - low[0]
+    # Keep 1.35 um between segments, since their SalBlock needs 0.42 um of space.
+    rows = [bottom + 1.35 * k for k in range(25)]
     for y in rows:
         cell.add(gdstk.Reference(segment, (origin, y), rotation=math.pi / 2))
-    west, east = origin - 50.28, origin + 0.28
-    pad = [y + 0.25 for y in rows]
+    ends = sorted(((low[1] + high[1]) / 2, (low[0] + high[0]) / 2) for low, high in shapes(segment, METAL1))
+    east, west = origin - ends[0][0], origin - ends[1][0]
+    pad = [y + ends[0][1] for y in rows]
     for k in range(1, 23):
         x = west if k % 2 else east
         box(cell, METAL1, x - 0.15, pad[k], x + 0.15, pad[k + 1])

@@ -47,7 +47,7 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, and the phase outputs |
 | adc | circuits/adc.sp | the analog top with estimated wire loads |
 | control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready, start-up wait, trim search, calibration, saturated correction and output register |
-| detector layout | layout/core.py | the detector drawn from IHP's PCells with gdstk, its input pair in common centroid, judged alone by signoff/detector.toml |
+| layout | layout/core.py, layout/rules.py | the detector and the bias drawn from IHP's PCells with gdstk, judged alone by signoff/detector.toml and signoff/bias.toml, and the project's own measure of the kit's LU.b and wide-line spacing rules |
 
 ## Ports
 
@@ -70,8 +70,9 @@ On a fresh machine:
     make test    # builds from source, runs pytest and signoff run on every configuration in signoff/, prints signoff/pending
     make blocks  # the block benches at one corner (CORNER=typ), outside sign-off
     make crossings  # the blocks' shortest benches at the four crossing corners, outside sign-off
-    make layout  # draws build/layout/detector.gds
-    make layout_plot  # draws doc/detector_layout.png from it, in the kit's python
+    make layout  # draws build/layout/detector.gds and bias.gds
+    make rules  # measures LU.b and wide-line spacing on them with layout/rules.py
+    make layout_plot  # draws doc/detector_layout.png and bias_layout.png, in the kit's python
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and gdstk, the kit's Python ($PYTHON_EXE) with KLayout, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 

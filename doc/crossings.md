@@ -37,6 +37,8 @@ The locked corners pair the slow process with the low supply and cold, and the f
 
 The bias starts and its loop stays stable at every crossing. The DAC's steps stay within 0.36 LSB of binary and its span within its range (dac_steps with gear, reltol 1e-4 and chgtol 1e-16 set in the deck, since 1 LSB is 0.45 mV on the sampled nodes). The comparator decides and cycles within its enable at every crossing, and its kept kickback stays under 0.1 LSB away from a straight line.
 
+The runs were made with the IchL mirror at 28 fingers. It now has 26, which lowers phase one by about 7%, still inside its budget.
+
 precharge_block takes the DAC's capacitance change from the supply (1.1 below 1.1 V, 0.9 above 1.3 V), which holds only at the locked corners. The row "phase one with the corner's DAC" therefore divides ratio_tc by the capacitance factor of each crossing's own passives (1.1 for wcs, 0.9 for bcs). It stays inside its budget at every crossing.
 
 Two findings stand in signoff/pending rather than here.

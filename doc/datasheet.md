@@ -85,9 +85,11 @@ Both are drawn by doc/plots.py from the clean-clone CI run on commit 75ea4a2.
 
 ## Layout
 
-The detector is drawn (layout/core.py), 45.79 by 13.98 um, 640 um². The kit's KLayout DRC deck finds nothing in it and its LVS matches the schematic (signoff run of signoff/detector.toml). Its input pair is in common centroid, with the pmos devices in a row over the nmos devices and one metal3 track a net between them. The other blocks are not drawn yet.
+The detector and the bias are drawn (layout/core.py). The detector is 45.8 by 14.0 um (640 um²), with its input pair in common centroid. The bias is 7,442 um², with its 23 rppd segments side by side between two dummies and the reference, degenerated and output mirror fingers in one row symmetric about the reference. In each cell the pmos devices sit in a row over the nmos devices, with one metal3 track a net between them. The kit's KLayout DRC deck finds nothing in either, LVS matches both schematics, and the startup row holds on the extracted bias (signoff run of signoff/detector.toml and signoff/bias.toml). The other blocks are not drawn yet.
 
 ![The drawn detector, drawn by doc/layout_plot.py](detector_layout.png)
+
+![The drawn bias, drawn by doc/layout_plot.py](bias_layout.png)
 
 ## Limitations
 
@@ -100,4 +102,4 @@ The detector is drawn (layout/core.py), 45.79 by 13.98 um, 640 um². The kit's K
 - The kick that the comparator's first evaluation leaves on the sampled nodes is 0.142 LSB from a straight line at fast_hot, above the 0.1 LSB that the architecture allows.
 - The sampled nodes droop by 1.41 LSB over 1.4 us at fast_hot with every bit waiting, through the off empty-side connect stacks of the waiting bits, against 0.1 LSB.
 - The blocks' shortest benches were run once at four crossings of process, supply, temperature and passives (doc/crossings.md), outside CI. The trim range and the droop miss there as at slow_cold and fast_hot.
-- There is no power figure, no real-number model and no flow run of the logic yet, and of the pre-charge core only the detector is drawn.
+- There is no power figure, no real-number model and no flow run of the logic yet, and of the blocks only the detector and the bias are drawn.
