@@ -126,7 +126,7 @@ Findings of the review of the first landing and of the revised DAC plan
      - A whole-converter run cost about 350 CPU s a clk period with tight tolerances, so no run finished in CI.
      - serious
      - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a 1 ns logic tick and a three-period start-up wait taken from the startup bench. The comparator latch, its output latch, its delay detector, the detector output and the pretimer latches are loaded so that every self-timed edge outlasts the 0.8 ns step limit and is seen by the step control.
-     - adc_dc runs in CI at every corner and sample that it is locked for, at about 37 CPU s a clk period (813 to 838 s a run), and adc_sine runs in CI (1652 s), both in the clean-clone CI run on commit 75ea4a2. A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs (the attempts file of simulation_cost).
+     - adc_dc runs in CI at every corner and sample that it is locked for, at 37 to 45 s of analysis a clk period (813 to 838 s a run in the clean-clone CI run on commit 75ea4a2, 991 to 1047 s in the one on 97b6d10), and adc_sine runs in CI (1652 s and 1962 s in the same runs). A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs (the attempts file of simulation_cost).
      - partly fixed, over budget, three attempts recorded, listed
    * - 12
      - Bridges with two thresholds counted an edge twice, so conversions ended after 6 of 11 decisions.
@@ -162,7 +162,7 @@ Findings of the review of the first landing and of the revised DAC plan
      - charge_variation at slow_cold was set by a switch-off kick on vcap.
      - serious
      - Attempts 2 and 3 are recorded in the attempts file of the row.
-     - precharge_step at every corner.
+     - precharge_step at every corner, on the schematic in signoff/slosar.toml and with the drawn detector and bias in signoff/detector.toml (2.475 and 2.165 LSB charge at slow_cold, clean-clone CI run on 97b6d10).
      - missed at slow_cold, listed
    * - 18
      - precharge_step took its control from an ideal source and held xp and xn by an ideal source.

@@ -17,19 +17,21 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated through d_cosim) and comes from the clean-clone CI run on commit 75ea4a2 of `signoff run signoff/slosar.toml` (its build/signoff/slosar/spec/values.csv), with the bench named in each row. Nothing is drawn or extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
+Every figure below comes from the clean-clone CI run on commit 97b6d10 (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. The rows of signoff/slosar.toml are judged on the schematic (transistors with estimated wire loads, the logic co-simulated through d_cosim). The detector and the bias are drawn, and signoff/bias.toml judges the startup row on the extracted bias. No row of slosar is judged extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
 
 | row | limit | typ | slow_cold | fast_hot | run | state |
 |---|---|---|---|---|---|---|
-| startup, t_settle_us | at most 20 us | 8.67 | 10.81 | 6.41 | startup | met |
+| startup, t_settle_us | at most 20 us | 8.63 | 10.79 | 6.41 | startup | met |
+| startup on the extracted bias | at most 20 us | 9.03 | 10.93 | 6.55 | startup, signoff/bias.toml | met |
 | bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop | met |
-| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 703 | 836 | 507 | precharge_ripple | met |
-| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 687 | 839 | 499 | precharge_ripple | met |
-| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.196 | 2.180 | 0.126 | precharge_step | missed at slow_cold, pending |
-| dc_levels, max_error_lsb | at most 3 LSB | 1 | 1 | 1.98 | adc_dc | met |
-| dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 1, 1.02, 1, 5 | | | adc_dc | missed in sample 4, pending |
+| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 801 | 966 | 578 | precharge_ripple | met |
+| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 788 | 969 | 571 | precharge_ripple | met |
+| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.104 | 2.475 | 0.208 | precharge_step | missed at slow_cold, pending |
+| charge_variation with the drawn detector and bias | at most 0.4 LSB charge | 0.248 | 2.165 | 0.041 | precharge_step, signoff/detector.toml | missed at slow_cold, pending |
+| dc_levels, max_error_lsb | at most 3 LSB | 1.98 | 2 | 1 | adc_dc | met |
+| dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 1.02, 1, 1, 1.02 | | | adc_dc | met |
 | conversion_time, conv_time_ns | at most 1400 ns | 1049 | 1344 | 846 | adc_dc | met |
-| conversion_tt, sndr_db | at least 54 dB | 58.87 | | | adc_sine | met |
+| conversion_tt, sndr_db | at least 54 dB | 58.81 | | | adc_sine | met |
 | reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
 | power, gain_error, sndr, model_agreement, logic_bench, slack and routing rows | | | | | | pending, not built |
 
@@ -76,13 +78,13 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and gdstk, the kit's Python ($PYTHON_EXE) with KLayout, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. On this machine (8 cores) it took 2334 s (39 minutes, 181 CPU minutes) on a clean clone of commit 75ea4a2, and it ends in SIGNOFF OPEN. That is over the 30 minutes that CI is sized for. Most of that is the adc_sine run, which starts once the pre-charge and adc_dc runs have taken their cores.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. The configurations of the drawn blocks run beside the converter's at low priority. On this machine (8 cores) CI took 2229 s (37 minutes) on a clean clone of commit 97b6d10, and it ends in SIGNOFF OPEN for slosar and the detector and SIGNOFF PASS for the bias. That is over the 30 minutes that CI is sized for. Most of it is the adc_sine run, which now starts 4.4 minutes into CI, once the pre-charge runs are done, and ran for 1962 s.
 
 ## Simulation cost
 
 The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.8 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that holds a whole latch flip or gate cascade can stop a run for good. The comparator, detector and pretimer therefore load their self-timed nodes so that those edges outlast a step and carry enough charge for the step control to see them (see the note on whole-converter stops at self-timed events). Nearly every step of a run sits at the limit with two Newton iterations, so the limit sets the cost.
 
-An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion. In the clean-clone CI run the seven adc_dc runs took 813 to 838 s of ngspice analysis time each, about 37 CPU s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 1652 s (28 CPU minutes against 25) in the same run. The precharge_ripple runs took 290 to 318 s each in the clean-clone CI run on 429a61c. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25), and device evaluation is 90% of the time, about 2.5 ms a Newton iteration. The whole-converter runs of CI add up to about 125 CPU minutes and all of CI to 181, about 91 minutes on 2 cores by that count. CI was not run on 2 cores.
+An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion. In the clean-clone CI run on commit 97b6d10 the seven adc_dc runs took 991 to 1047 s of ngspice analysis time each, about 45 s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 1962 s (33 minutes against 25). With the IchL mirror at 28 fingers, the same decks took 813 to 838 s and 1652 s in the clean-clone CI run on commit 75ea4a2 and 888 to 956 s and 1716 s in the one on f3ce5bc, so these figures move by up to a fifth between runs. precharge_step took 206 to 227 s a run and precharge_ripple 67 to 93 s, since both start from the settled operating point at their supply. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25), and device evaluation is about 90% of the time. The runs of CI add up to about 185 CPU minutes, 152 of them in the whole-converter runs, about 93 minutes on 2 cores by that count. CI was not run on 2 cores. The attempts at a cheaper converter run are recorded in doc/attempts/simulation_cost.md.
 
 ## Documents
 

@@ -46,25 +46,27 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, with the logic co-simulated through d_cosim in the whole-converter benches. Each names its bench. Rows judged by signoff come from the clean-clone CI run of `signoff run signoff/slosar.toml`. Block figures marked "block bench" come from the block benches of `make blocks` at the corner named, each run once with `signoff sim`.
+All figures are from the schematic with estimated wire loads, with the logic co-simulated through d_cosim in the whole-converter benches. Each names its bench. Rows judged by signoff come from the clean-clone CI run on commit 97b6d10 of `signoff run` on each configuration. Block figures marked "block bench" come from the block benches of `make blocks` at the corner named, each run once with `signoff sim`.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
-| IchS settled within 10% after the ramp starts | 8.67 us | 10.81 us | 6.41 us | 20 us | startup |
-| IchS settled within 0.1% | 13.89 us | 16.53 us | 14.37 us | | startup |
+| IchS settled within 10% after the ramp starts | 8.63 us | 10.79 us | 6.41 us | 20 us | startup |
+| the same, extracted bias | 9.03 us | 10.93 us | 6.55 us | 20 us | startup, signoff/bias.toml |
+| IchS settled within 0.1% | 13.93 us | 16.49 us | 14.36 us | | startup |
 | bias loop gain, peak | -9.42 dB | -9.42 dB | -9.45 dB | -3 dB | bias_loop |
-| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 703 ns | 836 ns | 507 ns | 1500 ns | precharge_ripple |
-| the same, 13.56 MHz ripple | 687 ns | 839 ns | 499 ns | 1500 ns | precharge_ripple |
-| phase one end over vref, 1.08 V, 134.2 kHz ripple | 0.905 | 0.948 | 0.907 | 0.65 to 0.92 | precharge_ripple |
-| differential charge change for a 50 mV step | 0.196 | 2.180 | 0.126 LSB charge | 0.4 | precharge_step |
-| bus capacitance | 1559 fF | 1691 fF | 1429 fF | | precharge_step |
-| worst DC level error after calibration, 13.56 MHz ripple | 1 LSB | 1 LSB | 1.98 LSB | 3 LSB | adc_dc |
-| span (DAC range over sampled full scale) | 1.065 | 1.059 | 1.066 | 1.01 to 1.12 | adc_dc |
+| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 801 ns | 966 ns | 578 ns | 1500 ns | precharge_ripple |
+| the same, 13.56 MHz ripple | 788 ns | 969 ns | 571 ns | 1500 ns | precharge_ripple |
+| phase one end over vref, 1.08 V, 134.2 kHz ripple | 0.851 | 0.892 | 0.852 | 0.65 to 0.92 | precharge_ripple |
+| differential charge change for a 50 mV step | 0.104 | 2.475 | 0.208 LSB charge | 0.4 | precharge_step |
+| the same, drawn detector and bias | 0.248 | 2.165 | 0.041 LSB charge | 0.4 | precharge_step, signoff/detector.toml |
+| bus capacitance | 1557 fF | 1685 fF | 1429 fF | | precharge_step |
+| worst DC level error after calibration, 13.56 MHz ripple | 1.98 LSB | 2 LSB | 1 LSB | 3 LSB | adc_dc |
+| span (DAC range over sampled full scale) | 1.064 | 1.059 | 1.066 | 1.01 to 1.12 | adc_dc |
 | trim word after the search | 32 | 32 | 31 | | adc_dc |
 | longest conversion, end of sampling to the eleventh decision | 1049 ns | 1344 ns | 846 ns | 1400 ns | adc_dc |
-| recovery after the forced late pre-charge | 0 LSB | 1 LSB | 1 LSB | | adc_dc |
-| worst DC level error over four fixed-seed mismatch samples | 1, 1.02, 1, 5 LSB | | | 3 LSB | adc_dc |
-| SNDR, -1 dBFS on bin 13 of 32, 134.2 kHz ripple | 58.87 dB | | | 54 dB | adc_sine |
+| recovery after the forced late pre-charge | 1 LSB | 0 LSB | 1 LSB | | adc_dc |
+| worst DC level error over four fixed-seed mismatch samples | 1.02, 1, 1, 1.02 LSB | | | 3 LSB | adc_dc |
+| SNDR, -1 dBFS on bin 13 of 32, 134.2 kHz ripple | 58.81 dB | | | 54 dB | adc_sine |
 | comparator decision, 0.25 mV | 10.9 ns | 15.0 ns | 9.4 ns | 20 ns | comparator_block (block bench, slowed latch) |
 | comparator, eleventh ready after enable | 1073 ns | not within the 1.45 us enable | 855 ns | | comparator_block (block bench, slowed latch) |
 | comparator trim step | 0.190 mV | 0.142 mV | 0.232 mV | 0.25 mV | comparator_block (block bench, slowed latch) |
@@ -77,7 +79,7 @@ All figures are from the schematic with estimated wire loads, with the logic co-
 
 ## Plots
 
-Both are drawn by doc/plots.py from the clean-clone CI run on commit 75ea4a2.
+The first two are drawn by doc/plots.py from the clean-clone CI run on commit 97b6d10.
 
 ![Spectrum of the 32-code sine record at typ (adc_sine)](sine_spectrum.png)
 
@@ -93,10 +95,9 @@ The detector and the bias are drawn (layout/core.py). The detector is 45.8 by 14
 
 ## Limitations
 
-- charge_variation misses at slow_cold (2.18 LSB charge against 0.4), and phase one ends at 0.945 of vref there in precharge_step, above its 0.92 ceiling.
-- A whole-converter clk period costs about 38 CPU s against the 30 CPU s budget at the 0.8 ns step limit that the kit's compiled MOS models allow with the loaded self-timed nodes.
+- charge_variation misses at slow_cold (2.48 LSB charge against 0.4).
+- A whole-converter clk period costs 37 to 45 s of analysis in the CI runs, against the 30 CPU s budget, at the 0.8 ns step limit that the kit's compiled MOS models allow with the loaded self-timed nodes, and CI takes 37 minutes against 30.
 - At slow_cold with the block bench's 150 nA reference a comparator decision cycle takes 143 ns, so the block bench sees no eleventh ready within its 1.45 us enable, while the converter's slow_cold run converts in 1344 ns.
-- Mismatch sample 4 reads every DC level 1 to 5 LSB high, an offset that the calibration leaves, so dc_levels_mismatch misses there.
 - The detector's input noise (103 uV rms at typical, an estimate from .noise) is above its 50 uV budget.
 - The comparator trim reaches -4.63 to +4.37 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws 2.90 uA at typical (about 3.5 uW) against 2.1 uW.
 - The kick that the comparator's first evaluation leaves on the sampled nodes is 0.142 LSB from a straight line at fast_hot, above the 0.1 LSB that the architecture allows.

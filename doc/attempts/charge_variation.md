@@ -16,4 +16,6 @@ Attempt 3 tested whether the supply moves the overshoot through the gate delays 
 
 The DAC was then reworked for the whole converter (one lumped instance a half bit, one switch set a bit with an NMOS-only charged side and bus dummies), which is no attempt at this row. With it, precharge_step at a 0.5 ns maximum step gives 0.283, 2.519 and 0.038 LSB charge at typ, slow_cold and fast_hot (signoff run of this landing before CI). At slow_cold the held bus ends 2.5 mV (low step) and 1.0 mV (high step) below vref after the hold, and phase one ends at 0.926 of vref, at the ceiling of its budget, so the next attempt starts from that droop and from a shorter Tc.
 
-precharge_step now starts from the operating point at its supply, with the first pre-charge at 1 us instead of 20 us after a 1 ns ramp, which cut its run from about 11.6 minutes to about 3.5 in CI. At a 0.5 ns maximum step it gives 0.179, 2.259 and 0.009 LSB charge at typ, slow_cold and fast_hot (signoff sim at each corner, scratch clone), against 0.196, 2.180 and 0.126 before. The figure is sensitive to the run itself: the same bench gave 0.183 at typ with its pre-charges 10 us after the ramp, 0.258 with them 0.5 us earlier than now, and 0.270 with a 1 ns maximum step, so differences of about 0.08 LSB charge between runs are not a change of the design. slow_cold is missed by far more than that.
+precharge_step now starts from the operating point at its supply, with the first pre-charge at 1 us instead of 20 us after a 1 ns ramp, which cut its run from about 11.6 minutes to about 3.7 in CI. At a 0.5 ns maximum step it gives 0.179, 2.259 and 0.009 LSB charge at typ, slow_cold and fast_hot (signoff sim at each corner, scratch clone), against 0.196, 2.180 and 0.126 before. The figure is sensitive to the run itself: the same bench gave 0.183 at typ with its pre-charges 10 us after the ramp, 0.258 with them 0.5 us earlier than now, and 0.270 with a 1 ns maximum step, so differences of about 0.08 LSB charge between runs are not a change of the design. slow_cold is missed by far more than that.
+
+The sampler's calibration switches then also tracked the common mode for the first 0.4 us, so that the operating point at the full supply converges, and the IchL mirror went from 28 to 26 fingers to bring phase one under 0.92 of vref at slow_cold. Neither is an attempt at this row. The clean-clone CI run on commit 97b6d10 gives 0.104, 2.475 and 0.208 LSB charge at typ, slow_cold and fast_hot, and 0.248, 2.165 and 0.041 with the drawn detector and bias (signoff/detector.toml).
