@@ -81,6 +81,17 @@ def shapes(device, layer):
     return [polygon.bounding_box() for polygon in device.polygons if (polygon.layer, polygon.datatype) == layer]
 
 
+def substrate(cell, right, columns):
+    # substrate tie and vss rail
+    box(cell, METAL1, 0, 0, right, 0.6)
+    box(cell, ACTIV, 0.3, 0.12, right - 0.3, 0.48)
+    box(cell, PSD, 0.2, 0.02, right - 0.2, 0.58)
+    contacts(cell, 0.3, right - 0.3, 0.3)
+    for x, far in columns:
+        box(cell, METAL1, x - 0.08, 0.3, x + 0.08, far)
+    cell.add(gdstk.Label("vss", (0.3, 0.3), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
+
+
 def detector():
     cell = library.new_cell("detector")
     devices = schematic("detector")
@@ -215,14 +226,7 @@ def detector():
     for net in ("vcap", "vref", "cross"):
         cell.add(gdstk.Label(net, (max(ends[net]), track_y[net]), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
 
-    # substrate tie and vss rail
-    box(cell, METAL1, 0, 0, right, 0.6)
-    box(cell, ACTIV, 0.3, 0.12, right - 0.3, 0.48)
-    box(cell, PSD, 0.2, 0.02, right - 0.2, 0.58)
-    contacts(cell, 0.3, right - 0.3, 0.3)
-    for x, far in rails["vss"]:
-        box(cell, METAL1, x - 0.08, 0.3, x + 0.08, far)
-    cell.add(gdstk.Label("vss", (0.3, 0.3), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
+    substrate(cell, right, rails["vss"])
 
     # well ties and rails, the vdd rail passing over the tail well
     box(cell, METAL1, 0, tap_y - 0.12, right, tap_y + 0.48)
@@ -393,14 +397,7 @@ def bias():
         cell.add(gdstk.Label(net, (min(ends[net]), track_y[net]), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
     right = max(pmos_right, nmos_right) + 0.5
 
-    # substrate tie and vss rail
-    box(cell, METAL1, 0, 0, right, 0.6)
-    box(cell, ACTIV, 0.3, 0.12, right - 0.3, 0.48)
-    box(cell, PSD, 0.2, 0.02, right - 0.2, 0.58)
-    contacts(cell, 0.3, right - 0.3, 0.3)
-    for x, far in rails["vss"]:
-        box(cell, METAL1, x - 0.08, 0.3, x + 0.08, far)
-    cell.add(gdstk.Label("vss", (0.3, 0.3), layer=TEXT[METAL1][0], texttype=TEXT[METAL1][1]))
+    substrate(cell, right, rails["vss"])
 
     # one well, one pSD and the well tie under the vdd rail
     # Draw the rail 0.62 um high, so that the filters' via stacks on it leave no metal1 notch.
