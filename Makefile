@@ -67,14 +67,11 @@ BLOCK_BENCHES := comparator_block comparator_noise detector_noise precharge_bloc
 CORNER ?= typ
 
 blocks:
-	mkdir -p build/blocks
-	printf 'include = "signoff/slosar.limits.toml"\n[library]\ncells = ["sampler", "dac", "comparator", "bias", "detector", "pretimer"]\nschematic = "circuits/{cell}.sp"\n' > build/blocks/blocks.toml
-	for bench in $(BLOCK_BENCHES); do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> build/blocks/blocks.toml; done
-	for bench in $(BLOCK_BENCHES); do signoff sim build/blocks/blocks.toml $$bench --corner $(CORNER) || exit 1; done
+	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; done
 
 # the blocks' shortest benches at the crossings of process, supply, temperature and passives, outside sign-off
-CROSSING_BENCHES := startup bias_loop comparator_block precharge_block dac_steps sampled_droop
+CROSSING_BENCHES := startup bias_loop comparator_block precharge_block precharge_step dac_steps sampled_droop
 CROSSINGS := ss_high_cold,ff_low_hot,ss_fast_passives,ff_slow_passives
 
 crossings:
-	@status=0; for bench in $(CROSSING_BENCHES); do signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; done; exit $$status
+	@status=0; for bench in $(CROSSING_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; done; exit $$status

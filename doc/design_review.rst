@@ -156,7 +156,7 @@ Findings of the review of the first landing and of the revised DAC plan
      - Phase one fell short at slow_cold, with the IchL mirror shorter than the reference.
      - serious
      - IchL mirror at the reference's length of 1 um. With 28 fingers phase one ended at 0.945 of vref at slow_cold, above the 0.92 ceiling, so it has 26.
-     - precharge_ripple and precharge_step print ratio_tc from the full core. precharge_step gives 0.824, 0.892 and 0.842 at typ, slow_cold and fast_hot, and precharge_ripple 0.846 to 0.892 over corners and ripples (signoff sim at each corner with 26 fingers). The crossings stay between 0.818 and 0.852 (precharge_block, doc/crossings.md, with 28 fingers).
+     - precharge_ripple and precharge_step print ratio_tc from the full core. precharge_step gives 0.824, 0.892 and 0.842 at typ, slow_cold and fast_hot, and precharge_ripple 0.846 to 0.892 over corners and ripples (signoff sim at each corner with 26 fingers). At the four crossings precharge_step gives 0.824 to 0.884 (make crossings, doc/crossings.md).
      - fixed
    * - 17
      - charge_variation at slow_cold was set by a switch-off kick on vcap.
@@ -198,7 +198,7 @@ Findings of the review of the first landing and of the revised DAC plan
      - Off PMOS switches coupled the supply onto held plates.
      - serious
      - NMOS only on the charged side, so no PMOS drain touches the bus or a waiting plate.
-     - dac_steps prints supply_lsb for 25 mV between the trip and the first connection (-0.109, -0.0004 and 0.103 LSB at typ, slow_cold and fast_hot, same runs as finding 14).
+     - dac_steps prints supply_lsb for 25 mV between the trip and the first connection (-0.109, -0.0003 and 0.103 LSB at typ, slow_cold and fast_hot, same runs as finding 14).
      - fixed on the schematic, bench outside CI
    * - 24
      - Releasing every bit at once trades one error for a larger one.

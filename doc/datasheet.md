@@ -87,7 +87,7 @@ The first two are drawn by doc/plots.py from the clean-clone CI run on commit 97
 
 ## Layout
 
-The detector and the bias are drawn (layout/core.py). The detector is 45.8 by 14.0 um (640 um²), with its input pair in common centroid. The bias is 7,442 um², with its 23 rppd segments side by side between two dummies and the reference, degenerated and output mirror fingers in one row symmetric about the reference. In each cell the pmos devices sit in a row over the nmos devices, with one metal3 track a net between them. The kit's KLayout DRC deck finds nothing in either, LVS matches both schematics, and the startup row holds on the extracted bias (signoff run of signoff/detector.toml and signoff/bias.toml). The other blocks are not drawn yet.
+The detector and the bias are drawn (layout/core.py). The detector is 45.8 by 14.0 um (641 um²), with its input pair in common centroid. The bias is 7,442 um², with its 23 rppd segments side by side between two dummies and the reference, degenerated and output mirror fingers in one row symmetric about the reference. In each cell the pmos devices sit in a row over the nmos devices, with one metal3 track a net between them. The kit's KLayout DRC deck finds nothing in either, LVS matches both schematics, and the startup row holds on the extracted bias (signoff run of signoff/detector.toml and signoff/bias.toml). The other blocks are not drawn yet.
 
 ![The drawn detector, drawn by doc/layout_plot.py](detector_layout.png)
 
