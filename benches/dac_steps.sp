@@ -2,12 +2,13 @@ dac bit steps with the pre-charge core and the sampler
 .include benches/rectifier.inc
 .include benches/dac_core.inc
 
-* supply, one ramp, then a 25 mV step in the last period between the trip and bit 8
+* supply, one ramp, then a 25 mV step in period 14 between the trip and bit 8
 xrect supply 0 rectifier mean={vdd} ripple=0 tramp=10u
-vstep vdd supply pwl(0 0 64.933u 0 64.943u 25m)
+vstep vdd supply pwl(0 0 64.933u 0 64.943u 25m 66.4u 25m 66.41u 0)
 
-* pre-charge from the fifth period on, while clk is high
-vprecharge precharge 0 pulse(0 {vdd} 16.666667u 1n 1n 1.66567u 3.333333u)
+* pre-charge from the fifth period on, while clk is high, for periods 0 to 15
+* Period 15 has no rising edge at its end, so that its bits can wait 250 ns apart.
+vprecharge precharge 0 pulse(0 {vdd} 16.666667u 1n 1n 1.66567u 3.333333u 16)
 
 * In the first period a bench current puts 50 fC across the sampled nodes before
 * bit 8 and again after the half bit, which weighs the capacitance for the span.
@@ -30,7 +31,8 @@ vsample sample_signal 0 pwl(0 0
 + 50.0000u 0 50.0010u {vdd} 51.6667u {vdd} 51.6677u 0
 + 53.3333u 0 53.3343u {vdd} 55.0000u {vdd} 55.0010u 0
 + 56.6667u 0 56.6677u {vdd} 58.3333u {vdd} 58.3343u 0
-+ 60.0000u 0 60.0010u {vdd} 61.6667u {vdd} 61.6677u 0)
++ 60.0000u 0 60.0010u {vdd} 61.6667u {vdd} 61.6677u 0
++ 66.6667u 0 66.6677u {vdd} 68.3333u {vdd} 68.3343u 0)
 vcalibrate sample_cal 0 pwl(0 0
 + 26.6667u 0 26.6677u {vdd} 28.3333u {vdd} 28.3343u 0
 + 30.0000u 0 30.0010u {vdd} 31.6667u {vdd} 31.6677u 0
@@ -43,7 +45,8 @@ vcalibrate sample_cal 0 pwl(0 0
 * common mode at slow_cold, so bits 8 and 7 are told apart with the calibration
 * level (256 LSB, xp low) sampled in periods 3, 4 and 14: bit 7 positive and the
 * rest negative, then bit 7 negative and the rest positive. Period 14 repeats
-* period 3 with the supply step.
+* period 3 with the supply step. Period 15 repeats the base pattern with the
+* bits 250 ns apart, so that each bit's settling can be read against its end.
 vpositive8 positive8 0 pwl(0 0
 + 18.4333u 0 18.4343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 21.7667u 0 21.7677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -58,7 +61,8 @@ vpositive8 positive8 0 pwl(0 0
 + 55.1000u 0 55.1010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.4333u 0 58.4343u {vdd} 60.0000u {vdd} 60.0010u 0
 + 61.7667u 0 61.7677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 65.1000u 0 65.1010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 65.1000u 0 65.1010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 68.4333u 0 68.4343u {vdd})
 vpositive7 positive7 0 pwl(0 0
 + 25.2000u 0 25.2010u {vdd} 26.6667u {vdd} 26.6677u 0
 + 28.5333u 0 28.5343u {vdd} 30.0000u {vdd} 30.0010u 0
@@ -109,7 +113,8 @@ vnegative7 negative7 0 pwl(0 0
 + 51.8667u 0 51.8677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 55.2000u 0 55.2010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.5333u 0 58.5343u {vdd} 60.0000u {vdd} 60.0010u 0
-+ 61.8667u 0 61.8677u {vdd} 63.3333u {vdd} 63.3343u 0)
++ 61.8667u 0 61.8677u {vdd} 63.3333u {vdd} 63.3343u 0
++ 68.6833u 0 68.6843u {vdd})
 vnegative6 negative6 0 pwl(0 0
 + 18.6333u 0 18.6343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 21.9667u 0 21.9677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -122,7 +127,8 @@ vnegative6 negative6 0 pwl(0 0
 + 55.3000u 0 55.3010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.6333u 0 58.6343u {vdd} 60.0000u {vdd} 60.0010u 0
 + 61.9667u 0 61.9677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 65.3000u 0 65.3010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 65.3000u 0 65.3010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 68.9333u 0 68.9343u {vdd})
 vnegative5 negative5 0 pwl(0 0
 + 18.7333u 0 18.7343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.0667u 0 22.0677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -135,7 +141,8 @@ vnegative5 negative5 0 pwl(0 0
 + 55.4000u 0 55.4010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.7333u 0 58.7343u {vdd} 60.0000u {vdd} 60.0010u 0
 + 62.0667u 0 62.0677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 65.4000u 0 65.4010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 65.4000u 0 65.4010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 69.1833u 0 69.1843u {vdd})
 vnegative4 negative4 0 pwl(0 0
 + 18.8333u 0 18.8343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.1667u 0 22.1677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -148,7 +155,8 @@ vnegative4 negative4 0 pwl(0 0
 + 55.5000u 0 55.5010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.8333u 0 58.8343u {vdd} 60.0000u {vdd} 60.0010u 0
 + 62.1667u 0 62.1677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 65.5000u 0 65.5010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 65.5000u 0 65.5010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 69.4333u 0 69.4343u {vdd})
 vnegative3 negative3 0 pwl(0 0
 + 18.9333u 0 18.9343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.2667u 0 22.2677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -161,7 +169,8 @@ vnegative3 negative3 0 pwl(0 0
 + 55.6000u 0 55.6010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 58.9333u 0 58.9343u {vdd} 60.0000u {vdd} 60.0010u 0
 + 62.2667u 0 62.2677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 65.6000u 0 65.6010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 65.6000u 0 65.6010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 69.6833u 0 69.6843u {vdd})
 vnegative2 negative2 0 pwl(0 0
 + 19.0333u 0 19.0343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.3667u 0 22.3677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -174,7 +183,8 @@ vnegative2 negative2 0 pwl(0 0
 + 55.7000u 0 55.7010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 59.0333u 0 59.0343u {vdd} 60.0000u {vdd} 60.0010u 0
 + 62.3667u 0 62.3677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 65.7000u 0 65.7010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 65.7000u 0 65.7010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 69.9333u 0 69.9343u {vdd})
 vnegative1 negative1 0 pwl(0 0
 + 19.1333u 0 19.1343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.4667u 0 22.4677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -187,7 +197,8 @@ vnegative1 negative1 0 pwl(0 0
 + 55.8000u 0 55.8010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 59.1333u 0 59.1343u {vdd} 60.0000u {vdd} 60.0010u 0
 + 62.4667u 0 62.4677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 65.8000u 0 65.8010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 65.8000u 0 65.8010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 70.1833u 0 70.1843u {vdd})
 vnegative0 negative0 0 pwl(0 0
 + 19.2333u 0 19.2343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.5667u 0 22.5677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -200,7 +211,8 @@ vnegative0 negative0 0 pwl(0 0
 + 52.5667u 0 52.5677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 59.2333u 0 59.2343u {vdd} 60.0000u {vdd} 60.0010u 0
 + 62.5667u 0 62.5677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 65.9000u 0 65.9010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 65.9000u 0 65.9010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 70.4333u 0 70.4343u {vdd})
 vnegativehalf negativehalf 0 pwl(0 0
 + 19.3333u 0 19.3343u {vdd} 20.0000u {vdd} 20.0010u 0
 + 22.6667u 0 22.6677u {vdd} 23.3333u {vdd} 23.3343u 0
@@ -213,15 +225,17 @@ vnegativehalf negativehalf 0 pwl(0 0
 + 52.6667u 0 52.6677u {vdd} 53.3333u {vdd} 53.3343u 0
 + 56.0000u 0 56.0010u {vdd} 56.6667u {vdd} 56.6677u 0
 + 62.6667u 0 62.6677u {vdd} 63.3333u {vdd} 63.3343u 0
-+ 66.0000u 0 66.0010u {vdd} 66.6667u {vdd} 66.6677u 0)
++ 66.0000u 0 66.0010u {vdd} 66.6667u {vdd} 66.6677u 0
++ 70.6833u 0 70.6843u {vdd})
 
 * A bit step of 1 LSB is 0.45 mV on the sampled nodes, about what reltol 1e-3 allows
 * on them, so this block bench runs with gear and tighter tolerances.
 .option klu method=gear reltol=1e-4 chgtol=1e-16
+.csparam vdd_c={vdd}
 .control
 set num_threads=1
-save v(xp) v(xn) v(vcap)
-tran 10n 66.3u 0 0.5n
+save v(xp) v(xn) v(vcap) v(xdac.charged8) v(xdac.reset)
+tran 10n 70.95u 0 0.5n
 let vd = v(xp) - v(xn)
 
 * bus before the first connection and the difference after the last, each period
@@ -267,6 +281,7 @@ let weight[0] = (base - norm[2])/2 + weight[1] + rest
 let gain = mean(weight*nominal)/mean(nominal*nominal)
 let bit_error = weight/gain - nominal
 let worst = vecmax(abs(bit_error))
+let worst_carry = 0
 let k = 0
 while k < 9
   let below = 0
@@ -278,13 +293,18 @@ while k < 9
   let carry = (weight[$&k] - below)/gain - 0.5
   let step = bit_error[$&k]
   let bit = 8 - k
-  echo "bit $&bit step error $&step, carry error $&carry"
+  echo "bit_{$&bit}_error_lsb = $&step"
+  echo "carry_{$&bit}_lsb = $&carry"
   if abs(carry) gt worst
     let worst = abs(carry)
+  end
+  if abs(carry) gt worst_carry
+    let worst_carry = abs(carry)
   end
   let k = k + 1
 end
 let bit_error_lsb = worst
+let carry_lsb = worst_carry
 let repeat_lsb = (norm[13] - norm[1])/gain
 
 * span from the weighing in period 0
@@ -305,6 +325,64 @@ echo "repeat_lsb = $&repeat_lsb"
 echo "bit_error_lsb = $&bit_error_lsb"
 echo "span = $&span"
 echo "supply_lsb = $&supply_lsb"
+echo "carry_lsb = $&carry_lsb"
+
+* settling in period 15, against the difference just before the next bit
+* residue_K_T is what is left on xp - xn T ns after bit K connects, and
+* settle_K_ns the last time that it exceeds 1/4 LSB.
+let connect = 68.4333u
+let k = 0
+while k < 10
+  let t_settled = connect + 245n
+  meas tran settled find vd at=$&t_settled
+  foreach delay 60 80 100
+    let t_read = connect + $delay*1e-9
+    meas tran reading find vd at=$&t_read
+    let residue = abs((reading - settled)/gain)
+    if k < 9
+      let bit = 8 - k
+      echo "residue_{$&bit}_{$delay}ns_lsb = $&residue"
+    else
+      echo "residue_half_{$delay}ns_lsb = $&residue"
+    end
+  end
+  let window = (time ge connect) * (time le t_settled)
+  let unsettled = window * (abs(vd - settled) gt abs(0.25*gain))
+  let settle_ns = (vecmax(unsettled*time) - connect)*1e9
+  if vecmax(unsettled) lt 0.5
+    let settle_ns = 0
+  end
+  if k < 9
+    let bit = 8 - k
+    echo "settle_{$&bit}_ns = $&settle_ns"
+  else
+    echo "settle_half_ns = $&settle_ns"
+  end
+  let connect = connect + 250n
+  let k = k + 1
+end
+
+* bus and bit 8's plate at the end of each reset that follows a conversion, worst magnitude
+* The reset's own turn-off charge leaves both a little below ground.
+let half_vdd = vdd_c/2
+let reset_bus_mv = 0
+let reset_plate8_mv = 0
+let p = 1
+while p < 16
+  let t_from = first + p*period - 10n
+  meas tran reset_end when v(xdac.reset)=$&half_vdd fall=1 from=$&t_from
+  meas tran bus_end find v(vcap) at=$&reset_end
+  meas tran plate_end find v(xdac.charged8) at=$&reset_end
+  if abs(bus_end)*1e3 gt reset_bus_mv
+    let reset_bus_mv = abs(bus_end)*1e3
+  end
+  if abs(plate_end)*1e3 gt reset_plate8_mv
+    let reset_plate8_mv = abs(plate_end)*1e3
+  end
+  let p = p + 1
+end
+echo "reset_bus_mv = $&reset_bus_mv"
+echo "reset_plate8_mv = $&reset_plate8_mv"
 rusage totcputime
 .endc
 .end

@@ -21,7 +21,7 @@ ibus 0 vcap pulse(0 {bus_current} 1u 1n 1n 100n 2)
 .control
 set num_threads=1
 set xtrtol=7
-save v(vcap) v(pre_done) v(precharge) v(pre_l)
+save v(vcap) v(pre_done) v(precharge) v(pre_l) v(xdac.charged8) v(xdac.charged7) v(xdac.charged6) v(xdac.charged5)
 
 tran 10n 8.6u 0 0.5n
 meas tran start_low when v(precharge)=0.6 rise=2
@@ -29,6 +29,20 @@ meas tran done_low when v(pre_done)=0.6 rise=1 from=4.4u
 meas tran phase_one_end when v(pre_l)=0.5 fall=1 from=$&start_low
 meas tran v_phase_one find v(vcap) at=$&phase_one_end
 set ratio_tc_low = $&v_phase_one
+
+* each large bit's plate behind the bus as the bus crosses vref
+meas tran trip_low when v(vcap)=$&vref_c rise=1 from=$&phase_one_end
+meas tran plate8 find v(xdac.charged8) at=$&trip_low
+meas tran plate7 find v(xdac.charged7) at=$&trip_low
+meas tran plate6 find v(xdac.charged6) at=$&trip_low
+meas tran plate5 find v(xdac.charged5) at=$&trip_low
+let lags = vector(4)
+let lags[0] = vref_c - plate8
+let lags[1] = vref_c - plate7
+let lags[2] = vref_c - plate6
+let lags[3] = vref_c - plate5
+let lag_low = vecmax(lags)*1e3
+set lag_mv = $&lag_low
 let read_low = done_low + 2.4u
 meas tran v_low find v(vcap) at=$&read_low
 set t_done_low_ns = $&done_low
@@ -62,6 +76,9 @@ echo "cap_ff = $&cap_ff"
 echo "q_low_fc = $&q_low_fc"
 echo "q_high_fc = $&q_high_fc"
 echo "dq_lsb = $&dq_lsb"
+echo "held_low_v = $v_low_v"
+echo "held_high_v = $v_high_v"
+echo "lag_mv = $lag_mv"
 
 * phase one's share of the target charge at vdd - 25 mV, from the bus voltage when ichl stops
 let ratio_tc = $ratio_tc_low / vref_c

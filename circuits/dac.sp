@@ -3,13 +3,14 @@
 * switches of one bit
 * charged plate on the bus and empty plate grounded until the bit connects
 .subckt dac_switches charged empty vcap xp xn bus pos pos_b neg neg_b vdd vss
-+ wbus=0.3u wcharged=0.3u wempty=0.15u wpmos=0.15u
-* bus switch, small so that its turn-off charge on the bus stays small
++ wbus=0.3u wdummy=0.15u wcharged=0.3u wempty=0.15u wpmos=0.15u
+* bus switch
 xbus charged bus vcap vss sg13_lv_nmos w={wbus} l=0.13u as={wbus*0.34u} ad={wbus*0.34u} ps={2*wbus+0.68u} pd={2*wbus+0.68u}
 * The dummies take back from the bus the charge that the bus switch leaves on it,
-* so the bits still waiting keep their charge. Only one of pos and neg rises.
-xdummy_pos vcap pos vcap vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdummy_neg vcap neg vcap vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* so the bits still waiting keep their charge. Only one of pos and neg rises, so
+* each is half the bus switch.
+xdummy_pos vcap pos vcap vss sg13_lv_nmos w={wdummy} l=0.13u as={wdummy*0.34u} ad={wdummy*0.34u} ps={2*wdummy+0.68u} pd={2*wdummy+0.68u}
+xdummy_neg vcap neg vcap vss sg13_lv_nmos w={wdummy} l=0.13u as={wdummy*0.34u} ad={wdummy*0.34u} ps={2*wdummy+0.68u} pd={2*wdummy+0.68u}
 * stacked ground switch, a single nmos at zero gate drive leaks at fast_hot
 xground_top empty bus ground_mid vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xground_bottom ground_mid bus vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -82,15 +83,22 @@ xdriveh positive_half negative_half bush posh posbh negh negbh vdd vss dac_drive
 * bit 3 so that each bit settles within 100 ns at slow_cold. Bits 4 to 0 are
 * trimmed by up to 0.15 units, net of their switches' diffusion and injection,
 * so that the steps stay binary.
-xcap8a charged8 empty8 cap_cmim w=329.5937u l=0.6463u
-xcap8b empty8 charged8 cap_cmim w=329.5937u l=0.6463u
-xsw8 charged8 empty8 vcap xp xn bus8 pos8 posb8 neg8 negb8 vdd vss dac_switches wcharged=24u wempty=12u wpmos=6u
-xcap7a charged7 empty7 cap_cmim w=164.4725u l=0.6475u
-xcap7b empty7 charged7 cap_cmim w=164.4725u l=0.6475u
-xsw7 charged7 empty7 vcap xp xn bus7 pos7 posb7 neg7 negb7 vdd vss dac_switches wcharged=12u wempty=6u wpmos=3u
-xcap6a charged6 empty6 cap_cmim w=81.9099u l=0.6501u
-xcap6b empty6 charged6 cap_cmim w=81.9099u l=0.6501u
-xsw6 charged6 empty6 vcap xp xn bus6 pos6 posb6 neg6 negb6 vdd vss dac_switches wcharged=6u wempty=3u wpmos=1.5u
+* The bus switches of bits 8 to 6 are 8, 4 and 2 times the minimum. Each passes
+* vref with its gate at vdd, so at slow_cold it is tens of kohm, and while IchS
+* runs its plate lags the bus by its share of IchS times that resistance, a lag
+* that follows vdd. Their dummies scale with them. The wider switches left bits
+* 8, 7 and 6 light against the bits below them by about the same at every corner,
+* so these bits hold 1.15, 0.55 and 0.2 units more, set from the carry errors
+* that dac_steps measured without them.
+xcap8a charged8 empty8 cap_cmim w=331.0772u l=0.6463u
+xcap8b empty8 charged8 cap_cmim w=331.0772u l=0.6463u
+xsw8 charged8 empty8 vcap xp xn bus8 pos8 posb8 neg8 negb8 vdd vss dac_switches wbus=2.4u wdummy=1.2u wcharged=24u wempty=12u wpmos=6u
+xcap7a charged7 empty7 cap_cmim w=165.1820u l=0.6475u
+xcap7b empty7 charged7 cap_cmim w=165.1820u l=0.6475u
+xsw7 charged7 empty7 vcap xp xn bus7 pos7 posb7 neg7 negb7 vdd vss dac_switches wbus=1.2u wdummy=0.6u wcharged=12u wempty=6u wpmos=3u
+xcap6a charged6 empty6 cap_cmim w=82.1679u l=0.6501u
+xcap6b empty6 charged6 cap_cmim w=82.1679u l=0.6501u
+xsw6 charged6 empty6 vcap xp xn bus6 pos6 posb6 neg6 negb6 vdd vss dac_switches wbus=0.6u wdummy=0.3u wcharged=6u wempty=3u wpmos=1.5u
 xcap5a charged5 empty5 cap_cmim w=40.6246u l=0.6554u
 xcap5b empty5 charged5 cap_cmim w=40.6246u l=0.6554u
 xsw5 charged5 empty5 vcap xp xn bus5 pos5 posb5 neg5 negb5 vdd vss dac_switches wcharged=3u wempty=1.5u wpmos=0.75u
@@ -159,7 +167,10 @@ xreset_p2 reset_mid slow3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=
 xreset_n1 reset precharge_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xreset_n2 reset slow3 vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* stacked bus reset, 1.3 pF to ground in about 10 ns, no faster than the 40 ns needs
-xclear_top vcap reset clear_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xclear_bottom clear_mid reset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* stacked bus reset, a time constant of about 5 ns on the 1.4 pF at slow_cold
+* At 0.3u a side it left the bus at 50 mV after the 38 ns window at slow_cold,
+* and each pre-charge then started from that charge. The stack stays, because
+* it halves the leakage off the held bus at fast_hot (213 pA at 0.4 V).
+xclear_top vcap reset clear_mid vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xclear_bottom clear_mid reset vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 .ends
