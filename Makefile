@@ -63,14 +63,14 @@ clean:
 	rm -rf build
 
 # block benches of the design, at one corner, outside sign-off
-BLOCK_BENCHES := comparator_block comparator_noise detector_noise precharge_block dac_steps sampled_droop
+BLOCK_BENCHES := comparator_block comparator_noise detector_noise precharge_block dac_steps sampled_droop sampler_track
 CORNER ?= typ
 
 blocks:
 	for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CORNER) || exit 1; done
 
 # the blocks' shortest benches at the crossings of process, supply, temperature and passives, outside sign-off
-CROSSING_BENCHES := startup bias_loop comparator_block precharge_block precharge_step dac_steps sampled_droop
+CROSSING_BENCHES := startup bias_loop comparator_block precharge_block precharge_step dac_steps sampled_droop sampler_track
 CROSSINGS := ss_high_cold,ff_low_hot,ss_fast_passives,ff_slow_passives
 
 crossings:
