@@ -16,7 +16,12 @@ vcontrol control 0 pwl(0 0 1u 0 1.001u {precharge_high} 2.667u {precharge_high} 
 * bench current into the bus to weigh its capacitance, off until the last run
 ibus 0 vcap pulse(0 {bus_current} 1u 1n 1n 100n 2)
 .csparam vref_c={vref}
-.option klu
+
+* The row reads 0.1 mV on the held bus, and at the default reltol the detector's
+* trip moved by up to 2 ns between netlists, about 0.3 LSB charge a ns. reltol
+* 1e-4 holds the figure within 0.01 LSB charge of a run at a 0.4 ns step.
+* vntol 1e-7 lets the operating point at slow_cold converge with that reltol.
+.option klu reltol=1e-4 vntol=1e-7
 
 .control
 set num_threads=1
