@@ -6,4 +6,4 @@ The sampler does not cause it. Read from the two runs, the bus already differs 1
 
 There is no change to the sampler. At ngspice's default tolerances and the 0.5 ns step limit, the precharge_step figure scatters by about 0.2 LSB when an unrelated block changes its node count or its edges. A reading near the limit needs a tight-tolerance rerun before a design change is blamed for it.
 
-precharge_step now runs with reltol 1e-4. At that reltol alone the operating point at slow_cold did not converge (gmin and source stepping failed), and with vntol 1e-7 beside it the operating point converges at every corner. The bench then gives 0.042, 0.144 and 0.103 LSB charge at typ, slow_cold and fast_hot with the drawn detector and bias, and 0.139 at slow_cold with a 0.4 ns step limit in place of 0.5 ns (signoff sim of a scratch copy of the configuration at each corner). A run takes about 5 minutes, as before.
+precharge_step now runs with reltol 1e-4. At that reltol alone the operating point at slow_cold did not converge (gmin and source stepping failed), and with vntol 1e-7 beside it the operating point converges at typ, slow_cold and fast_hot. The bench then gives 0.042, 0.144 and 0.103 LSB charge at typ, slow_cold and fast_hot with the drawn detector and bias, and 0.139 at slow_cold with a 0.4 ns step limit in place of 0.5 ns (signoff sim of a scratch copy of the configuration at each corner). A run takes about 5 minutes, as before.
