@@ -70,7 +70,7 @@ xbias_off bias_p pre_l vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1
 
 * timer ramp, tc = c x vref / i so that ichl x tc is a mirror ratio times a capacitor ratio
 xramp_src ramp bias_p vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ 200 nA, same unit as the diode
-xramp_cap ramp vss cap_cmim w=11.3u l=11.3u
+xramp_cap ramp vss cap_cmim w=12.1u l=12.1u
 xramp_rst ramp phase1_b vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the ramp outside phase one
 
 * ramp comparator
