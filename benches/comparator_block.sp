@@ -9,6 +9,7 @@ comparator block bench
 .param reference={vdd < 1.1 ? 150n : (vdd > 1.3 ? 260n : 200n)}
 .param enable_high=1.45u
 .param held=0 level_p=0.55 level_n=0.55
+.param short=0
 
 * supply with its current sense
 xrect supply 0 rectifier mean={vdd} fripple=134.2k tramp=1n
@@ -42,9 +43,10 @@ vtrim2 trim2 0 dc {vdd*code2}
 vtrim1 trim1 0 dc {vdd*code1}
 vtrim0 trim0 0 dc {vdd*code0}
 iref icomp 0 {reference}
+vshort short_delay 0 dc {vdd*short}
 vlevel level 0 dc {vdd}
 
-xdut vdd 0 xp xn en trim5 trim4 trim3 trim2 trim1 trim0 icomp ready dec comparator
+xdut vdd 0 xp xn en trim5 trim4 trim3 trim2 trim1 trim0 icomp ready dec short_delay comparator
 cready ready 0 5f
 cdec dec 0 5f
 
@@ -159,6 +161,7 @@ echo "t_dec_setup_ns = $&t_dec_setup_ns"
 echo "t_eleven_ns = $&t_eleven_ns"
 echo "dec_first = $&dec_first"
 echo "dec_second = $&dec_second"
+set settle_long = "$&t_settle_ns"
 
 * kickback charge into each input over one evaluation and over one cycle
 let evalstart = clock3 - 0.5e-9
@@ -185,6 +188,22 @@ echo "charge_cycle_pc = $&cycle_pc"
 echo "idle_ua = $&idle_ua"
 echo "supply_ua = $&conversion_ua"
 
+
+* the same timing with the short delay of the decisions after bits 3 to 0 and the half bit
+alterparam short = 1
+reset
+tran 0.2n 2.4u
+let half = v(level)[0] / 2
+meas tran short_ready2 when v(ready)=$&half rise=2 td=15n
+meas tran short_ready3 when v(ready)=$&half rise=3 td=15n
+meas tran short_clock3 when v(xdut.clock)=$&half rise=3 td=15n
+let t_cycle_short_ns = (short_ready3 - short_ready2) * 1e9
+let t_settle_short_ns = (short_clock3 - short_ready2) * 1e9
+let short_ratio = t_settle_short_ns / $settle_long
+echo "t_cycle_short_ns = $&t_cycle_short_ns"
+echo "t_settle_short_ns = $&t_settle_short_ns"
+echo "settle_short_ratio = $&short_ratio"
+alterparam short = 0
 
 * kickback on held sampled nodes at five inputs, read before en, at the first decision and just before the second evaluation
 * The window holds the second clock at slow_cold, where a decision cycle takes about 145 ns.

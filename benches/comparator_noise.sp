@@ -22,7 +22,7 @@ vtrim0 trim0 0 dc 0
 iref icomp 0 {reference}
 vlevel level 0 dc {vdd}
 
-xdut vdd 0 xp xn en trim5 trim4 trim3 trim2 trim1 trim0 icomp ready dec comparator
+xdut vdd 0 xp xn en trim5 trim4 trim3 trim2 trim1 trim0 icomp ready dec 0 comparator
 cready ready 0 5f
 cdec dec 0 5f
 

@@ -20,7 +20,7 @@ alogic [logic_clk logic_rst_n logic_ready logic_dec logic_pre_done]
 + logic_positive_half logic_negative_half
 + logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6 logic_code7 logic_code8 logic_code9
 + logic_raw0 logic_raw1 logic_raw2 logic_raw3 logic_raw4 logic_raw5 logic_raw6 logic_raw7 logic_raw8 logic_raw9 logic_raw10
-+ logic_cal_done logic_late logic_timeout] logic
++ logic_cal_done logic_late logic_timeout logic_short_delay] logic
 
 afrom_logic [logic_sample_signal logic_sample_cal logic_sample_cross logic_sample_short logic_precharge logic_comparator_enable
 + logic_trim0 logic_trim1 logic_trim2 logic_trim3 logic_trim4 logic_trim5
@@ -29,7 +29,7 @@ afrom_logic [logic_sample_signal logic_sample_cal logic_sample_cross logic_sampl
 + logic_positive_half logic_negative_half
 + logic_code0 logic_code1 logic_code2 logic_code3 logic_code4 logic_code5 logic_code6 logic_code7 logic_code8 logic_code9
 + logic_raw0 logic_raw1 logic_raw2 logic_raw3 logic_raw4 logic_raw5 logic_raw6 logic_raw7 logic_raw8 logic_raw9 logic_raw10
-+ logic_cal_done logic_late logic_timeout]
++ logic_cal_done logic_late logic_timeout logic_short_delay]
 + [sample_signal sample_cal sample_cross sample_short precharge comparator_enable
 + trim0 trim1 trim2 trim3 trim4 trim5
 + positive0 positive1 positive2 positive3 positive4 positive5 positive6 positive7 positive8
@@ -37,10 +37,10 @@ afrom_logic [logic_sample_signal logic_sample_cal logic_sample_cross logic_sampl
 + positive_half negative_half
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10
-+ cal_done late timeout] from_logic
++ cal_done late timeout short_delay] from_logic
 
 xadc vdd 0 vinp vinn vcalp vcaln vref_in
-+ sample_signal sample_cal sample_cross sample_short precharge comparator_enable
++ sample_signal sample_cal sample_cross sample_short precharge comparator_enable short_delay
 + trim5 trim4 trim3 trim2 trim1 trim0
 + positive8 positive7 positive6 positive5 positive4 positive3 positive2 positive1 positive0 positive_half
 + negative8 negative7 negative6 negative5 negative4 negative3 negative2 negative1 negative0 negative_half

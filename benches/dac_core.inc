@@ -1,7 +1,7 @@
 * pre-charge core, dac and sampler as in the analog top
 xbias vdd 0 pre_l pre_s vcap idet itimer icomp bias
 xdetector vdd 0 prec vcap vref_in idet cross detector
-xpretimer vdd 0 start cross vref_in itimer prec pre_l pre_s pre_done pretimer
+xpretimer vdd 0 start cross vref_in itimer prec pre_l pre_s pre_done precharge pretimer
 xdac vdd 0 vcap xp xn precharge start
 + positive8 positive7 positive6 positive5 positive4 positive3 positive2 positive1 positive0 positivehalf
 + negative8 negative7 negative6 negative5 negative4 negative3 negative2 negative1 negative0 negativehalf dac

@@ -8,7 +8,7 @@ module logic_reset;
   logic ready = 1'b0;
   logic dec = 1'b0;
   logic pre_done = 1'b0;
-  logic [55:0] outputs;
+  logic [56:0] outputs;
   int unknown = 0;
   int checks = 0;
 
@@ -31,7 +31,8 @@ module logic_reset;
       .raw0(outputs[42]), .raw1(outputs[43]), .raw2(outputs[44]), .raw3(outputs[45]),
       .raw4(outputs[46]), .raw5(outputs[47]), .raw6(outputs[48]), .raw7(outputs[49]),
       .raw8(outputs[50]), .raw9(outputs[51]), .raw10(outputs[52]),
-      .cal_done(outputs[53]), .late(outputs[54]), .timeout(outputs[55]));
+      .cal_done(outputs[53]), .late(outputs[54]), .timeout(outputs[55]),
+      .short_delay(outputs[56]));
 
   always #1666.667 clk = ~clk;
 
@@ -45,12 +46,12 @@ module logic_reset;
     end
 
   always @(posedge clk) begin
-    #40 pre_done = 1'b0;
-    #900 pre_done = 1'b1;
+    #3 pre_done = 1'b0;
+    #937 pre_done = 1'b1;
   end
 
   task automatic check();
-    for (int k = 0; k < 56; k++)
+    for (int k = 0; k < 57; k++)
       if ($isunknown(outputs[k])) unknown++;
     checks++;
   endtask

@@ -22,6 +22,7 @@ detector and pretimer, two pre-charges back to back, an abort and a supply step
 .csparam half_c={vdd/2}
 .csparam second_c={start+period-10n}
 .csparam third_c={start+2*period-10n}
+.csparam abort_after_c={start+2*period+600n}
 .csparam end_c={high_end+period}
 .csparam period_from_c={start+period-40n}
 .csparam period_to_c={start+2*period-40n}
@@ -60,8 +61,13 @@ vgo go_source 0 pwl(0 0 {start} 0 {start+1n} {vdd} {high_end} {vdd} {high_end+1n
 + {start+2*period} 0 {start+2*period+1n} {vdd} {start+2*period+300n} {vdd} {start+2*period+301n} 0)
 rgo go_source pre_go 1k
 
+* precharge from the logic, 40 ns ahead of pre_go, clears pre_done in that window
+vprecharge precharge 0 pwl(0 0 {start-41n} 0 {start-40n} {vdd} {high_end} {vdd} {high_end+1n} 0
++ {start+period-41n} 0 {start+period-40n} {vdd} {high_end+period} {vdd} {high_end+period+1n} 0
++ {start+2*period-41n} 0 {start+2*period-40n} {vdd} {start+2*period+300n} {vdd} {start+2*period+301n} 0)
+
 xdetector vdd_det 0 prec vcap vref idet cross detector
-xpretimer vdd_pt 0 pre_go cross vref itimer prec pre_l pre_s pre_done pretimer
+xpretimer vdd_pt 0 pre_go cross vref itimer prec pre_l pre_s pre_done precharge pretimer
 
 .control
 set num_threads=1
@@ -81,7 +87,9 @@ meas tran vcap_end find v(vcap) at=$&end_c
 
 * abort
 meas tran abort_fall when v(pre_go)=$&half_c fall=1 td=$&third_c
-meas tran abort_done when v(pre_done)=$&half_c rise=1 td=$&third_c
+* an aborted pre-charge ends prec and leaves pre_done low
+meas tran abort_end when v(prec)=$&half_c fall=1 td=$&third_c
+meas tran abort_flag max v(pre_done) from=$&third_c to=$&abort_after_c
 meas tran abort_l_fall when v(pre_l)=$&half_c fall=1 td=$&third_c
 
 * supply current, second period, on during phase two and off in the conversion half
@@ -106,7 +114,8 @@ let q_final_fc = cdac_c*vcap_end*1e15
 let ratio_tc = ichl_c*(l_fall - l_rise)/(cdac_c*vref_c)
 let ratio_tc_dac = ratio_tc/cap_corner_c
 let phase_gap_ns = (s_rise - l_fall)*1e9
-let abort_ns = (abort_done - abort_fall)*1e9
+let abort_ns = (abort_end - abort_fall)*1e9
+let abort_flag_v = abort_flag
 let idet_avg_na = idet_avg*1e9
 let idet_on_na = idet_on*1e9
 let idet_off_na = idet_off*1e9
@@ -126,6 +135,7 @@ echo "ratio_tc = $&ratio_tc"
 echo "ratio_tc_dac = $&ratio_tc_dac"
 echo "phase_gap_ns = $&phase_gap_ns"
 echo "abort_ns = $&abort_ns"
+echo "abort_pre_done_v = $&abort_flag_v"
 echo "idet_avg_na = $&idet_avg_na"
 echo "idet_on_na = $&idet_on_na"
 echo "idet_off_na = $&idet_off_na"

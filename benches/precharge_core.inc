@@ -1,7 +1,7 @@
 * pre-charge core and dac, with every dac bit held on the bus
 xbias vdd 0 pre_l pre_s vcap idet itimer icomp bias
 xdetector vdd 0 prec vcap vref_in idet cross detector
-xpretimer vdd 0 start cross vref_in itimer prec pre_l pre_s pre_done pretimer
+xpretimer vdd 0 start cross vref_in itimer prec pre_l pre_s pre_done precharge pretimer
 xdac vdd 0 vcap xp xn precharge start
 + 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 dac

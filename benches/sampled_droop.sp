@@ -54,7 +54,7 @@ vbus bus_level 0 {vref}
 rbus bus_level vcap 1k
 
 * comparator at rest, trim at mid code
-xcomparator vdd 0 xp xn 0 vdd 0 0 0 0 0 icomp ready dec comparator
+xcomparator vdd 0 xp xn 0 vdd 0 0 0 0 0 icomp ready dec 0 comparator
 iref icomp 0 {reference}
 
 * wire loads as in the analog top

@@ -1,4 +1,4 @@
-.subckt comparator vdd vss xp xn en trim5 trim4 trim3 trim2 trim1 trim0 icomp ready dec
+.subckt comparator vdd vss xp xn en trim5 trim4 trim3 trim2 trim1 trim0 icomp ready dec short_delay
 
 * enable delay
 * Hold the first evaluation a few ns behind en, because the sampler opens on the same clk edge.
@@ -8,23 +8,16 @@ xenable_n1 enable_b en vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=
 xenable_p1 enable_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * about 30 fF
 xenable_cap enable_b vss cap_cmim w=4.5u l=4.5u
-* inverter, minimum
 xenable_n2 enable enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* inverter, minimum
 xenable_p2 enable enable_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * clock gate
-* nand stack
 xclock_na clock_b enable clock_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand stack
 xclock_nb clock_mid waiting vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand pull-up
 xclock_pa clock_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand pull-up
 xclock_pb clock_b waiting vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * about 0.5 ns into tail and reset gates
 xclock_n clock clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* about 0.5 ns into tail and reset gates
 xclock_p clock clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair and tail
@@ -32,14 +25,12 @@ xclock_p clock clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xtail tail clock vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * area for 1.6 mV pair sigma
 xinput_p p xp tail vss sg13_lv_nmos w=24u l=0.5u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
-* area for 1.6 mV pair sigma
 xinput_n q xn tail vss sg13_lv_nmos w=24u l=0.5u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u
 
 * integration capacitors
 * Use gate capacitance here rather than cap_cmim so that the trim step, a ratio of MOS capacitances, keeps its size over the corners.
 * about 130 fF for 90 uV noise
 xintegrate_p vss p vss vss sg13_lv_nmos w=10u l=1.05u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
-* about 130 fF for 90 uV noise
 xintegrate_q vss q vss vss sg13_lv_nmos w=10u l=1.05u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 
 * latch
@@ -47,53 +38,39 @@ xintegrate_q vss q vss vss sg13_lv_nmos w=10u l=1.05u ng=4 as=2.65p ad=1.9p ps=1
 * converter benches' time step. A latch that regenerated within a step left
 * Newton without a solution there, and the kit's compiled MOS models then
 * stopped the run (see the note on whole-converter step events).
-* regeneration gm, long for a slow latch
 xcross_np latchp latchn p vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* regeneration gm, long for a slow latch
 xcross_nn latchn latchp q vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* regeneration gm, long for a slow latch
 xcross_pp latchp latchn vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* regeneration gm, long for a slow latch
 xcross_pn latchn latchp vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* about 54 fF
+* about 54 fF, there only for the simulator's step control
 xlatch_cap_p latchp vss cap_cmim w=6u l=6u
-* about 54 fF
 xlatch_cap_n latchn vss cap_cmim w=6u l=6u
 
 * reset
 * recharges the integration node in about 1 ns
 xreset_p p clock vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* recharges the integration node in about 1 ns
 xreset_q q clock vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* latch node reset
 xreset_lp latchp clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* latch node reset
 xreset_ln latchn clock vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * trim drivers, scaled with the bit so that every bit settles alike
 * 32 times the bit 0 driver
 xtrim_n5 drive5 trim5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
-* pmos twice nmos
 xtrim_p5 drive5 trim5 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=4 as=2.544p ad=1.824p ps=16.52u pd=11.12u
 * 16 times the bit 0 driver
 xtrim_n4 drive4 trim4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
-* pmos twice nmos
 xtrim_p4 drive4 trim4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
 * 8 times the bit 0 driver
 xtrim_n3 drive3 trim3 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* pmos twice nmos
 xtrim_p3 drive3 trim3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 * 4 times the bit 0 driver
 xtrim_n2 drive2 trim2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* pmos twice nmos
 xtrim_p2 drive2 trim2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * 2 times the bit 0 driver
 xtrim_n1 drive1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* pmos twice nmos
 xtrim_p1 drive1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * 1 times the bit 0 driver
 xtrim_n0 drive0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* pmos twice nmos
 xtrim_p0 drive0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * trim capacitors, on when the drive is low
@@ -122,21 +99,13 @@ xtrim_cap_q5 fixed_on q fixed_on vss sg13_lv_nmos w=11.84u l=0.26u ng=32 as=2.36
 xtrim_cap_q4 fixed_off q fixed_off vss sg13_lv_nmos w=11.47u l=0.26u ng=31 as=2.235p ad=2.235p ps=23.92u pd=23.92u
 
 * output latch, dec high when latchp falls
-* nand, minimum
 xdec_na dec latchp dec_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand, minimum
 xdec_nb dec_mid dec_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand pull-up
 xdec_pa dec latchp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand pull-up
 xdec_pb dec dec_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand, minimum
 xdec_b_na dec_b latchn dec_b_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand, minimum
 xdec_b_nb dec_b_mid dec vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand pull-up
 xdec_b_pa dec_b latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand pull-up
 xdec_b_pb dec_b dec vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * About 20 fF on each side, so that the output latch flips over about 1 ns and
@@ -145,13 +114,9 @@ xdec_cap dec vss cap_cmim w=3.6u l=3.6u
 xdec_b_cap dec_b vss cap_cmim w=3.6u l=3.6u
 
 * decision detect
-* nand, minimum
 xvalid_na valid latchp valid_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand, minimum
 xvalid_nb valid_mid latchn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand pull-up
 xvalid_pa valid latchp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* nand pull-up
 xvalid_pb valid latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ready
@@ -160,23 +125,36 @@ xvalid_pb valid latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 xready_n1 ready_b valid vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * about 30 fF, so that ready follows dec's slower edge
 xready_cap ready_b vss cap_cmim w=4.5u l=4.5u
-* inverter, minimum
 xready_p1 ready_b valid vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* output driver
 xready_n2 ready ready_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* output driver
 xready_p2 ready ready_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * settling delay
 * The mirror runs all the time and the reset switch takes its current, so that the ramp is never left floating.
 * l for mirror accuracy
 xmirror_diode icomp icomp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* copies icomp
 xmirror_out ramp icomp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * about 1 ns reset
 xramp_reset ramp ready_b vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* delay capacitor, linear
-xramp_cap ramp vss cap_cmim w=3.6u l=3.6u
+
+* delay capacitors, linear
+* The two halves together keep the delay that bit 7 needs after bits 8 to 4. For
+* the decisions after bits 3 to 0 and the half bit the long half's bottom plate is
+* tied to the ramp, which takes it out of the ramp and leaves no node floating.
+* Half the capacitance gives about 0.7 of the long delay, as bit 3 needs 0.62 to
+* 0.69 of it.
+xramp_cap ramp vss cap_cmim w=2.5u l=2.5u
+xramp_long ramp long_plate cap_cmim w=2.5u l=2.5u
+xlong_ground long_plate short_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* passes only the plate's parasitic charge
+xlong_bypass long_plate short ramp vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* short delay driver, l 0.5u for edges near 1 ns
+xshort_b_n short_b short_delay vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xshort_b_p short_b short_delay vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xshort_n short short_b vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xshort_p short short_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * Load waiting with about 38 fF, so that its fall is slow and carries enough
 * charge for the step control to shorten the step before the clock gate flips.
 * The ramp outruns the 13.56 MHz ripple on the inverter's threshold (about 14
@@ -184,7 +162,6 @@ xramp_cap ramp vss cap_cmim w=3.6u l=3.6u
 xwaiting_cap waiting vss cap_cmim w=5u l=5u
 * long to limit crowbar on the slow ramp
 xdetect_n waiting ramp vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* long to limit crowbar on the slow ramp
 xdetect_p waiting ramp vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends

@@ -1,14 +1,24 @@
-.subckt pretimer vdd vss pre_go cross vref itimer prec pre_l pre_s pre_done
+.subckt pretimer vdd vss pre_go cross vref itimer prec pre_l pre_s pre_done precharge
 
-* run latch, cleared while pre_go is low
-xend_p1 ended_b pre_go vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
-xend_p2 ended_b set_run vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
-xend_n1 ended_b pre_go end_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
-xend_n2 end_mid set_run vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
-xset_p1 set_run accept_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
-xset_p2 set_run ended_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
-xset_n1 set_run accept_b set_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
-xset_n2 set_mid ended_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
+* run latch, cleared while precharge is high and pre_go still low
+* The latch holds through the low half of clk, so pre_done is a flag that only an
+* accepted crossing sets and only the bus reset at the next pre-charge clears.
+xend_p1 ended_b clear_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xend_p2 ended_b set_run vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xend_n1 ended_b clear_b end_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xend_n2 end_mid set_run vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xset_p1 set_run accept_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xset_p2 set_run ended_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xset_n1 set_run accept_b set_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xset_n2 set_mid ended_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* clear window, precharge high and pre_go low
+xgo_n pre_go_b pre_go vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgo_p pre_go_b pre_go vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclear_p1 clear_b precharge vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclear_p2 clear_b pre_go_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclear_n1 clear_b precharge clear_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xclear_n2 clear_mid pre_go_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * prec and pre_done
 xprec_p1 prec_b pre_go vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
@@ -17,8 +27,8 @@ xprec_n1 prec_b pre_go prec_mid vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p
 xprec_n2 prec_mid ended_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
 xprec_n prec prec_b vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives both blocks
 xprec_p prec prec_b vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives both blocks
-xdone_n pre_done prec vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
-xdone_p pre_done prec vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
+xdone_n pre_done ended_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
+xdone_p pre_done ended_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
 
 * crossing accepted only after blanking
 xacc_p1 accept_b cross vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic nand
@@ -96,5 +106,7 @@ xtc_b_cap tc_b vss cap_cmim w=3.6u l=3.6u
 xtc_set_cap tc_set vss cap_cmim w=3.6u l=3.6u
 xaccept_b_cap accept_b vss cap_cmim w=3.6u l=3.6u
 xtrip_b_cap trip_b vss cap_cmim w=3.6u l=3.6u
+xpre_go_b_cap pre_go_b vss cap_cmim w=3.6u l=3.6u
+xclear_b_cap clear_b vss cap_cmim w=3.6u l=3.6u
 
 .ends

@@ -12,6 +12,7 @@ module control (
     output logic        sample_short,
     output logic        precharge,
     output logic        comparator_enable,
+    output logic        short_delay,
     output logic [5:0]  trim,
     output logic [8:0]  positive,
     output logic [8:0]  negative,
@@ -41,7 +42,10 @@ module control (
   mode_t       mode;
   logic [3:0]  wait_count;
   logic        conversion_id;
+  logic        id;
   logic        running;
+  logic        late_pending;
+  logic        repeat_step;
   logic        this_conversion;
   logic [3:0]  step;
   logic [10:0] raw;
@@ -59,6 +63,7 @@ module control (
       .conversion_id(conversion_id),
       .trimming(running && mode == TRIM),
       .verifying(running && mode == VERIFY),
+      .id(id),
       .this_conversion(this_conversion),
       .step(step),
       .raw(raw),
@@ -75,21 +80,28 @@ module control (
 
   assign converted = this_conversion && step == 4'd11;
 
-  // conversion start at the falling edge
+  // Each conversion starts at the falling edge, which sets conversion_id apart
+  // from the sequencer's id and so clears its step. id is stable at that edge,
+  // because ready rises only while the comparator runs, in the low half of clk
+  // and at most one decision past the rising edge. A pre-charge that has not
+  // ended by the falling edge makes no conversion and is flagged.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       conversion_id <= 1'b0;
       running       <= 1'b0;
-      late          <= 1'b0;
+      late_pending  <= 1'b0;
     end else begin
-      running       <= converts(mode);
-      conversion_id <= conversion_id ^ converts(mode);
-      late          <= converts(mode) && !pre_done;
+      conversion_id <= !id;
+      running       <= converts(mode) && pre_done;
+      late_pending  <= converts(mode) && !pre_done;
     end
   end
 
   // the high half of clk gates the comparator and every connect driver at once
-  assign comparator_enable = !clk && running && pre_done && !converted;
+  assign comparator_enable = !clk && running && !converted;
+
+  // bits 3 to 0 and the half bit settle sooner, so the decisions after them take the short delay
+  assign short_delay = this_conversion && step >= 4'd6;
 
   logic connected;
   assign connected = !clk && running && this_conversion && !trimming_mode(mode);
@@ -136,6 +148,9 @@ module control (
   assign span      = {1'b0, pos_sum} - {1'b0, neg_total};
   assign quotient  = (span > 13'd1024 && !span[12]) ? SPAN_IDEAL_SHIFTED / {19'd0, span} : {16'd0, GAIN_DEFAULT};
 
+  // a calibration period that was late or closed early is run again rather than stored
+  assign repeat_step = late_pending || !converted;
+
   logic [15:0] gain_measured;
   assign gain_measured = quotient > 32'd65535 ? 16'd65535 : quotient[15:0];
 
@@ -151,13 +166,16 @@ module control (
       cal_done   <= 1'b0;
       code       <= 10'd512;
       raw_code   <= 11'd0;
+      late       <= 1'b0;
       timeout    <= 1'b0;
     end else begin
       if (converts(mode)) begin
         raw_code <= raw;
         code     <= correct(raw, gain, offset4);
+        late     <= late_pending;
         timeout  <= !converted;
       end else begin
+        late     <= 1'b0;
         timeout  <= 1'b0;
       end
 
@@ -168,21 +186,21 @@ module control (
             mode <= DISCARD;
         end
         DISCARD:  mode <= TRIM;
-        TRIM:     mode <= VERIFY;
-        VERIFY:   mode <= CAL_POS1;
-        CAL_POS1: begin
+        TRIM:     if (!repeat_step) mode <= VERIFY;
+        VERIFY:   if (!repeat_step) mode <= CAL_POS1;
+        CAL_POS1: if (!repeat_step) begin
           pos_sum <= {1'b0, raw};
           mode    <= CAL_NEG1;
         end
-        CAL_NEG1: begin
+        CAL_NEG1: if (!repeat_step) begin
           neg_sum <= {1'b0, raw};
           mode    <= CAL_POS2;
         end
-        CAL_POS2: begin
+        CAL_POS2: if (!repeat_step) begin
           pos_sum <= pos_sum + {1'b0, raw};
           mode    <= CAL_NEG2;
         end
-        CAL_NEG2: begin
+        CAL_NEG2: if (!repeat_step) begin
           neg_sum  <= neg_total;
           gain     <= gain_measured;
           offset4  <= {1'b0, pos_sum} + {1'b0, neg_total};

@@ -68,7 +68,8 @@ module cosim (
     output logic raw10,
     output logic cal_done,
     output logic late,
-    output logic timeout
+    output logic timeout,
+    output logic short_delay
 );
 
   // ngspice writes an input only once it changes, so an undriven reset reads as
@@ -92,6 +93,7 @@ module cosim (
       .sample_short(sample_short),
       .precharge(precharge),
       .comparator_enable(comparator_enable),
+      .short_delay(short_delay),
       .trim({trim5, trim4, trim3, trim2, trim1, trim0}),
       .positive({positive8, positive7, positive6, positive5, positive4, positive3, positive2, positive1, positive0}),
       .negative({negative8, negative7, negative6, negative5, negative4, negative3, negative2, negative1, negative0}),

@@ -7,30 +7,35 @@ module sequencer (
     input  logic        conversion_id,
     input  logic        trimming,
     input  logic        verifying,
+    output logic        id,
     output logic        this_conversion,
     output logic [3:0]  step,
     output logic [10:0] raw,
     output logic [5:0]  trim
 );
 
-  logic id;
+  logic [3:0]  count;
+  logic [10:0] bits;
 
-  // a decision belongs to a new conversion when the identifier moved on since the last one,
-  // so the raw code of the last conversion stays intact through the rising clk edge
+  // The falling clk edge moves conversion_id away from id, which clears the
+  // step and the raw code of the last conversion, so a period without decisions
+  // reads as none. The rising edge leaves both standing for the capture.
   assign this_conversion = (id == conversion_id);
+  assign step = this_conversion ? count : 4'd0;
+  assign raw  = this_conversion ? bits : 11'd0;
 
   always_ff @(posedge ready or negedge rst_n) begin
     if (!rst_n) begin
-      id   <= 1'b0;
-      step <= 4'd11;
-      raw  <= 11'd0;
+      id    <= 1'b0;
+      count <= 4'd11;
+      bits  <= 11'd0;
     end else if (!this_conversion) begin
-      id   <= conversion_id;
-      step <= 4'd1;
-      raw  <= {dec, 10'd0};
-    end else if (step < 4'd11) begin
-      step <= step + 4'd1;
-      raw[4'd10 - step] <= dec;
+      id    <= conversion_id;
+      count <= 4'd1;
+      bits  <= {dec, 10'd0};
+    end else if (count < 4'd11) begin
+      count <= count + 4'd1;
+      bits[4'd10 - count] <= dec;
     end
   end
 
@@ -60,11 +65,11 @@ module sequencer (
     end else if (verifying) begin
       if (!this_conversion) begin
         ones <= {3'd0, dec};
-      end else if (step < 4'd11) begin
+      end else if (count < 4'd11) begin
         ones <= ones_total;
-        if (step == 4'd10 && ones_total >= 4'd9 && trim != 6'd63)
+        if (count == 4'd10 && ones_total >= 4'd9 && trim != 6'd63)
           trim <= trim + 6'd1;
-        else if (step == 4'd10 && ones_total <= 4'd2 && trim != 6'd0)
+        else if (count == 4'd10 && ones_total <= 4'd2 && trim != 6'd0)
           trim <= trim - 6'd1;
       end
     end

@@ -132,6 +132,27 @@ def code_errors_lsb(codes, volts):
     return codes - ideal_code(volts)
 
 
+CORRECTION_SHIFT = 18
+
+
+def corrected_value(raw, gain, offset4):
+    """Corrected code before rounding and saturation: mid + gain x (raw - offset).
+
+    raw is the 11-bit raw code in half steps, gain the 16-bit word with 1.0 at
+    32768 and offset4 the offset word in eighth steps, as in the controller.
+    """
+    raw = np.asarray(raw, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    offset4 = np.asarray(offset4, dtype=float)
+    if raw.shape != gain.shape or raw.shape != offset4.shape:
+        raise MeasurementError("raw, gain and offset words differ in length")
+    if not (np.all(np.isfinite(raw)) and np.all(np.isfinite(gain)) and np.all(np.isfinite(offset4))):
+        raise MeasurementError("raw, gain or offset word is not a number")
+    if np.any((raw < 0) | (raw > 2047)) or np.any((gain < 0) | (gain > 65535)) or np.any((offset4 < 0) | (offset4 > 8191)):
+        raise MeasurementError("raw, gain or offset word is outside its width")
+    return CODES / 2 + (4 * raw - offset4) * gain / 2 ** CORRECTION_SHIFT
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = np.asarray(values, dtype=float)

@@ -3,6 +3,9 @@
     python3 -m slosar.post sine --count 32 --bin 13
     python3 -m slosar.post dc --levels 0.499,-0.499,... --recovery 0.25
 
+With --recovery the two periods after the levels are a period whose pre-charge
+the bench starves, which must be flagged late, and one at the recovery level.
+
 Both read logic.txt in the run folder, which the co-simulated controller
 writes at each rising clk edge, and print `name = number` lines.
 """
@@ -63,18 +66,29 @@ def normal_rows(record, count):
     return rows[:count]
 
 
-def check_decisions(record):
-    """Every conversion from the discarded one on must take exactly eleven decisions."""
+def check_decisions(record, excused=()):
+    """Every conversion from the discarded one on must take exactly eleven decisions.
+
+    The rows in excused are periods that the bench starves on purpose, which
+    the controller flags late and which make no conversion.
+    """
     converting = record["mode"] >= DISCARD
-    counts = record["decisions"][converting]
+    judged = converting.copy()
+    judged[list(excused)] = False
+    counts = record["decisions"][judged]
     if counts.size == 0:
         raise measure.MeasurementError("no conversion in the record")
     report("decisions_min", counts.min())
     report("decisions_max", counts.max())
-    wrong = np.nonzero(converting & (record["decisions"] != DECISIONS))[0]
+    wrong = np.nonzero(judged & (record["decisions"] != DECISIONS))[0]
     for row in wrong:
         print(f"conversion at {record['time_ns'][row]:.1f} ns took {int(record['decisions'][row])} decisions")
     return wrong.size == 0
+
+
+def unsaturated(raw, gain, offset4):
+    """Corrected value before rounding and saturation, as the controller computes it."""
+    return measure.corrected_value(raw, gain, offset4)
 
 
 def print_calibration(words):
@@ -97,32 +111,57 @@ def run_sine(args):
     return check_decisions(record)
 
 
+def print_period(name, record, row):
+    print(f"{name} period at {record['time_ns'][row]:.1f} ns: code {int(record['code'][row])}, "
+          f"late {int(record['late'][row])}, timeout {int(record['timeout'][row])}, "
+          f"{int(record['decisions'][row])} decisions")
+    report(f"{name}_code", record["code"][row])
+    report(f"{name}_late", record["late"][row])
+    report(f"{name}_timeout", record["timeout"][row])
+    report(f"{name}_decisions", record["decisions"][row])
+
+
 def run_dc(args):
     levels = np.array([float(value) for value in args.levels.split(",")])
     record = measure.read_logic_record(folder() / "logic.txt")
     words = calibration(record)
     count = len(levels) + (2 if args.recovery is not None else 0)
     rows = normal_rows(record, count)
-    codes = record["code"][rows[:len(levels)]]
+    level_rows = rows[:len(levels)]
+    codes = record["code"][level_rows]
     errors = measure.code_errors_lsb(codes, levels)
-    for volts, code, error in zip(levels, codes, errors):
-        print(f"level {volts:+.4f} V: code {int(code)}, error {error:+.2f} LSB")
+    values = unsaturated(record["raw"][level_rows], record["gain"][level_rows], record["offset4"][level_rows])
+    value_errors = values - measure.ideal_code(levels)
+    for volts, code, value, error, value_error in zip(levels, codes, values, errors, value_errors):
+        print(f"level {volts:+.4f} V: code {int(code)}, error {error:+.2f} LSB, "
+              f"unsaturated {value:.2f}, error {value_error:+.2f} LSB")
     report("max_error_lsb", abs(measure.worst(errors)))
+    report("max_error_unsaturated_lsb", abs(measure.worst(value_errors)))
+    report("worst_error_unsaturated_lsb", measure.worst(value_errors))
     print_calibration(words)
-    report("late_count", record["late"][rows[:len(levels)]].sum())
-    report("timeout_count", record["timeout"][rows[:len(levels)]].sum())
+    report("late_count", record["late"][level_rows].sum())
+    report("timeout_count", record["timeout"][level_rows].sum())
 
+    excused = []
+    starved_flagged = True
     if args.recovery is not None:
         late_row, recovery_row = rows[len(levels):]
+        print_period("starved", record, late_row)
+        print_period("recovery", record, recovery_row)
         error = measure.code_errors_lsb(record["code"][[recovery_row]], [args.recovery])[0]
         report("late_flagged", record["late"][late_row])
         report("recovery_error_lsb", abs(error))
+        starved_flagged = record["late"][late_row] > 0
+        if starved_flagged:
+            excused.append(late_row)
+        else:
+            print("the starved pre-charge was not flagged late")
 
     converting = (record["mode"] >= DISCARD) & (record["decisions"] == DECISIONS)
     if not converting.any():
         raise measure.MeasurementError("no complete conversion in the record")
     report("conv_time_ns", record["conversion_ns"][converting].max())
-    return check_decisions(record)
+    return check_decisions(record, excused) and starved_flagged
 
 
 def main(argv=None):
@@ -139,7 +178,8 @@ def main(argv=None):
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
     if not complete:
-        print("measurement failed: a conversion did not take eleven decisions", file=sys.stderr)
+        print("measurement failed: a conversion did not take eleven decisions, "
+              "or the starved period was not flagged", file=sys.stderr)
         return 1
     return 0
 

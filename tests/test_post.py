@@ -8,8 +8,12 @@ from slosar import measure, post
 HEADER = " ".join(measure.LOGIC_COLUMNS)
 
 
-def record_text(codes, raws=(1900, 148, 1902, 150), decisions=11, late_at=None):
-    """A controller record: discard, trim, verify, four calibrations, then the codes."""
+def record_text(codes, raws=(1900, 148, 1902, 150), decisions=11, late_at=None, normal_raws=None):
+    """A controller record: discard, trim, verify, four calibrations, then the codes.
+
+    The period at late_at is flagged late and timed out with no decisions, as a
+    starved pre-charge leaves it.
+    """
     lines = [HEADER]
     time = 10500.0
     for _ in range(3):
@@ -22,8 +26,11 @@ def record_text(codes, raws=(1900, 148, 1902, 150), decisions=11, late_at=None):
         lines.append(f"{time:.3f} {mode} 11 900.000 {raw_of.get(mode, 1024)} 512 {cal_done} 0 0 33 33000 4100")
         time += 3333.333
     for index, code in enumerate(codes):
-        late = 1 if index == late_at else 0
-        lines.append(f"{time:.3f} 8 {decisions} 950.000 1024 {int(code)} 1 {late} 0 33 33000 4100")
+        raw = 1024 if normal_raws is None else normal_raws[index]
+        if index == late_at:
+            lines.append(f"{time:.3f} 8 0 0.000 0 {int(code)} 1 1 1 33 33000 4100")
+        else:
+            lines.append(f"{time:.3f} 8 {decisions} 950.000 {raw} {int(code)} 1 0 0 33 33000 4100")
         time += 3333.333
     return "\n".join(lines) + "\n"
 
@@ -102,3 +109,68 @@ def test_logic_record_missing_garbled_or_truncated_fails(tmp_path):
     backwards.write_text("\n".join([lines[0], lines[2], lines[1]] + lines[3:]) + "\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_logic_record(backwards)
+
+
+def test_corrected_value_known_answer():
+    # gain 1.0 and the offset at 1024 half steps: raw 1024 is mid scale, raw 2047 is 511.5 LSB above it
+    assert measure.corrected_value([1024, 2047, 0], [32768] * 3, [4096] * 3) == pytest.approx([512.0, 1023.5, 0.0])
+    # gain 1.25 and offset 4000/4 = 1000 half steps: (4 * 1900 - 4000) * 40960 / 2**18 = 562.5
+    assert measure.corrected_value([1900], [40960], [4000]) == pytest.approx([512 + 562.5])
+
+
+def test_corrected_value_rejects_garbled_words():
+    with pytest.raises(measure.MeasurementError):
+        measure.corrected_value([1024, 1024], [32768], [4096])
+    with pytest.raises(measure.MeasurementError):
+        measure.corrected_value([float("nan")], [32768], [4096])
+    with pytest.raises(measure.MeasurementError):
+        measure.corrected_value([2048], [32768], [4096])
+    with pytest.raises(measure.MeasurementError):
+        measure.corrected_value([1024], [70000], [4096])
+
+
+def dc_values(tmp_path, monkeypatch, capsys, normal_raws, codes, late_at=None, levels="0.499,-0.499", recovery=None):
+    text = record_text(codes, late_at=late_at, normal_raws=normal_raws)
+    argv = ["dc", f"--levels={levels}"] + (["--recovery", str(recovery)] if recovery is not None else [])
+    status = run(tmp_path, monkeypatch, text, argv)
+    return status, figures(capsys.readouterr().out)
+
+
+def test_unsaturated_value_of_each_level_and_its_worst_in_both_orders(tmp_path, monkeypatch, capsys):
+    # gain 33000 and offset 4100 as in the record: raw 2023 is 1024.3, 2 LSB above 0.499 V's 1022.98
+    high = 2023
+    value_high = 512 + (4 * high - 4100) * 33000 / 2 ** 18
+    low = 42
+    value_low = 512 + (4 * low - 4100) * 33000 / 2 ** 18
+    status, values = dc_values(tmp_path, monkeypatch, capsys, [high, low], [1023, 0])
+    assert status == 0
+    ideal_high = measure.ideal_code(0.499)
+    ideal_low = measure.ideal_code(-0.499)
+    assert values["max_error_lsb"] == pytest.approx(max(abs(1023 - ideal_high), abs(0 - ideal_low)))
+    worst_first = values["worst_error_unsaturated_lsb"]
+    expected = max([value_high - ideal_high, value_low - ideal_low], key=abs)
+    assert worst_first == pytest.approx(expected, abs=1e-4)
+    assert values["max_error_unsaturated_lsb"] == pytest.approx(abs(expected), abs=1e-4)
+    status, values = dc_values(tmp_path, monkeypatch, capsys, [low, high], [0, 1023], levels="-0.499,0.499")
+    assert status == 0
+    assert values["worst_error_unsaturated_lsb"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_starved_period_is_excused_only_when_flagged(tmp_path, monkeypatch, capsys):
+    status, values = dc_values(tmp_path, monkeypatch, capsys, [1024, 1024, 0, 1500], [512, 512, 0, 768],
+                               late_at=2, levels="0,0", recovery=0.25)
+    assert status == 0
+    assert values["starved_late"] == 1
+    assert values["starved_timeout"] == 1
+    assert values["starved_decisions"] == 0
+    assert values["recovery_late"] == 0
+    assert values["recovery_code"] == 768
+    # the same period left unflagged, with no decisions, fails the bench
+    text = record_text([512, 512, 0, 768], late_at=2).replace(" 8 0 0.000 0 0 1 1 1 ", " 8 0 0.000 0 0 1 0 0 ")
+    assert run(tmp_path, monkeypatch, text, ["dc", "--levels", "0,0", "--recovery", "0.25"]) == 1
+
+
+def test_truncated_record_before_the_recovery_fails(tmp_path, monkeypatch):
+    text = record_text([512, 512, 0, 768], late_at=2)
+    lines = text.splitlines()
+    assert run(tmp_path, monkeypatch, "\n".join(lines[:-1]) + "\n", ["dc", "--levels", "0,0", "--recovery", "0.25"]) == 1
