@@ -16,6 +16,10 @@ xclock_na clock_b enable clock_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=
 xclock_nb clock_mid waiting vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xclock_pa clock_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xclock_pb clock_b waiting vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* About 20 fF, there only for the simulator's step control. waiting crosses the
+* gate slowly, and without the load clock_b flipped inside one 0.8 ns step at a
+* ramp trip and stopped an adc_dc run at fast_hot.
+xclock_b_cap clock_b vss cap_cmim w=3.6u l=3.6u
 * about 0.5 ns into tail and reset gates
 xclock_n clock clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclock_p clock clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
