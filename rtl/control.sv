@@ -100,8 +100,10 @@ module control (
   // the high half of clk gates the comparator and every connect driver at once
   assign comparator_enable = !clk && running && !converted;
 
-  // bits 3 to 0 and the half bit settle sooner, so the decisions after them take the short delay
-  assign short_delay = this_conversion && step >= 4'd6;
+  // The decisions after bits 8 to 6 and after bits 1, 0 and the half bit take the
+  // short delay. dac_steps at slow_cold shows bits 5 to 2 settling slowest
+  // (59 to 98 ns to a quarter LSB) and bits 8 to 6 within 54 ns.
+  assign short_delay = this_conversion && (step <= 4'd3 || step >= 4'd8);
 
   logic connected;
   assign connected = !clk && running && this_conversion && !trimming_mode(mode);

@@ -72,9 +72,9 @@ module control_tb;
     return r;
   endfunction
 
-  // asynchronous comparator loop, which counts the decisions taken with the short delay
+  // asynchronous comparator loop, which marks the decisions taken with the short delay
   int decisions = 0;
-  int short_decisions = 0;
+  logic [11:0] short_decisions = 0;
   always @(negedge clk) begin
     decisions = 0;
     short_decisions = 0;
@@ -88,7 +88,7 @@ module control_tb;
         if (!comparator_enable) break;
         dec = residue() > 0.0;
         decisions++;
-        if (short_delay) short_decisions++;
+        if (short_delay) short_decisions[decisions] = 1'b1;
         #1 ready = 1'b1;
         #30 ready = 1'b0;
         #(decision_ns - 51);
@@ -167,7 +167,9 @@ module control_tb;
                what, volts_lsb, code, want, tolerance, late, timeout);
       failed++;
     end
-    check(short_decisions == 5, $sformatf("%s: %0d decisions with the short delay, expected 5", what, short_decisions));
+    // short after the decisions that connect bits 8 to 6 and bits 1, 0 and the half bit
+    check(short_decisions == 12'b1110_0001_1100, $sformatf("%s: decisions %b took the short delay, expected %b",
+                                                           what, short_decisions, 12'b1110_0001_1100));
   endtask
 
   task automatic start(input real span_value, input real offset_value);
