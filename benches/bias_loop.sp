@@ -1,6 +1,12 @@
 bias reference loop gain
 .include benches/rectifier.inc
 
+* The loop is cut between the schematic halves of the cell, because the drawn
+* cell is simulated as one flat extracted netlist with nothing to cut. The
+* include supplies bias_core and bias_outputs, and its own copy of bias gives
+* way to the cell that the configuration supplies.
+.include circuits/bias.sp
+
 xrect vdd 0 rectifier mean={vdd} fripple=134.2k tramp=1n
 vmean mean 0 {vdd}
 
