@@ -189,7 +189,7 @@ echo "idle_ua = $&idle_ua"
 echo "supply_ua = $&conversion_ua"
 
 
-* the same timing with the short delay of the decisions after bits 3 to 0 and the half bit
+* the same timing with the short delay
 alterparam short = 1
 reset
 tran 0.2n 2.4u

@@ -142,11 +142,11 @@ xmirror_out ramp icomp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u
 xramp_reset ramp ready_b vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * delay capacitors, linear
-* The two halves together keep the delay that bit 7 needs after bits 8 to 4. For
-* the decisions after bits 3 to 0 and the half bit the long half's bottom plate is
-* tied to the ramp, which takes it out of the ramp and leaves no node floating.
-* Half the capacitance gives about 0.7 of the long delay, as bit 3 needs 0.62 to
-* 0.69 of it.
+* The two halves together give the long delay, which the decisions after bits 5
+* to 2 keep, since those bits settle slowest at slow_cold. For the decisions after
+* bits 8 to 6, 1, 0 and the half bit the long half's bottom plate is tied to the
+* ramp, which takes it out of the ramp and leaves no node floating. Half the
+* capacitance gives about 0.72 of the long delay.
 xramp_cap ramp vss cap_cmim w=2.5u l=2.5u
 xramp_long ramp long_plate cap_cmim w=2.5u l=2.5u
 xlong_ground long_plate short_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

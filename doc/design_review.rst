@@ -126,7 +126,7 @@ Findings of the review of the first landing and of the revised DAC plan
      - A whole-converter run cost about 350 CPU s a clk period with tight tolerances, so no run finished in CI.
      - serious
      - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a 1 ns logic tick and a three-period start-up wait taken from the startup bench. The comparator latch, its output latch, its delay detector, the detector output and the pretimer latches are loaded so that every self-timed edge outlasts the 0.8 ns step limit and is seen by the step control.
-     - adc_dc runs in CI at every corner and sample that it is locked for, at 37 to 45 s of analysis a clk period (813 to 838 s a run in the clean-clone CI run on commit 75ea4a2, 991 to 1047 s in the one on 97b6d10), and adc_sine runs in CI (1652 s and 1962 s in the same runs). A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs (the attempts file of simulation_cost).
+     - adc_dc runs in CI at every corner and sample that it is locked for, at about 57 s of analysis a clk period since the bootstrapped sampler and the extracted bias and detector (1232 to 1307 s a run in the clean-clone CI run on commit 185c4bf, 991 to 1047 s in the one on 97b6d10), and adc_sine runs in CI (2616 s and 1962 s in the same runs). A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs (the attempts file of simulation_cost).
      - partly fixed, over budget, three attempts recorded, listed
    * - 12
      - Bridges with two thresholds counted an edge twice, so conversions ended after 6 of 11 decisions.
@@ -155,15 +155,15 @@ Findings of the review of the first landing and of the revised DAC plan
    * - 16
      - Phase one fell short at slow_cold, with the IchL mirror shorter than the reference.
      - serious
-     - IchL mirror at the reference's length of 1 um. With 28 fingers phase one ended at 0.945 of vref at slow_cold, above the 0.92 ceiling, so it has 26.
-     - precharge_ripple and precharge_step print ratio_tc from the full core. precharge_step gives 0.824, 0.892 and 0.842 at typ, slow_cold and fast_hot, and precharge_ripple 0.846 to 0.892 over corners and ripples (signoff sim at each corner with 26 fingers). At the four crossings precharge_step gives 0.824 to 0.884 (make crossings, doc/crossings.md).
+     - IchL mirror at the reference's length of 1 um. With 28 fingers phase one ended at 0.945 of vref at slow_cold, above the 0.92 ceiling, so it has 26. Once the bus reset emptied the bus (finding 29) the Tc capacitor grew from 11.3 to 12.1 um.
+     - precharge_ripple and precharge_step print ratio_tc from the full core. precharge_ripple gives 0.795 to 0.837 over corners and ripples (clean-clone CI run on commit 185c4bf), and precharge_step 0.770 to 0.809 at the four crossings (make crossings, doc/crossings.md).
      - fixed
    * - 17
      - charge_variation at slow_cold was set by a switch-off kick on vcap.
      - serious
-     - Attempts 2 and 3 are recorded in the attempts file of the row.
-     - precharge_step at every corner, on the schematic in signoff/slosar.toml and with the drawn detector and bias in signoff/detector.toml (2.475 and 2.165 LSB charge at slow_cold, clean-clone CI run on 97b6d10).
-     - missed at slow_cold, listed
+     - Attempts 2 and 3 are recorded in the attempts file of the row. The cause was the bus switches' lag (finding 28), mended by attempt 4.
+     - precharge_step at every corner with the drawn detector and bias, in signoff/slosar.toml and signoff/detector.toml (0.045, 0.126 and 0.076 LSB charge at typ, slow_cold and fast_hot, clean-clone CI run on commit 185c4bf).
+     - fixed
    * - 18
      - precharge_step took its control from an ideal source and held xp and xn by an ideal source.
      - serious
@@ -186,8 +186,8 @@ Findings of the review of the first landing and of the revised DAC plan
      - The first evaluation took 27.5 mV from xp at 0.8 V.
      - serious
      - Not yet mended. comparator_block reads the change of the held difference at five inputs (about 21 mV at plus and minus 0.45 V at typ, 4.7 to 5.7% of the input, comparator_block before the latch was slowed), mostly a gain error that calibration removes.
-     - comparator_block reads the kick kept until the second evaluation at five evenly spaced inputs and prints its distance from a straight line. It is 0.025, 0.004 and 0.142 LSB at typ, slow_cold and fast_hot (signoff sim at each corner), against 0.1 LSB, with a straight part of -0.08, -0.01 and -0.38% of the input. The nodes are held on ideal switches and 2.2 pF rather than through the sampler.
-     - open at fast_hot, listed
+     - comparator_block reads the kick kept until the second evaluation at five evenly spaced inputs and prints its distance from a straight line. On the comparator with its clock gate output loaded and its split delay capacitor it is 0.008, 0.002 and 0.043 LSB at typ, slow_cold and fast_hot and 0.002 to 0.015 LSB at the crossings (signoff sim at each corner), against 0.1 LSB. It was 0.142 LSB at fast_hot before, and no run separated which change moved it. The nodes are held on ideal switches and 2.2 pF rather than through the sampler.
+     - met on the block bench
    * - 22
      - The bus lost charge as the bits left it.
      - serious
@@ -218,3 +218,77 @@ Findings of the review of the first landing and of the revised DAC plan
      - The CPU time of each whole-converter run is measured.
      - The README's CPU figures, from the adc_dc and adc_sine runs of CI.
      - measured, over budget, listed
+
+Findings of the review of the third landing and of the plan's revisions after it
+--------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 27
+     - At slow_cold and the ripple trough a signal gate was 12.5 kohm at mid-swing, and the sampler alone held the -1 dBFS sine at 46.5 dB.
+     - serious
+     - The NMOS of each signal and calibration gate is bootstrapped by a 150 fF cap_cmim, about 13 times its boosted node, charged to vdd while the gate is off. Eight MOS a gate, the PMOS kept, the trim short unboosted.
+     - sampler_track (make blocks and make crossings) holds the adc_sine input through 1 kohm a side with the comparator and the DAC as load. It gives 75.6, 78.2 and 75.2 dB at typ, slow_cold and fast_hot and 69.2 to 78.4 dB at the four crossings, against 67 dB, and a signal gate of 250, 277 and 227 ohm at 0.3, 0.55 and 0.8 V at slow_cold (signoff sim at each corner).
+     - fixed on the schematic, bench outside CI
+   * - 28
+     - charge_variation at slow_cold was set by the lag of each plate behind the bus through its bus switch.
+     - serious
+     - Bus switches of bits 8, 7 and 6 at 2.4, 1.2 and 0.6 um with dummies of half that width, recorded as attempt 4 in the attempts file of the row. The three bits are trimmed together for their carries (finding 36).
+     - precharge_step at every corner, with the drawn detector and bias in signoff/slosar.toml and signoff/detector.toml. It also prints the largest plate lag, 0.67 mV at slow_cold (bit 5, still at 0.3 um).
+     - fixed, lag of bits 6 and 5 listed
+   * - 29
+     - The 40 ns reset left the bus at 46 to 50 mV at slow_cold.
+     - minor
+     - The stacked reset is 1.2 um a side. It leaks 213 pA at fast_hot with 0.4 V across it, the same for every waiting bit and both supply steps.
+     - dac_steps prints reset_bus_mv and reset_plate8_mv at the end of each reset, 1.63 and 1.53 mV below ground at slow_cold from the reset's own turn-off charge (signoff sim). The full reset lengthened phase two, so the Tc capacitor grew from 11.3 to 12.1 um and phase one ends at 0.79 to 0.83 of vref at the three corners and 0.77 to 0.81 at the crossings (precharge_ripple and precharge_step, signoff sim at each corner).
+     - fixed
+   * - 30
+     - conversion_time at slow_cold had 4% margin.
+     - serious
+     - The comparator's delay ramp has a second capacitor half that a logic output switches out, for 0.72 of the long delay, and the decisions that need less settling take it (finding 34). The loads that exist only for the step control are marked in the comparator's netlist.
+     - conversion_time at every corner: 907, 1180 and 734 ns at typ, slow_cold and fast_hot (clean-clone CI run on commit 185c4bf), so slow_cold is 16% inside the limit. comparator_block prints both delays (make blocks).
+     - fixed
+   * - 31
+     - late and timeout reached no port, pre_done was the inverse of PreC, and the late period was forced through vref.
+     - minor
+     - late and timeout are ports of the IP. pre_done is a flag in the pretimer that only an accepted crossing sets and that clears while precharge is high and pre_go still low. adc_dc starves the ninth period's pre-charge with a 1 uA bench sink on the bus, and vref stays at 0.4 V.
+     - adc_dc prints the code, late and timeout of the starved period and of the next, which converts +0.25 V after -0.375 V and -0.0625 V. At every corner the starved period registers code 0 with late and timeout set, and the next reads +0.25 V within 1 LSB with both flags low (clean-clone CI run on commit 185c4bf). The logic test covers the ports.
+     - fixed
+   * - 32
+     - The outer DC levels saturate, which hides a positive error.
+     - minor
+     - adc_dc prints the unsaturated corrected value of each level beside its code, and the row still judges the code.
+     - adc_dc at every corner. The worst unsaturated error is 0.44, 1.96 and 2.21 LSB at typ, slow_cold and fast_hot (clean-clone CI run on commit 185c4bf).
+     - fixed
+   * - 33
+     - A period with no decisions registered the code of two periods before with no flag, and a late calibration period stored a wrong word.
+     - serious
+     - Each conversion starts at the falling edge, where the controller sets its identifier apart from the sequencer's, so step and raw code read zero until the first ready. A period without an ended pre-charge keeps the comparator off and is flagged, and a trim, verify or calibration period that is late or times out is run again.
+     - The logic test starves one period of the trim, the verify and each calibration step and checks the flags, the repeat and the trim, gain and offset words against an unstarved run and a computation from the accepted raw codes. It also covers a late normal period and a period with no decisions. The controller with the old identifier, patched into a copy, fails it.
+     - fixed
+   * - 34
+     - The small-bit shortcut assumed that bits 8 to 4 settle alike and bit 7 slowest.
+     - serious
+     - Measured instead. dac_steps reads each bit's residue 60, 80 and 100 ns after its connect edge, and at slow_cold bits 8, 7 and 6 reach a quarter LSB in 54, 34 and 43 ns, bits 5, 4, 3 and 2 in 59, 77, 91 and 98 ns, and bits 1, 0 and the half bit in 54, 13 and 3 ns (signoff sim). So the decisions after bits 8 to 6 and after bits 1, 0 and the half bit take the short delay and those after bits 5 to 2 keep the long one.
+     - dac_steps at every corner (make blocks), the logic test for which decisions take the short delay, and conversion_time.
+     - fixed on the schematic
+   * - 35
+     - late was registered at the falling edge and code and timeout at the rising edge.
+     - minor
+     - late is registered at the rising edge with code and timeout.
+     - The logic test reads code, late and timeout together at the rising edge.
+     - fixed
+   * - 36
+     - Bit 8's turn-off charge outgrew the DAC's binary budget.
+     - minor
+     - The carry into each large bit is budgeted against the bits below it, and bits 8, 7 and 6 are trimmed together (1.15, 0.55 and 0.2 units), not bit 8 alone.
+     - dac_steps prints carry_K_lsb for every bit. The carries into bits 8, 7 and 6 stay within 0.075 LSB at typ, slow_cold and fast_hot, and the worst bit or carry error is 0.034, 0.140 and 0.132 LSB (signoff sim at each corner).
+     - fixed on the schematic, bench outside CI

@@ -8,7 +8,7 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
                                  ▲                 ▲ trim          │
                                  │ charge sharing  │               ▼
                                 dac ◄── connect ───┴──────── control ──► code[9:0]
-                                 ▲ vcap   │ start            (sequencer,   cal_done
+                                 ▲ vcap   │ start            (sequencer,   cal_done, late, timeout
                                  │        ▼                  calibration,
    vref ──► detector ──► pretimer ──► bias (IchL, IchS)       correction)
                  ▲          │                                     │
@@ -17,21 +17,20 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit 97b6d10 (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. The rows of signoff/slosar.toml are judged on the schematic (transistors with estimated wire loads, the logic co-simulated through d_cosim). The detector and the bias are drawn, and signoff/bias.toml judges the startup row on the extracted bias. No row of slosar is judged extracted yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
+Every figure below comes from the clean-clone CI run on commit 185c4bf (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. In signoff/slosar.toml the bias and the detector are simulated from their extracted layouts and the sampler, DAC, comparator and pretimer from their schematics with estimated wire loads, with the logic co-simulated through d_cosim. signoff/bias.toml and signoff/detector.toml judge the drawn blocks alone. No row is judged on a wholly extracted converter yet, and the real-number model does not exist yet, so the rows that need them stand in signoff/pending.
 
 | row | limit | typ | slow_cold | fast_hot | run | state |
 |---|---|---|---|---|---|---|
-| startup, t_settle_us | at most 20 us | 8.63 | 10.79 | 6.41 | startup | met |
-| startup on the extracted bias | at most 20 us | 9.03 | 10.93 | 6.55 | startup, signoff/bias.toml | met |
-| bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop | met |
-| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 801 | 966 | 578 | precharge_ripple | met |
-| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 788 | 969 | 571 | precharge_ripple | met |
-| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.104 | 2.475 | 0.208 | precharge_step | missed at slow_cold, pending |
-| charge_variation with the drawn detector and bias | at most 0.4 LSB charge | 0.248 | 2.165 | 0.041 | precharge_step, signoff/detector.toml | missed at slow_cold, pending |
-| dc_levels, max_error_lsb | at most 3 LSB | 1.98 | 2 | 1 | adc_dc | met |
-| dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 1.02, 1, 1, 1.02 | | | adc_dc | met |
-| conversion_time, conv_time_ns | at most 1400 ns | 1049 | 1344 | 846 | adc_dc | met |
-| conversion_tt, sndr_db | at least 54 dB | 58.81 | | | adc_sine | met |
+| startup, t_settle_us | at most 20 us | 9.03 | 10.93 | 6.55 | startup, in signoff/slosar.toml and signoff/bias.toml | met |
+| bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop, loop cut in the schematic halves | met |
+| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 933 | 1272 | 625 | precharge_ripple | met |
+| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 891 | 1201 | 601 | precharge_ripple | met |
+| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.045 | 0.126 | 0.076 | precharge_step | met |
+| charge_variation in signoff/detector.toml | at most 0.4 LSB charge | 0.045 | 0.126 | 0.076 | precharge_step | met, pending until the core is drawn |
+| dc_levels, max_error_lsb | at most 3 LSB | 0.02 | 1.98 | 2 | adc_dc | met |
+| dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 0.02, 1, 1, 1 | | | adc_dc | met |
+| conversion_time, conv_time_ns | at most 1400 ns | 907 | 1180 | 734 | adc_dc | met |
+| conversion_tt, sndr_db | at least 54 dB | 57.90 | | | adc_sine | met |
 | reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
 | power, gain_error, sndr, model_agreement, logic_bench, slack and routing rows | | | | | | pending, not built |
 
@@ -41,14 +40,14 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 
 | block | file | contents |
 |---|---|---|
-| sampler | circuits/sampler.sp | transmission gates for the signal, the calibration level straight and crossed, and the trim short, one driver for each control, and the 2 pF sampling capacitors |
-| dac | circuits/dac.sp | nine floating bits and the half bit, one lumped cap_cmim instance a half bit, one switch set a bit with NMOS-only charged side and bus dummies, the bus reset with its 40 ns one-shot, and the bit drivers |
-| comparator | circuits/comparator.sp | StrongARM latch with a six-bit capacitive trim, delayed first evaluation, output latch, ready detection and the settling delay ramp timed from icomp |
+| sampler | circuits/sampler.sp | transmission gates for the signal, the calibration level straight and crossed, and the trim short, one driver for each control, and the 2 pF sampling capacitors; the NMOS of each signal and calibration gate is bootstrapped by a 150 fF capacitor |
+| dac | circuits/dac.sp | nine floating bits and the half bit, one lumped cap_cmim instance a half bit, one switch set a bit with NMOS-only charged side and bus dummies, bus switches of 2.4, 1.2 and 0.6 um for bits 8 to 6, the bus reset with its 40 ns one-shot, and the bit drivers |
+| comparator | circuits/comparator.sp | StrongARM latch with a six-bit capacitive trim, delayed first evaluation, output latch, ready detection and the settling delay ramp timed from icomp, with a short delay of 0.72 of the long one selected by the logic |
 | bias | circuits/bias.sp | rppd beta multiplier with start-up, the IchL and IchS output legs with enables, and three 200 nA reference sinks |
 | detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low |
-| pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, and the phase outputs |
+| pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, the phase outputs, and the pre_done flag that only an accepted crossing sets and the rising clk edge clears |
 | adc | circuits/adc.sp | the analog top with estimated wire loads |
-| control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready, start-up wait, trim search, calibration, saturated correction and output register |
+| control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready and started at the falling clk edge, start-up wait, trim search, calibration with late periods repeated, saturated correction, the settling delay of each decision, and the output register with late and timeout |
 | layout | layout/core.py, layout/rules.py | the detector and the bias drawn from IHP's PCells with gdstk, judged alone by signoff/detector.toml and signoff/bias.toml, and the project's own measure of the kit's LU.b and wide-line spacing rules |
 
 ## Ports
@@ -56,13 +55,15 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | rectifier output, mean 1.08 to 1.32 V with 50 mVpp ripple, and ground |
-| vinp, vinn | analog in | signal, 1.0 Vppd full scale, common mode 0.55 V |
+| vinp, vinn | analog in | signal, 1.0 Vppd full scale, common mode 0.55 V, from 1 kohm a side |
 | vcalp, vcaln | analog in | calibration level, 0.46875 V differential (480 LSB) |
 | vref | analog in | detector reference, 0.4 V |
 | clk | in | 300 kHz, 50% duty, high tracks and pre-charges |
 | rst_n | in | low until the supply has risen |
 | code[9:0] | out | corrected code, offset binary, one clk period of latency |
 | cal_done | out | high once the trim, gain and offset words are stored |
+| late | out | the pre-charge of the period that gave this code had not ended at the falling edge, so no conversion was made |
+| timeout | out | the conversion that gave this code was closed by the rising edge before its eleventh decision |
 
 ## Use
 
@@ -78,13 +79,13 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and gdstk, the kit's Python ($PYTHON_EXE) with KLayout, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. The configurations of the drawn blocks run beside the converter's at low priority. On this machine (8 cores) CI took 2229 s (37 minutes) on a clean clone of commit 97b6d10, and it ends in SIGNOFF OPEN for slosar and the detector and SIGNOFF PASS for the bias. That is over the 30 minutes that CI is sized for. Most of it is the adc_sine run, which now starts 4.4 minutes into CI, once the pre-charge runs are done, and ran for 1962 s.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. The configurations of the drawn blocks run beside the converter's at low priority. On this machine (8 cores) CI took 3016 s (50 minutes) on a clean clone of commit 185c4bf, and it ends in SIGNOFF OPEN for slosar and the detector and SIGNOFF PASS for the bias. That is over the 30 minutes that CI is sized for. Most of it is the adc_sine run, which starts about 5 minutes into CI, once the pre-charge runs are done, and ran for 2616 s of analysis.
 
 ## Simulation cost
 
 The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.8 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that holds a whole latch flip or gate cascade can stop a run for good. The comparator, detector and pretimer therefore load their self-timed nodes so that those edges outlast a step and carry enough charge for the step control to see them (see the note on whole-converter stops at self-timed events). Nearly every step of a run sits at the limit with two Newton iterations, so the limit sets the cost.
 
-An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration and conversion. In the clean-clone CI run on commit 97b6d10 the seven adc_dc runs took 991 to 1047 s of ngspice analysis time each, about 45 s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 1962 s (33 minutes against 25). With the IchL mirror at 28 fingers, the same decks took 813 to 838 s and 1652 s in the clean-clone CI run on commit 75ea4a2 and 888 to 956 s and 1716 s in the one on f3ce5bc, so these figures move by up to a fifth between runs. precharge_step took 206 to 227 s a run and precharge_ripple 67 to 93 s, since both start from the settled operating point at their supply. The converter has 488 MOS devices (DAC 270, comparator 67, pretimer 65, sampler 30, bias 31, detector 25), and device evaluation is about 90% of the time. The runs of CI add up to about 185 CPU minutes, 152 of them in the whole-converter runs, about 93 minutes on 2 cores by that count. CI was not run on 2 cores. The attempts at a cheaper converter run are recorded in doc/attempts/simulation_cost.md.
+An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration, conversion, the starved period and its recovery. In the clean-clone CI run on commit 185c4bf the seven adc_dc runs took 1232 to 1307 s of ngspice analysis time each, about 57 s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 2616 s (44 minutes against 25). In the run on commit 97b6d10 the same decks took 991 to 1047 s and 1962 s. Since then the converter grew from 488 to 547 MOS devices (DAC 270, sampler 78 with its bootstrap, comparator 72, pretimer 71, bias 31, detector 25), and the bias and the detector are simulated with their extracted wiring. Device evaluation is about 90% of the time. precharge_step runs at reltol 1e-4 (see the note on the trip scatter of precharge_step) and took about 5 minutes a run in signoff sim under load, and precharge_ripple about a minute and a half. The run used 230 CPU minutes, so on 2 cores CI would pass its hard limit of 120 minutes. CI was not run on 2 cores. The attempts at a cheaper converter run are recorded in doc/attempts/simulation_cost.md.
 
 ## Documents
 
