@@ -48,7 +48,7 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 ## Results
 
-The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit 185c4bf, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. Block figures marked "block bench" come from the block benches of `make blocks` on the same circuit, each run once with `signoff sim` at the corner named.
+The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit 185c4bf, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of that commit, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|

@@ -27,4 +27,4 @@ Attempt 4 went at the DAC's bus switches, which set the row at slow_cold. Each c
 Before the trim of the three bits, the same design gave 0.011, 0.009 and 0.025 LSB charge on the schematic and 0.187, 0.117 and 0.018 with the drawn detector and bias at typ, slow_cold and fast_hot. The trim adds 0.4% to the DAC, and the figures moved with it by up to 0.07 LSB charge, within the spread of about 0.08 between runs recorded above. With the wider bus switches alone and the old 0.3 um reset stack, the run with the drawn detector and bias at slow_cold gave 0.197 LSB charge, phase one at 0.86 of vref and a pre-charge of 1017 ns, because that reset left about 50 mV on the bus. The complete reset makes phase two supply that charge, so the pre-charge at slow_cold now takes 1396 ns at 1.055 V in precharge_step with the drawn detector and bias (1462 ns on the schematic) and 1402 ns and 1330 ns in precharge_ripple at 1.08 V with the 134.2 kHz and 13.56 MHz ripple (signoff sim on signoff/slosar.toml), against 1500 ns for precharge_time. Phase one at 0.72 of vref leaves room to raise IchL x Tc toward the 0.92 ceiling and win that time back.
 
 
-With the bootstrapped sampler merged, the same bench at ngspice's default reltol gave 0.112 LSB charge at typ and 0.692 at slow_cold, where the held bus differed by 0.40 mV between the steps. The detector's trip moved by up to 2 ns between netlists that differ only in blocks away from the bus (see the note on the trip scatter of precharge_step), so precharge_step now runs at reltol 1e-4, where the slow_cold figure moves from 0.144 to 0.139 LSB charge between a 0.5 ns and a 0.4 ns step limit. The Tc capacitor then grew from 11.3 to 12.1 um, which brings phase one back to about 0.8 of vref, and the clean-clone CI run on commit 185c4bf gives 0.045, 0.126 and 0.076 LSB charge at typ, slow_cold and fast_hot with the drawn detector and bias, and 0.043 to 0.157 at the four crossings on the schematic (make crossings). The row is met at every corner.
+With the bootstrapped sampler merged, the same bench at ngspice's default reltol gave 0.112 LSB charge at typ and 0.692 at slow_cold, where the held bus differed by 0.40 mV between the steps. The detector's trip moved by up to 2 ns between netlists that differ only in blocks away from the bus (see the note on the trip scatter of precharge_step), so precharge_step now runs at reltol 1e-4, where the slow_cold figure moves from 0.144 to 0.139 LSB charge between a 0.5 ns and a 0.4 ns step limit. The Tc capacitor then grew from 11.3 to 12.1 um, which brings phase one back to about 0.8 of vref, and the clean-clone CI run on commit 185c4bf gives 0.045, 0.126 and 0.076 LSB charge at typ, slow_cold and fast_hot with the drawn detector and bias, and 0.043 to 0.157 at the four crossings on the schematic (signoff sim of benches/blocks.toml at each crossing). The row is met at every corner.
