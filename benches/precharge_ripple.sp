@@ -18,8 +18,11 @@ vcontrol control 0 pwl(0 0 {first} 0 {first + 1n} {vdd} {first + 1.667u} {vdd} {
 .control
 set num_threads=1
 set xtrtol=7
-save v(pre_done) v(precharge) v(pre_l) v(vcap)
+save v(pre_done) v(precharge) v(pre_l) v(pre_s) v(vcap) v(vdd)
 tran 10n $&stop_c 0 0.5n
+
+* waveform for the datasheet plot
+wrdata precharge_wave.txt v(vcap) v(pre_l) v(pre_s) v(precharge) v(vdd)
 meas tran edge when v(precharge)=0.6 rise=2
 meas tran done when v(pre_done)=0.6 rise=1 from=$&edge
 let t_done_ns = (done - edge) * 1e9
