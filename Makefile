@@ -7,7 +7,7 @@ BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
 LAYOUTS := detector bias
 
-.PHONY: all rtl layout layout_plot rules sizing sim test pytest signoff pending clean blocks crossings
+.PHONY: all rtl layout layout_plot rules sizing sim model test pytest signoff pending clean blocks crossings
 
 all: rtl
 
@@ -35,6 +35,10 @@ sizing:
 
 sim: rtl
 	signoff sim signoff/slosar.toml adc_sine --corner typ
+
+# the real-number model with ideal parameters, not measured ones
+model:
+	$(PYTHON) model/run.py --out build/model --ideal
 
 pytest: rtl sizing
 	$(PYTHON) -m pytest -q tests

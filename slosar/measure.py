@@ -195,3 +195,96 @@ def differential_lsb(charge_low_fc, charge_high_fc):
     so a change of the held charge counts twice against the LSB charge.
     """
     return 2 * abs(charge_high_fc - charge_low_fc) / LSB_CHARGE_FC
+
+
+def gain_error_lsb(volts, values, steps_per_lsb=1.0, limits=(0, CODES - 1)):
+    """Full-scale gain error in LSB of a straight line through DC levels.
+
+    values are codes in steps of 1/steps_per_lsb LSB (2 for the raw code in
+    half steps). The slope over the full scale, less the ideal 1024 LSB, is
+    the gain error. A level at either limit of the code is saturated and
+    raises MeasurementError, as do fewer than two distinct levels.
+    """
+    volts = np.asarray(volts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if volts.shape != values.shape or volts.ndim != 1:
+        raise MeasurementError("each DC level needs exactly one code")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(values))):
+        raise MeasurementError("a level or a code is not a number")
+    if np.unique(volts).size < 2:
+        raise MeasurementError("a gain needs at least two distinct levels")
+    if np.any(values <= limits[0]) or np.any(values >= limits[1]):
+        raise MeasurementError("a DC level saturates the code")
+    slope = np.polyfit(volts, values, 1)[0]
+    return slope / steps_per_lsb * FULL_SCALE_V - CODES
+
+
+def histogram_dnl(codes):
+    """DNL in LSB of the inner codes of a slow ramp, from its code histogram.
+
+    The lowest and highest codes that the ramp reaches are its ends, open to
+    one side, and every code between them is judged: its count over the mean
+    count, less one. The ends must be code 0 or 1 and code 1022 or 1023, so
+    that the ramp spans the whole range (a correction that shifts the codes can
+    leave an end code unreachable), or MeasurementError is raised. Returns the
+    judged codes and their DNL.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size == 0 or not np.all(np.isfinite(codes)):
+        raise MeasurementError("no finite codes")
+    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes > CODES - 1)):
+        raise MeasurementError("a code is not an integer from 0 to 1023")
+    low, high = int(codes.min()), int(codes.max())
+    if low > 1 or high < CODES - 2:
+        raise MeasurementError(f"the ramp reaches codes {low} to {high}, not the whole range")
+    counts = np.bincount(codes.astype(int), minlength=CODES)[low + 1:high]
+    return np.arange(low + 1, high), counts / counts.mean() - 1
+
+
+CHARGE_POINTS = 5
+
+
+def read_charge_points(path):
+    """Supplies and charges of a pre-charged charge file, five lines `vdd charge`.
+
+    The supplies must rise, so the middle line is the corner's vdd. A missing
+    file, another count of lines, or an unparsed or infinite value raises
+    MeasurementError.
+    """
+    try:
+        lines = [line.split() for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) != CHARGE_POINTS or any(len(fields) != 2 for fields in lines):
+        raise MeasurementError(f"{path}: expected {CHARGE_POINTS} lines of two numbers")
+    try:
+        data = np.array([[float(field) for field in fields] for fields in lines])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: the supplies do not rise")
+    return data[:, 0], data[:, 1]
+
+
+def charge_error_lsb(model, transistors, tolerance_v=1e-4):
+    """Largest difference of the change of pre-charged charge with supply, in LSB charge.
+
+    model and transistors are (supplies, charges) in V and C at the same five
+    supplies, the corner's vdd in the middle. Each charge is taken against its
+    own charge at vdd, so the common part drops out, and a change of the held
+    charge counts twice against the LSB charge, as a floating bit moves the
+    differential charge by twice its own.
+    """
+    supplies_model, charges_model = (np.asarray(values, dtype=float) for values in model)
+    supplies_transistors, charges_transistors = (np.asarray(values, dtype=float) for values in transistors)
+    for values in (supplies_model, charges_model, supplies_transistors, charges_transistors):
+        if values.shape != (CHARGE_POINTS,) or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"each charge curve needs {CHARGE_POINTS} finite points")
+    if np.any(np.abs(supplies_model - supplies_transistors) > tolerance_v):
+        raise MeasurementError("the model and the transistors are at different supplies")
+    middle = CHARGE_POINTS // 2
+    change_model = charges_model - charges_model[middle]
+    change_transistors = charges_transistors - charges_transistors[middle]
+    return float(np.max(np.abs(change_model - change_transistors))) * 1e15 * 2 / LSB_CHARGE_FC

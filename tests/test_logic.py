@@ -1,6 +1,8 @@
+import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -25,3 +27,12 @@ def test_control_sequences(tmp_path):
 def test_cosim_wrapper_builds(tmp_path):
     sources = [ROOT / "rtl/sequencer.sv", ROOT / "rtl/control.sv", ROOT / "rtl/cosim.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "cosim.vvp"), *map(str, sources)], check=True)
+
+
+def test_bench_around_the_model(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], capture_output=True, text=True,
+                            timeout=600, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^unknown_outputs = 0$", result.stdout, re.M), result.stdout
+    assert re.search(r"^failures = 0$", result.stdout, re.M), result.stdout
+    assert int(re.search(r"^checks = (\d+)$", result.stdout.split("unknown_outputs")[1], re.M).group(1)) >= 50

@@ -22,7 +22,21 @@ def main():
         for t in np.linspace(0, 10e-6, 50):
             handle.write("".join(f" {t:.9e}  {1.2 if k % 2 else 0.0:.9e}" for k in range(13)) + "\n")
         handle.write(f" {10.2e-6:.9e}  {1.2:.9e}  {10.2e-6:.9e}\n")
-    (HERE / "README").write_text(f"precharge_swapped.txt and codes_truncated.txt are {HEADER}.\n")
+
+    # Pre-charged charge at five supplies around 1.2 V. The transistors' charge rises
+    # by 0.3 fC over 25 mV and the model's by 0.2 fC, on another common charge.
+    # The truncated file lost its last line and the garbled one has a word for a number.
+    supplies = 1.2 + np.array([-25e-3, -12.5e-3, 0.0, 12.5e-3, 25e-3])
+    transistors = 640e-15 + 0.3e-15 * (supplies - 1.2) / 25e-3
+    model = 655e-15 + 0.2e-15 * (supplies - 1.2) / 25e-3
+    for name, charges in (("charge_transistors.txt", transistors), ("charge_model.txt", model)):
+        (HERE / name).write_text("".join(f"{v:.4f} {q:.9e}\n" for v, q in zip(supplies, charges)))
+    (HERE / "charge_truncated.txt").write_text("".join(f"{v:.4f} {q:.9e}\n" for v, q in zip(supplies[:4], model)))
+    lines = [f"{v:.4f} {q:.9e}" for v, q in zip(supplies, model)]
+    lines[2] = f"{supplies[2]:.4f} charge"
+    (HERE / "charge_garbled.txt").write_text("\n".join(lines) + "\n")
+
+    (HERE / "README").write_text(f"precharge_swapped.txt, codes_truncated.txt and charge_*.txt are {HEADER}.\n")
 
 
 if __name__ == "__main__":
