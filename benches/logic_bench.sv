@@ -291,7 +291,7 @@ module logic_bench;
                     dut.logic_top.offset4, positive_sum + negative_sum));
     convert(0.3, "after a repeated calibration");
 
-    $display("checks = %0d", checks);
+    $display("bench_checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -1,11 +1,5 @@
 `timescale 1ns/1ps
 
-// One record of the model after its start-up and calibration, in the form of the
-// controller's record in the whole-converter benches. Plusargs choose the input:
-//   +levels=FILE                  one differential level a line, one a conversion
-//   +sine +amplitude=V +bin=N     coherent sine of N cycles over +count conversions
-//   +ramp_from=V +ramp_to=V       slow ramp over +count conversions
-// and the supply (+ripple_vpp=V +ripple_hz=HZ) and the record (+record=FILE).
 module model_bench;
 
   import model_parameters::*;
@@ -52,8 +46,8 @@ module model_bench;
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  // record of each conversion, written at each rising clk edge once the
-  // registers have taken their new values
+  // record of each conversion in the form of the whole-converter benches' record,
+  // written at each rising clk edge once the registers have taken their new values
   integer record;
   integer decisions = 0;
   integer conversion_mode = 0;

@@ -1,8 +1,5 @@
 `timescale 1ns/1ps
 
-// The model's pre-charged charge at five DC supplies around the corner's vdd,
-// counted as bus capacitance times the held bus voltage at the end of a 2.4 us
-// hold, one line `vdd charge` each into +charge=FILE.
 module charge_bench;
 
   import model_parameters::*;
@@ -37,6 +34,8 @@ module charge_bench;
     if (file == 0)
       $fatal(1, "charge bench: cannot write %s", path);
 
+    // Five DC supplies 12.5 mV apart around the corner's vdd. The held charge is the
+    // bus capacitance times the held bus voltage at the end of the 2.4 us hold.
     for (int k = -2; k <= 2; k++) begin
       supply_offset = 12.5e-3 * k;
       #(HALF_PERIOD);

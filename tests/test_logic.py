@@ -35,4 +35,4 @@ def test_bench_around_the_model(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert re.search(r"^unknown_outputs = 0$", result.stdout, re.M), result.stdout
     assert re.search(r"^failures = 0$", result.stdout, re.M), result.stdout
-    assert int(re.search(r"^checks = (\d+)$", result.stdout.split("unknown_outputs")[1], re.M).group(1)) >= 50
+    assert int(re.search(r"^bench_checks = (\d+)$", result.stdout, re.M).group(1)) >= 50
