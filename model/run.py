@@ -42,12 +42,44 @@ DITHER_SPAN_LSB = 2.0
 RAMP_EDGE_V = 0.5 + 5 * LSB_V
 RAMP_PER_LSB = 16
 
+# the charge points, named by their supply against the corner's vdd in mV
+CHARGE_NAMES = ("m25", "m12p5", "0", "p12p5", "p25")
+
 RIPPLE_LOW = 134.2e3
 RIPPLE_HIGH = 13.56e6
 
 
 class ModelError(RuntimeError):
     pass
+
+
+def calibration(data):
+    """Span and the trim, gain and offset words after the start-up.
+
+    A late or timed-out calibration period is run again, so the accepted
+    conversion of each calibration step is its last.
+    """
+    raws = []
+    repeats = 0
+    for mode in (post.CAL_POS1, post.CAL_NEG1, post.CAL_POS2, post.CAL_NEG2):
+        rows = np.nonzero(data["mode"] == mode)[0]
+        if rows.size == 0:
+            raise ModelError(f"no conversion in calibration mode {mode}")
+        raws.append(data["raw"][rows[-1]])
+        repeats += rows.size - 1
+    distance = raws[0] + raws[2] - raws[1] - raws[3]
+    if distance <= 0:
+        raise ModelError(f"the calibration polarities are {distance:g} half steps apart")
+    normal = np.nonzero(data["mode"] == post.NORMAL)[0]
+    if normal.size == 0:
+        raise ModelError("no conversion after calibration")
+    return {
+        "span": post.SPAN_IDEAL / distance,
+        "trim": data["trim"][normal[0]],
+        "gain": data["gain"][normal[0]],
+        "offset4": data["offset4"][normal[0]],
+        "calibration_repeats": repeats,
+    }
 
 
 def report(name, value):
@@ -79,12 +111,16 @@ def record(folder, parameters, name, count, arguments, seed):
         path.unlink()
     simulate(folder, "model.vvp", [f"+parameters={parameters}", f"+record={path}", f"+seed={seed}", *arguments],
              f"{name}.log")
+    return read_record(path, name, count)
+
+
+def read_record(path, name, count):
     data = measure.read_logic_record(path)
-    words = post.calibration(data)
+    words = calibration(data)
     rows = post.normal_rows(data, count)
     if rows.size != count:
         raise ModelError(f"{name}: {rows.size} conversions after calibration, expected {count}")
-    for key in ("span", "trim", "gain", "offset4"):
+    for key in ("span", "trim", "gain", "offset4", "calibration_repeats"):
         report(f"{name}_{key}", words[key])
     report(f"{name}_late_count", data["late"][rows].sum())
     report(f"{name}_timeout_count", data["timeout"][rows].sum())
@@ -133,8 +169,8 @@ def charges(folder, parameters):
         path.unlink()
     simulate(folder, "charge.vvp", [f"+parameters={parameters}", f"+charge={path}"], "charge.log")
     supplies, values = measure.read_charge_points(path)
-    for supply, value in zip(supplies, values):
-        print(f"model_charge at {supply:.4f} V = {value:.6e} C")
+    for name, value in zip(CHARGE_NAMES, values):
+        report(f"model_charge_{name}_fc", value * 1e15)
     return supplies, values
 
 

@@ -180,3 +180,22 @@ def test_model_stops_on_a_garbled_parameter(tmp_path):
     run.build(tmp_path)
     with pytest.raises(run.ModelError, match="zero is not a number"):
         run.record(tmp_path, tmp_path / "parameters.txt", "levels", 1, ["+levels=none.txt"], 1)
+
+
+def test_model_record_with_a_missing_line_fails(tmp_path):
+    sys.path.insert(0, str(ROOT))
+    from model import ideal, run
+
+    ideal.write_ideal(tmp_path / "parameters.txt")
+    (tmp_path / "levels.txt").write_text("0.1\n-0.2\n0.3\n")
+    run.build(tmp_path)
+    data, rows = run.record(tmp_path, tmp_path / "parameters.txt", "levels", 3, [f"+levels={tmp_path / 'levels.txt'}"], 1)
+    assert list(data["code"][rows]) == [614, 307, 819]
+    path = tmp_path / "levels_record.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        run.read_record(path, "levels", 3)
+    path.write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        run.read_record(path, "levels", 3)
