@@ -135,12 +135,16 @@ module logic_bench;
     return value < 0.0 ? 0 : (value > 1023.0 ? 1023 : int'(value));
   endfunction
 
+  // released in a low half, which like the next two periods makes no decision
   task automatic release_reset();
+    int counted;
     @(negedge clk);
     #(HALF_PERIOD / 2);
     rst_n = 1'b1;
+    counted = readies;
     @(posedge clk);
     #1;
+    check(readies == counted, "a decision in the low half where rst_n rose");
   endtask
 
   task automatic hold_reset();
@@ -168,7 +172,7 @@ module logic_bench;
           $sformatf("%s: %.4f V gave code %0d, expected %0d +- 1", what, volts, code_of[0], ideal_code(volts)));
   endtask
 
-  int positive_sum, negative_sum, nulling;
+  int positive_sum, negative_sum;
   real nulled;
 
   initial begin

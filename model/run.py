@@ -38,7 +38,9 @@ GAIN_LEVELS = (-0.4375, -0.1875, 0.1875, 0.4375)
 DITHER_STEPS = 32
 DITHER_SPAN_LSB = 2.0
 
-# slow ramp from 5 LSB below to 5 LSB above the full scale, 16 conversions an LSB
+# Slow ramp from 5 LSB below to 5 LSB above the full scale, 16 conversions an LSB,
+# on a DC supply and without noise draws. A histogram this short reads the noise's
+# scatter as DNL, while the noise itself only smooths the static DNL.
 RAMP_EDGE_V = 0.5 + 5 * LSB_V
 RAMP_PER_LSB = 16
 
