@@ -207,8 +207,11 @@ def main(argv=None):
         print(f"model run failed: {error}", file=sys.stderr)
         return 1
 
-    report("gain_error_lsb", gain)
-    report("gain_error_raw_lsb", gain_raw)
+    # the rows judge the size of the gain error, so its sign is printed apart
+    report("gain_error_signed_lsb", gain)
+    report("gain_error_raw_signed_lsb", gain_raw)
+    report("gain_error_lsb", abs(gain))
+    report("gain_error_raw_lsb", abs(gain_raw))
     report("sndr_db", sndr)
     report("sndr_drop_db", quiet - rippled)
     report("dnl_lsb", dnl)
