@@ -7,7 +7,7 @@ BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
 LAYOUTS := detector bias
 
-.PHONY: all rtl layout layout_plot rules sizing sim test pytest signoff pending clean blocks crossings
+.PHONY: all rtl layout layout_plot rules sizing sim test pytest signoff pending clean blocks crossings model_blocks
 
 all: rtl
 
@@ -75,3 +75,7 @@ CROSSINGS := ss_high_cold,ff_low_hot,ss_fast_passives,ff_slow_passives
 
 crossings:
 	@status=0; for bench in $(CROSSING_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; done; exit $$status
+
+# the model's block runs at one corner, outside sign-off, parameters.txt and transistor_charge.txt in the run folder
+model_blocks: layout
+	signoff sim benches/model_blocks.toml model_blocks --corner $(CORNER) --out build/runs/model_blocks_$(CORNER)

@@ -22,7 +22,11 @@ def main():
         for t in np.linspace(0, 10e-6, 50):
             handle.write("".join(f" {t:.9e}  {1.2 if k % 2 else 0.0:.9e}" for k in range(13)) + "\n")
         handle.write(f" {10.2e-6:.9e}  {1.2:.9e}  {10.2e-6:.9e}\n")
-    (HERE / "README").write_text(f"precharge_swapped.txt and codes_truncated.txt are {HEADER}.\n")
+    (HERE / "README").write_text(
+        f"precharge_swapped.txt and codes_truncated.txt are {HEADER}.\n"
+        "model_blocks.log is an ngspice log of the model's block runs, cut short by hand, and "
+        "model_blocks_garbled.log, model_blocks_missing.log and model_blocks_stopped.log are the same log "
+        "with a figure's value left out, with a figure's line removed, and stopped by a time step too small.\n")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,75 @@
+pre-charged charge of the core with the dac and sampler at five supplies, counted as precharge_step counts it
+.include $ROOT/benches/rectifier.inc
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/precharge_core.inc
+
+.param step=0
+.param bus_current=0
+.csparam vdd_c={vdd}
+
+* supply at its level from the start, as in precharge_step
+xrect vdd 0 rectifier mean={vdd+step} ripple=0 tramp=1n initial={vdd+step}
+
+* one pre-charge while clk is high, then the bits held on the bus
+vcontrol control 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.767u {vdd} 1.768u 0)
+
+* bench current to weigh the bus after the hold, at the corner's supply only
+ibus 0 vcap pulse(0 {bus_current} 4.1u 1n 1n 100n 10u)
+
+* reltol 1e-4 as in precharge_step, which holds the trip within a fraction of a ns
+.option klu reltol=1e-4 vntol=1e-7 chgtol=1e-16
+
+.control
+set num_threads=1
+set numdgt=12
+set xtrtol=7
+save v(vcap) v(pre_done)
+
+* Vectors made before the first analysis live in the constant plot, so every
+* value that a loop carries across analyses is made here.
+let half = vdd_c / 2
+let steps = vector(5)
+let steps[0] = -25m
+let steps[1] = -12.5m
+let steps[2] = 0
+let steps[3] = 12.5m
+let steps[4] = 25m
+let k = 0
+
+* Every run holds the bus 2.4 us past the latest trip of any corner.
+* A 2 ns step limit moved the held voltage by under 4 uV from precharge_step's
+* 0.5 ns, and chgtol 1e-16 keeps it clear of the time step too small that
+* stopped a run on xbias.pbias as IchL turned on.
+while k < 5
+  let step_now = steps[k]
+  alterparam step = $&step_now
+  if k = 2
+    alterparam bus_current = 1u
+  else
+    alterparam bus_current = 0
+  end
+  reset
+  if k = 2
+    tran 10n 4.25u 0 2n
+  else
+    tran 10n 3.9u 0 2n
+  end
+  meas tran done when v(pre_done)=$&half rise=1
+  let read = done + 2.4u
+  meas tran held find v(vcap) at=$&read
+  let supply = vdd_c + step_now
+  let charge_supply_$&k = supply
+  let charge_held_$&k = held
+  print charge_supply_$&k charge_held_$&k
+  if k = 2
+    meas tran before find v(vcap) at=4.09u
+    meas tran after find v(vcap) at=4.22u
+    let charge_bus_cap = 1u * 101n / (after - before)
+    print charge_bus_cap
+  end
+  let k = k + 1
+end
+rusage time
+.endc
+.end

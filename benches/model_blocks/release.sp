@@ -1,0 +1,96 @@
+core pre-charge at nine supplies: Tc, the release charge of a 2.4 us hold after IchS stops, and the bus weighed
+.include $ROOT/benches/rectifier.inc
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/benches/precharge_core.inc
+
+.param step=0
+.param bus_current=0
+.csparam vdd_c={vdd}
+.csparam vref_c={vref}
+
+* supply at its level from the start
+xrect vdd 0 rectifier mean={vdd+step} ripple=0 tramp=1n initial={vdd+step}
+
+* one pre-charge while clk is high, then the bits held on the bus
+vcontrol control 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.767u {vdd} 1.768u 0)
+
+* bench current to weigh the bus after the hold, at the corner's supply only
+ibus 0 vcap pulse(0 {bus_current} 4.1u 1n 1n 100n 10u)
+
+* The release is read from the bus's own trip onwards, so trtol 40 serves. It
+* moved the release at typ by 1.6 uV and saved a third of the run.
+.option klu reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40
+
+.control
+set num_threads=1
+set numdgt=12
+set xtrtol=7
+save v(vcap) v(precharge) v(pre_l) v(pre_s)
+
+* Vectors made before the first analysis live in the constant plot, so every
+* value that a loop carries across analyses is made here.
+let half = vdd_c / 2
+compose trip values $TRIP
+let k = 0
+
+* IchS stops within 1.5 us at every corner, and the hold runs 2.4 us past it.
+* chgtol 1e-16 keeps the runs clear of the time step too small that stopped
+* one on xbias.pbias as IchL turned on.
+while k < 9
+  let step_now = (k - 4) * 25m
+  alterparam step = $&step_now
+  if k = 4
+    alterparam bus_current = 1u
+  else
+    alterparam bus_current = 0
+  end
+  reset
+  if k = 4
+    tran 10n 4.25u 0 2n
+  else
+    tran 10n 3.9u 0 2n
+  end
+  let supply = vdd_c + step_now
+
+  * phase one, precharge rising to pre_l falling
+  meas tran precharge_rise when v(precharge)=$&half rise=1
+  meas tran phase_one_end when v(pre_l)=$&half fall=1 from=$&precharge_rise
+  let tc = phase_one_end - precharge_rise
+
+  * IchS off, and the bus then and 2.4 us later
+  meas tran ichs_on when v(pre_s)=$&half rise=1 from=$&precharge_rise
+  meas tran ichs_off when v(pre_s)=$&half fall=1 from=$&ichs_on
+  let read = ichs_off + 2.4u
+  let settled = ichs_off + 0.2u
+  meas tran bus_off find v(vcap) at=$&ichs_off
+  meas tran bus_settled find v(vcap) at=$&settled
+  meas tran bus_held find v(vcap) at=$&read
+
+  * the core's own detector delay from vref + trip, and the bus slope before it, for comparison
+  let level = vref_c + trip[k]
+  meas tran crossing when v(vcap)=$&level rise=1 from=$&ichs_on
+  let earlier = crossing - 50n
+  meas tran bus_earlier find v(vcap) at=$&earlier
+  let delay = ichs_off - crossing
+  let slope = (level - bus_earlier) / 50n
+  let release_supply_$&k = supply
+  let release_tc_$&k = tc
+  let release_change_$&k = bus_held - bus_off
+  let release_settled_$&k = bus_settled
+  let release_droop_$&k = bus_held - bus_settled
+  let release_delay_$&k = delay
+  let release_slope_$&k = slope
+  print release_supply_$&k release_tc_$&k release_change_$&k release_settled_$&k release_droop_$&k
+  print release_delay_$&k release_slope_$&k
+  if k = 4
+    meas tran before find v(vcap) at=4.09u
+    meas tran after find v(vcap) at=4.22u
+    let release_bus_cap = 1u * 101n / (after - before)
+    print release_bus_cap
+  end
+  let k = k + 1
+end
+rusage time
+.endc
+.end
