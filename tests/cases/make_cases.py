@@ -36,7 +36,11 @@ def main():
     lines[2] = f"{supplies[2]:.4f} charge"
     (HERE / "charge_garbled.txt").write_text("\n".join(lines) + "\n")
 
-    (HERE / "README").write_text(f"precharge_swapped.txt, codes_truncated.txt and charge_*.txt are {HEADER}.\n")
+    (HERE / "README").write_text(
+        f"precharge_swapped.txt, codes_truncated.txt and charge_*.txt are {HEADER}.\n"
+        "model_blocks.log is an ngspice log of the model's block runs, shortened to its figure lines, and "
+        "model_blocks_garbled.log, model_blocks_missing.log and model_blocks_stopped.log are the same log "
+        "with a figure's value left out, with a figure's line removed, and stopped by a time step too small.\n")
 
 
 if __name__ == "__main__":
