@@ -44,6 +44,9 @@ module control (
   logic        conversion_id;
   logic        id;
   logic        running;
+  logic        window_open;
+  logic        window_close;
+  logic        window;
   logic        late_pending;
   logic        repeat_step;
   logic        this_conversion;
@@ -90,34 +93,85 @@ module control (
       conversion_id <= 1'b0;
       running       <= 1'b0;
       late_pending  <= 1'b0;
+      window_open   <= 1'b0;
     end else begin
       conversion_id <= !id;
       running       <= converts(mode) && pre_done;
       late_pending  <= converts(mode) && !pre_done;
+      window_open   <= (converts(mode) && pre_done) ? !window_close : window_close;
     end
   end
 
-  // the high half of clk gates the comparator and every connect driver at once
-  assign comparator_enable = !clk && running && !converted;
+  // The conversion window is open from a falling edge that starts a conversion
+  // to the next rising edge. It is the difference of two registers that change
+  // at opposite clk edges, so it moves once at each edge and never glitches,
+  // where a gate of clk with running would pulse as both change at the falling edge.
+  assign window = window_open ^ window_close;
+
+  // Every connect driver, the comparator's stop and the delay choice come from
+  // registers clocked by ready. Decoding them from step and raw, which change
+  // together at each ready, could pulse a connect of the wrong sign. The
+  // connects and the stop are cleared while the window is closed, which is
+  // never at a ready edge, so they leave the window's rising edge free.
+  logic [3:0] decision;
+  logic [8:0] positive_bits;
+  logic [8:0] negative_bits;
+  logic       positive_half_bit;
+  logic       negative_half_bit;
+  logic       finished;
+  logic       short_next;
+
+  // the decision that this ready completes, 12 past the last
+  assign decision = step + 4'd1;
+
+  always_ff @(posedge ready or negedge window) begin
+    if (!window) begin
+      positive_bits     <= 9'd0;
+      negative_bits     <= 9'd0;
+      positive_half_bit <= 1'b0;
+      negative_half_bit <= 1'b0;
+      finished          <= 1'b0;
+    end else begin
+      // a bit connects after its decision, against the sign that decision found
+      for (int k = 0; k < 9; k++)
+        if (decision == 4'(9 - k) && !trimming_mode(mode)) begin
+          positive_bits[k] <= !dec;
+          negative_bits[k] <= dec;
+        end
+      if (decision == 4'd10 && !trimming_mode(mode)) begin
+        positive_half_bit <= !dec;
+        negative_half_bit <= dec;
+      end
+      if (decision == 4'd11)
+        finished <= 1'b1;
+    end
+  end
+
+  assign positive      = positive_bits;
+  assign negative      = negative_bits;
+  assign positive_half = positive_half_bit;
+  assign negative_half = negative_half_bit;
+
+  // The window and the stop both rise at the falling edge and fall at or before
+  // the rising edge, so their gate moves once each way.
+  assign comparator_enable = window && !finished;
 
   // The decisions after bits 8 to 6 and after bits 1, 0 and the half bit take the
   // short delay. dac_steps at slow_cold shows bits 5 to 2 settling slowest
-  // (59 to 98 ns to a quarter LSB) and bits 8 to 6 within 54 ns.
-  assign short_delay = this_conversion && (step <= 4'd3 || step >= 4'd8);
+  // (59 to 98 ns to a quarter LSB) and bits 8 to 6 within 54 ns. The choice is
+  // registered at the ready before the decision and gated by this_conversion,
+  // which changes at a ready only from 0 to 1, when the choice is short.
+  assign short_next = decision <= 4'd3 || decision >= 4'd8;
 
-  logic connected;
-  assign connected = !clk && running && this_conversion && !trimming_mode(mode);
+  logic short_chosen;
+  always_ff @(posedge ready or negedge rst_n) begin
+    if (!rst_n)
+      short_chosen <= 1'b1;
+    else
+      short_chosen <= short_next;
+  end
 
-  // a bit connects after its decision, against the sign that decision found
-  genvar k;
-  generate
-    for (k = 0; k < 9; k++) begin : bits
-      assign positive[k] = connected && step >= 4'(9 - k) && !raw[k + 2];
-      assign negative[k] = connected && step >= 4'(9 - k) && raw[k + 2];
-    end
-  endgenerate
-  assign positive_half = connected && step >= 4'd10 && !raw[1];
-  assign negative_half = connected && step >= 4'd10 && raw[1];
+  assign short_delay = short_chosen && this_conversion;
 
   // sampler modes
   assign sample_signal = clk && (mode == WAIT || mode == DISCARD || mode == NORMAL);
@@ -159,6 +213,7 @@ module control (
   // capture and calibration at the rising edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      window_close <= 1'b0;
       mode       <= WAIT;
       wait_count <= 4'd0;
       pos_sum    <= 12'd0;
@@ -171,6 +226,8 @@ module control (
       late       <= 1'b0;
       timeout    <= 1'b0;
     end else begin
+      window_close <= window_open;
+
       if (converts(mode)) begin
         raw_code <= raw;
         code     <= correct(raw, gain, offset4);
