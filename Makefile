@@ -7,7 +7,7 @@ BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
 LAYOUTS := detector bias
 
-.PHONY: all rtl layout layout_plot rules sizing sim test pytest signoff pending clean blocks crossings
+.PHONY: all rtl layout layout_plot rules sizing sim test pytest signoff pending clean blocks crossings flow power
 
 all: rtl
 
@@ -75,3 +75,11 @@ CROSSINGS := ss_high_cold,ff_low_hot,ss_fast_passives,ff_slow_passives
 
 crossings:
 	@status=0; for bench in $(CROSSING_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; done; exit $$status
+
+# the controller through the stock OpenROAD flow into build/flow, with its route and slack figures
+flow:
+	$(PYTHON) flow/bench.py
+
+# analog and logic power at typical, through signoff for the kit's models and the drawn cells
+power: rtl layout
+	signoff sim $(MAIN_CONFIG) power --corner typ --out build/runs/power

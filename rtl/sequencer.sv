@@ -47,30 +47,59 @@ module sequencer (
 
   assign ones_total = ones + {3'd0, dec};
 
+  // dec settles only about a nanosecond before ready, so the next trim is formed
+  // for both values of the decision and dec only selects. keep holds the two
+  // apart in synthesis, which would otherwise put dec deep into the trim logic.
+  (* keep *) logic [5:0] trim_if_one;
+  (* keep *) logic [5:0] trim_if_zero;
+  logic [5:0] trim_bit;
+  logic [5:0] trim_next_bit;
+
+  // the bit that this search decision sets, and the one it tries next
+  assign trim_bit      = 6'b100000 >> trim_step[2:0];
+  assign trim_next_bit = (trim_step < 4'd5) ? 6'b010000 >> trim_step[2:0] : 6'd0;
+
+  always_comb begin
+    trim_if_one  = trim;
+    trim_if_zero = trim;
+    if (trimming) begin
+      if (!this_conversion) begin
+        trim_if_one  = 6'b110000;
+        trim_if_zero = 6'b010000;
+      end else if (trim_step < 4'd6) begin
+        trim_if_one  = trim | trim_bit | trim_next_bit;
+        trim_if_zero = (trim & ~trim_bit) | trim_next_bit;
+      end
+    end else if (verifying && this_conversion && count == 4'd10) begin
+      // nine or more ones of eleven step the trim up, two or fewer down
+      if (ones >= 4'd8 && trim != 6'd63)
+        trim_if_one = trim + 6'd1;
+      else if (ones <= 4'd1 && trim != 6'd0)
+        trim_if_one = trim - 6'd1;
+      if (ones >= 4'd9 && trim != 6'd63)
+        trim_if_zero = trim + 6'd1;
+      else if (ones <= 4'd2 && trim != 6'd0)
+        trim_if_zero = trim - 6'd1;
+    end
+  end
+
   always_ff @(posedge ready or negedge rst_n) begin
     if (!rst_n) begin
       trim      <= 6'd32;
       trim_step <= 4'd0;
       ones      <= 4'd0;
-    end else if (trimming) begin
-      if (!this_conversion) begin
-        trim      <= {dec, 1'b1, 4'd0};
-        trim_step <= 4'd1;
-      end else if (trim_step < 4'd6) begin
-        trim[3'd5 - trim_step[2:0]] <= dec;
-        if (trim_step < 4'd5)
-          trim[3'd4 - trim_step[2:0]] <= 1'b1;
-        trim_step <= trim_step + 4'd1;
-      end
-    end else if (verifying) begin
-      if (!this_conversion) begin
-        ones <= {3'd0, dec};
-      end else if (count < 4'd11) begin
-        ones <= ones_total;
-        if (count == 4'd10 && ones_total >= 4'd9 && trim != 6'd63)
-          trim <= trim + 6'd1;
-        else if (count == 4'd10 && ones_total <= 4'd2 && trim != 6'd0)
-          trim <= trim - 6'd1;
+    end else begin
+      trim <= dec ? trim_if_one : trim_if_zero;
+      if (trimming) begin
+        if (!this_conversion)
+          trim_step <= 4'd1;
+        else if (trim_step < 4'd6)
+          trim_step <= trim_step + 4'd1;
+      end else if (verifying) begin
+        if (!this_conversion)
+          ones <= {3'd0, dec};
+        else if (count < 4'd11)
+          ones <= ones_total;
       end
     end
   end
