@@ -12,8 +12,9 @@ create_clock -name ready -period 50 [get_ports ready]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# dec settles at least 1.2 ns before ready (comparator_block at fast_hot) and
-# holds until the next decision, more than 20 ns later.
+# dec leads ready by 1.2 ns at fast_hot and holds until the next decision, more
+# than 20 ns later. A decision on a residue near zero can lead by less (down to
+# nothing in the power bench at typical), which this bound does not cover.
 set_input_delay -clock ready -max [expr 50 - 1.2] [get_ports dec]
 set_input_delay -clock ready -min 20 [get_ports dec]
 
