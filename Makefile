@@ -7,7 +7,7 @@ BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
 LAYOUTS := detector bias
 
-.PHONY: all rtl layout layout_plot rules sizing sim model test pytest signoff pending clean blocks crossings model_blocks plots
+.PHONY: all rtl layout layout_plot rules sizing sim model test pytest signoff pending clean blocks crossings model_blocks plots flow power
 
 all: rtl
 
@@ -83,3 +83,11 @@ crossings:
 # the model's block runs at one corner, outside sign-off, parameters.txt and transistor_charge.txt in the run folder
 model_blocks: layout
 	signoff sim benches/model_blocks.toml model_blocks --corner $(CORNER) --out build/runs/model_blocks_$(CORNER)
+
+# the controller through the stock OpenROAD flow into build/flow, with its route and slack figures
+flow:
+	$(PYTHON) flow/bench.py
+
+# analog and logic power at typical, through signoff for the kit's models and the drawn cells
+power: rtl layout
+	signoff sim $(MAIN_CONFIG) power --corner typ --out build/runs/power

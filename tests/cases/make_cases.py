@@ -40,7 +40,10 @@ def main():
         f"precharge_swapped.txt, codes_truncated.txt and charge_*.txt are {HEADER}.\n"
         "model_blocks.log is an ngspice log of the model's block runs, shortened to its figure lines, and "
         "model_blocks_garbled.log, model_blocks_missing.log and model_blocks_stopped.log are the same log "
-        "with a figure's value left out, with a figure's line removed, and stopped by a time step too small.\n")
+        "with a figure's value left out, with a figure's line removed, and stopped by a time step too small.\n"
+        "logic_inputs_vcd.txt, a VCD file, is the start of the logic inputs that ngspice's eprvcd wrote in a short run of "
+        "benches/power.sp, and logic_power.rpt a report_power of OpenSTA on the mapped controller, both kept "
+        "as samples of their formats.\n")
 
 
 if __name__ == "__main__":
