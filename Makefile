@@ -91,3 +91,14 @@ flow:
 # analog and logic power at typical, through signoff for the kit's models and the drawn cells
 power: rtl layout
 	signoff sim $(MAIN_CONFIG) power --corner typ --out build/runs/power
+
+# the datasheet plots: the model and a pre-charge waveform at typ, the whole-converter
+# records of the last signoff run if there is one, and the drawn cells
+PLOT_RIPPLE := build/runs/plots_ripple/spec/precharge_ripple/typ_fripple_134200.0_vdd_1.08
+
+plots: rtl layout
+	signoff sim $(MAIN_CONFIG) model --corner typ --samples 0 --out build/runs/plots_model
+	signoff sim $(MAIN_CONFIG) precharge_ripple --corner typ --out build/runs/plots_ripple
+	$(PYTHON) doc/plots.py --model build/runs/plots_model/spec/model/typ --ripple $(PLOT_RIPPLE) \
+		$(if $(wildcard build/signoff/slosar/spec/adc_sine/typ/logic.txt),--signoff build/signoff/slosar)
+	$(PYTHON_EXE) doc/layout_plot.py
