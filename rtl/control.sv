@@ -58,6 +58,7 @@ module control (
   logic [11:0] neg_sum;
   logic [15:0] gain;
   logic [12:0] offset4;
+  logic        calibrated;
 
   sequencer sar (
       .ready(ready),
@@ -196,13 +197,23 @@ module control (
       return q[9:0];
   endfunction
 
+  // The calibration sums take raw only in the calibration modes, so that the
+  // divider behind them stands still while raw moves at every ready later on.
+  logic [10:0] calibration_raw;
   logic [12:0] span;
   logic [31:0] quotient;
   logic [11:0] neg_total;
 
-  assign neg_total = neg_sum + {1'b0, raw};
+  assign calibration_raw = (mode >= CAL_POS1 && mode <= CAL_NEG2) ? raw : 11'd0;
+  assign neg_total = neg_sum + {1'b0, calibration_raw};
   assign span      = {1'b0, pos_sum} - {1'b0, neg_total};
   assign quotient  = (span > 13'd1024 && !span[12]) ? SPAN_IDEAL_SHIFTED / {19'd0, span} : {16'd0, GAIN_DEFAULT};
+
+  // The code is corrected after the capture from raw_code, which moves once a
+  // conversion, rather than registered from raw, which moves at every ready. The
+  // measured words apply from the capture after the one that stores them.
+  assign code = (mode == WAIT || mode == DISCARD) ? 10'd512
+              : correct(raw_code, calibrated ? gain : GAIN_DEFAULT, calibrated ? offset4 : OFFSET_DEFAULT);
 
   // a calibration period that was late or closed early is run again rather than stored
   assign repeat_step = late_pending || !converted;
@@ -221,16 +232,16 @@ module control (
       gain       <= GAIN_DEFAULT;
       offset4    <= OFFSET_DEFAULT;
       cal_done   <= 1'b0;
-      code       <= 10'd512;
+      calibrated <= 1'b0;
       raw_code   <= 11'd0;
       late       <= 1'b0;
       timeout    <= 1'b0;
     end else begin
       window_close <= window_open;
+      calibrated   <= cal_done;
 
       if (converts(mode)) begin
         raw_code <= raw;
-        code     <= correct(raw, gain, offset4);
         late     <= late_pending;
         timeout  <= !converted;
       end else begin
@@ -248,15 +259,15 @@ module control (
         TRIM:     if (!repeat_step) mode <= VERIFY;
         VERIFY:   if (!repeat_step) mode <= CAL_POS1;
         CAL_POS1: if (!repeat_step) begin
-          pos_sum <= {1'b0, raw};
+          pos_sum <= {1'b0, calibration_raw};
           mode    <= CAL_NEG1;
         end
         CAL_NEG1: if (!repeat_step) begin
-          neg_sum <= {1'b0, raw};
+          neg_sum <= {1'b0, calibration_raw};
           mode    <= CAL_POS2;
         end
         CAL_POS2: if (!repeat_step) begin
-          pos_sum <= pos_sum + {1'b0, raw};
+          pos_sum <= pos_sum + {1'b0, calibration_raw};
           mode    <= CAL_NEG2;
         end
         CAL_NEG2: if (!repeat_step) begin
