@@ -43,9 +43,15 @@ module sequencer (
   // next period counts the ones of eleven decisions and steps the code once
   logic [3:0] trim_step;
   logic [3:0] ones;
-  logic [3:0] ones_total;
 
-  assign ones_total = ones + {3'd0, dec};
+  // The ones of the first ten decisions are counted from bits rather than kept
+  // in a register, since every register on ready costs its clock power. The
+  // verify mode is entered only after a full conversion, so both count the same.
+  always_comb begin
+    ones = 4'd0;
+    for (int k = 1; k <= 10; k++)
+      ones = ones + {3'd0, bits[k]};
+  end
 
   // dec settles only about a nanosecond before ready, so the next trim is formed
   // for both values of the decision and dec only selects. keep holds the two
@@ -87,7 +93,6 @@ module sequencer (
     if (!rst_n) begin
       trim      <= 6'd32;
       trim_step <= 4'd0;
-      ones      <= 4'd0;
     end else begin
       trim <= dec ? trim_if_one : trim_if_zero;
       if (trimming) begin
@@ -95,11 +100,6 @@ module sequencer (
           trim_step <= 4'd1;
         else if (trim_step < 4'd6)
           trim_step <= trim_step + 4'd1;
-      end else if (verifying) begin
-        if (!this_conversion)
-          ones <= {3'd0, dec};
-        else if (count < 4'd11)
-          ones <= ones_total;
       end
     end
   end
