@@ -1,6 +1,6 @@
 """The model bench: block runs at the corner or sample, then the real-number model on their parameters.
 
-    python3 benches/model.py
+    python3 benches/model_bench.py
 
 Runs in $SIGNOFF_DIR with the header and netlist that signoff hands a command
 bench. Exits non-zero when a block run or the model fails.
