@@ -30,7 +30,6 @@ CHARGE_STEPS = (-0.025, -0.0125, 0.0, 0.0125, 0.025)
 BITS = 10
 RON_INPUTS = tuple(-0.5 + 0.125 * k for k in range(POINTS))
 DAC_INPUT = -0.02
-DAC_FIRST = 500e-9
 DAC_HOLD = 200e-9
 DROOP_TIME = 2.2e-6
 DAC_SUPPLY_STEP = 0.025
@@ -47,6 +46,11 @@ def bit_order(values_in_connection_order):
 
 # ngspice lines that void a run
 FAILURES = re.compile(r"^\s*error|\berror:|timestep too small|aborted|failed!", re.IGNORECASE)
+
+# A core deck runs a pre-charge again at a shorter step when it stopped, and says so.
+RETRY = re.compile(r"^\s*[a-z]+_retry_\d+\s*=")
+STOP = re.compile(r"timestep too small", re.IGNORECASE)
+ABORT = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 
 # a figure: a whole-word name, an equals sign and the values
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
@@ -88,10 +92,26 @@ def read_figures(text, counts):
 
 
 def check_log(text):
-    """Raise MeasurementError at the first line of an ngspice log that voids the run."""
-    for number, line in enumerate(text.splitlines(), 1):
-        if FAILURES.search(line):
-            raise MeasurementError(f"line {number}: {line.strip()}")
+    """Raise MeasurementError at the first line of an ngspice log that voids the run.
+
+    A deck that ran a stopped pre-charge again prints a retry line, and each
+    retry excuses one 'timestep too small' and one 'simulation(s) aborted'.
+    Returns the number of retries.
+    """
+    lines = text.splitlines()
+    retries = sum(1 for line in lines if RETRY.match(line))
+    excused = {"stop": retries, "abort": retries}
+    for number, line in enumerate(lines, 1):
+        if not FAILURES.search(line):
+            continue
+        kind = "stop" if STOP.search(line) else "abort" if ABORT.search(line) else None
+        if kind and excused[kind] > 0:
+            excused[kind] -= 1
+            continue
+        raise MeasurementError(f"line {number}: {line.strip()}")
+    if any(excused.values()):
+        raise MeasurementError(f"{retries} retries printed, but fewer runs stopped")
+    return retries
 
 
 def substitute(text, values):
@@ -165,6 +185,7 @@ class Runner:
         self.folder = folder
         self.values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "ROOT": ROOT}
         self.cpu = {}
+        self.retries = {}
 
     def run(self, name, counts, **values):
         """Simulate deck NAME with its $NAME values and return its figures."""
@@ -180,7 +201,7 @@ class Runner:
         try:
             if result.returncode != 0:
                 raise MeasurementError(f"ngspice exited with {result.returncode}")
-            check_log(log)
+            self.retries[name] = check_log(log)
             return read_figures(log, counts)
         except MeasurementError as error:
             raise MeasurementError(f"model_{name}.log: {error}") from error
@@ -196,7 +217,7 @@ def check_supplies(name, measured, expected, tolerance=1e-4):
             raise MeasurementError(f"{name}: a point ran at {got:.6g} V, expected {want:.6g} V")
 
 
-def block_runs(runner, vdd, vref, temp_c, spacing):
+def block_runs(runner, vdd, vref, temp_c):
     table = supply_points(vdd)
     parameters = {"vdd": [vdd], "vref": [vref], "temp_c": [temp_c], "vdd_table": table}
 
@@ -221,7 +242,7 @@ def block_runs(runner, vdd, vref, temp_c, spacing):
     parameters["trip_table"] = [trip[f"trip_{k}"][1] for k in range(POINTS)]
 
     # Tc, release and the bus weighed, from the core's own pre-charge
-    fields = ("supply", "tc", "change", "settled", "droop", "delay", "slope")
+    fields = ("supply", "tc", "held", "settled", "droop", "delay", "slope")
     counts = {"release_bus_cap": 1, **{f"release_{field}_{k}": 1 for field in fields for k in range(POINTS)}}
     release = runner.run("release", counts, TRIP=vector(parameters["trip_table"]))
     release = {field: [release[f"release_{field}_{k}"][0] for k in range(POINTS)] for field in fields} | {
@@ -230,7 +251,12 @@ def block_runs(runner, vdd, vref, temp_c, spacing):
     bus_cap = release["bus_cap"]
     parameters["bus_cap"] = [bus_cap]
     parameters["tc_table"] = release["tc"]
-    parameters["release_table"] = [bus_cap * change for change in release["change"]]
+    # what the bus holds after the hold, as precharge_step counts it, less the
+    # charge at the trip level and what IchS, at the bus's own slope, brought from
+    # the trip to IchS off
+    overshoot = [bus_cap * slope * delay for slope, delay in zip(release["slope"], release["delay"])]
+    parameters["release_table"] = [bus_cap * (held - vref - trip) - charge for held, trip, charge
+                                   in zip(release["held"], parameters["trip_table"], overshoot)]
     held_droop_rate = -release["droop"][4] / release["settled"][4] / DROOP_TIME
     parameters["held_droop_rate"] = [held_droop_rate]
 
@@ -252,9 +278,10 @@ def block_runs(runner, vdd, vref, temp_c, spacing):
     counts = {f"dac_{run}_{reading}": 1 for run in range(3) for reading in readings}
     counts.update({f"dac_{run}_{field}_{j}": 1 for run in range(3) for field in ("difference", "bus")
                    for j in range(BITS + 1)})
-    dac = runner.run("dac", counts, SPACING=f"{spacing:.9g}")
+    counts.update({f"dac_time_{j}": 1 for j in range(BITS + 1)})
+    dac = runner.run("dac", counts)
     dac = {name: values[0] for name, values in dac.items()}
-    times = [DAC_FIRST + j * spacing - 2e-9 for j in range(BITS + 1)]
+    times = [dac[f"dac_time_{j}"] for j in range(BITS + 1)]
     runs = [[(dac[f"dac_{run}_difference_{j}"], dac[f"dac_{run}_bus_{j}"], times[j]) for j in range(BITS + 1)]
             for run in range(3)]
     steps, supply_steps, attenuation, bus = dac_figures(*runs, held_droop_rate)
@@ -308,6 +335,8 @@ def block_runs(runner, vdd, vref, temp_c, spacing):
                          for k, step in enumerate(CHARGE_STEPS)]
 
     extras = {"attenuation": attenuation[1:], "core_delay": release["delay"],
+              "core_overshoot": overshoot,
+              "block_overshoot": [current * delay for current, delay in zip(parameters["ichs_table"], parameters["td_table"])],
               "ichs_core": [slope * bus_cap for slope in release["slope"]], "charge_bus_cap": charge_cap}
     return parameters, transistor_charge, extras
 
@@ -332,7 +361,6 @@ def report(name, value):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--spacing", type=float, default=150e-9, help="time between bit connections in the dac deck")
     args = parser.parse_args(argv)
     try:
         if not args.folder:
@@ -347,7 +375,7 @@ def main(argv=None):
         vdd = float(environment["SIGNOFF_VDD"])
         runner = Runner(folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
         parameters, transistor_charge, extras = block_runs(
-            runner, vdd, float(environment["SIGNOFF_VREF"]), float(environment["SIGNOFF_TEMP"]), args.spacing)
+            runner, vdd, float(environment["SIGNOFF_VREF"]), float(environment["SIGNOFF_TEMP"]))
         write_files(folder, parameters, transistor_charge)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"model block runs failed: {error}", file=sys.stderr)
@@ -366,11 +394,16 @@ def main(argv=None):
         report(f"core_td_{index}", value)
     for index, value in enumerate(extras["ichs_core"]):
         report(f"core_ichs_{index}", value)
+    for index, (core, block) in enumerate(zip(extras["core_overshoot"], extras["block_overshoot"])):
+        report(f"core_overshoot_{index}", core)
+        report(f"block_overshoot_{index}", block)
     for index, (supply, charge) in enumerate(transistor_charge):
         report(f"transistor_supply_{index}", supply)
         report(f"transistor_charge_{index}", charge)
     for name, seconds in runner.cpu.items():
         report(f"cpu_{name}_s", seconds)
+    for name, count in runner.retries.items():
+        report(f"retries_{name}", count)
     report("cpu_s", sum(runner.cpu.values()))
     return 0
 

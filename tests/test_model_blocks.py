@@ -129,3 +129,13 @@ def test_bit_order_puts_bit_0_first():
 def test_vector_keeps_negative_values_apart():
     # compose reads "-1e-05 -2e-05" as one difference, so each value is bracketed
     assert model_blocks.vector([-1e-5, 2e-5]) == "(-1e-05) (2e-05)"
+
+
+def test_retried_stop_is_excused_once():
+    # a pre-charge that stopped and ran again prints one retry line, which excuses its stop
+    stopped = (CASES / "model_blocks_stopped.log").read_text()
+    assert model_blocks.check_log(stopped + "charge_retry_1 = 1.000000e+00\n") == 1
+    with pytest.raises(MeasurementError, match="Timestep too small"):
+        model_blocks.check_log(stopped + stopped + "charge_retry_1 = 1.000000e+00\n")
+    with pytest.raises(MeasurementError, match="fewer runs stopped"):
+        model_blocks.check_log((CASES / "model_blocks.log").read_text() + "charge_retry_1 = 1.000000e+00\n")

@@ -17,8 +17,10 @@ vcontrol control 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.767u {vdd} 1.768u 0)
 * bench current to weigh the bus after the hold, at the corner's supply only
 ibus 0 vcap pulse(0 {bus_current} 4.1u 1n 1n 100n 10u)
 
-* reltol 1e-4 as in precharge_step, which holds the trip within a fraction of a ns
-.option klu reltol=1e-4 vntol=1e-7 chgtol=1e-16
+* reltol 1e-4 and vntol 1e-7 as in precharge_step, which hold the trip within a
+* fraction of a ns. trtol 40 moved the held bus at typ and slow_cold by under
+* 3 uV against the change over the five supplies, and saved a sixth of the run.
+.option klu reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40
 
 .control
 set num_threads=1
@@ -51,9 +53,20 @@ while k < 5
   end
   reset
   if k = 2
-    tran 10n 4.25u 0 2n
+    let finish = 4.25u
   else
-    tran 10n 3.9u 0 2n
+    let finish = 3.9u
+  end
+  tran 10n $&finish 0 2n
+
+  * A run that stops with a time step too small as IchL or IchS turns on is run
+  * again at precharge_step's 0.5 ns, and the script accepts one stop for each retry.
+  let reached = time[length(time) - 1]
+  if reached < finish - 1n
+    reset
+    tran 10n $&finish 0 0.5n
+    let charge_retry_$&k = 1
+    print charge_retry_$&k
   end
   meas tran done when v(pre_done)=$&half rise=1
   let read = done + 2.4u

@@ -6,12 +6,14 @@ dac bit steps, supply sensitivity, input gain, droop and sampled capacitance, wi
 .param differential=0
 .param step=0
 .param weigh=0
-.param spacing=$SPACING
 .param first=500n
+.param early=150n
+.param late=250n
 .csparam vdd_c={vdd}
 .csparam vref_c={vref}
-.csparam spacing_c={spacing}
 .csparam first_c={first}
+.csparam early_c={early}
+.csparam late_c={late}
 
 * flat supply through the rectifier's source resistance, stepped by step 50 ns
 * after the bus is left holding its charge and held to the end
@@ -43,18 +45,20 @@ xdac vdd 0 vcap xp xn 0 start
 + negative8 negative7 negative6 negative5 negative4 negative3 negative2 negative1 negative0 negative_half dac
 .ic v(vcap)={vref}
 
-* bits from bit 8 to the half bit, one every spacing, bit 8 positive and the rest negative,
-* which walks the residue down from 256 LSB at zero input, so each charged plate meets the lower node
+* bits from bit 8 to the half bit, bit 8 positive and the rest negative, which walks
+* the residue down from 256 LSB at zero input, so each charged plate meets the lower node
+* At slow_cold bits 3 and 1 moved by 0.03 to 0.05 LSB between 150 and 250 ns apart,
+* while bits 8 to 4 moved by under 0.01 LSB, so bits 3 to the half bit wait longer.
 vpositive8 positive8 0 pwl(0 0 {first} 0 {first + 1n} {vdd})
-vnegative7 negative7 0 pwl(0 0 {first + spacing} 0 {first + spacing + 1n} {vdd})
-vnegative6 negative6 0 pwl(0 0 {first + 2*spacing} 0 {first + 2*spacing + 1n} {vdd})
-vnegative5 negative5 0 pwl(0 0 {first + 3*spacing} 0 {first + 3*spacing + 1n} {vdd})
-vnegative4 negative4 0 pwl(0 0 {first + 4*spacing} 0 {first + 4*spacing + 1n} {vdd})
-vnegative3 negative3 0 pwl(0 0 {first + 5*spacing} 0 {first + 5*spacing + 1n} {vdd})
-vnegative2 negative2 0 pwl(0 0 {first + 6*spacing} 0 {first + 6*spacing + 1n} {vdd})
-vnegative1 negative1 0 pwl(0 0 {first + 7*spacing} 0 {first + 7*spacing + 1n} {vdd})
-vnegative0 negative0 0 pwl(0 0 {first + 8*spacing} 0 {first + 8*spacing + 1n} {vdd})
-vnegative_half negative_half 0 pwl(0 0 {first + 9*spacing} 0 {first + 9*spacing + 1n} {vdd})
+vnegative7 negative7 0 pwl(0 0 {first + early} 0 {first + early + 1n} {vdd})
+vnegative6 negative6 0 pwl(0 0 {first + 2*early} 0 {first + 2*early + 1n} {vdd})
+vnegative5 negative5 0 pwl(0 0 {first + 3*early} 0 {first + 3*early + 1n} {vdd})
+vnegative4 negative4 0 pwl(0 0 {first + 4*early} 0 {first + 4*early + 1n} {vdd})
+vnegative3 negative3 0 pwl(0 0 {first + 5*early} 0 {first + 5*early + 1n} {vdd})
+vnegative2 negative2 0 pwl(0 0 {first + 5*early + late} 0 {first + 5*early + late + 1n} {vdd})
+vnegative1 negative1 0 pwl(0 0 {first + 5*early + 2*late} 0 {first + 5*early + 2*late + 1n} {vdd})
+vnegative0 negative0 0 pwl(0 0 {first + 5*early + 3*late} 0 {first + 5*early + 3*late + 1n} {vdd})
+vnegative_half negative_half 0 pwl(0 0 {first + 5*early + 4*late} 0 {first + 5*early + 4*late + 1n} {vdd})
 vnegative8 negative8 0 0
 vpositive7 positive7 0 0
 vpositive6 positive6 0 0
@@ -101,6 +105,15 @@ save v(xp) v(xn) v(vcap)
 * Vectors made before the first analysis live in the constant plot, so every
 * value that a loop carries across analyses is made here.
 let j = 0
+let reads = vector(11)
+while j < 11
+  if j < 6
+    let reads[j] = first_c + j * early_c - 2n
+  else
+    let reads[j] = first_c + 5 * early_c + (j - 5) * late_c - 2n
+  end
+  let j = j + 1
+end
 
 * Three conversions with the same bits: run 0 at zero input, run 1 at -20 mV,
 * which with run 0 gives the attenuation of each connection, and run 2 at zero
@@ -125,7 +138,7 @@ foreach run 0 1 2
     alterparam step = 25m
   end
   reset
-  let stop = first_c + 10 * spacing_c
+  let stop = reads[10] + 3n
   tran 10n $&stop 0 2n
   let vd = v(xp) - v(xn)
 
@@ -147,12 +160,16 @@ foreach run 0 1 2
   * difference and bus just before each connection and at the end
   let j = 0
   while j < 11
-    let at = first_c + j * spacing_c - 2n
+    let at = reads[j]
     meas tran difference find vd at=$&at
     meas tran bus find v(vcap) at=$&at
     let dac_{$run}_difference_$&j = difference
     let dac_{$run}_bus_$&j = bus
     print dac_{$run}_difference_$&j dac_{$run}_bus_$&j
+    if $run = 0
+      let dac_time_$&j = at
+      print dac_time_$&j
+    end
     let j = j + 1
   end
 end

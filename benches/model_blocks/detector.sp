@@ -90,6 +90,16 @@ while pass < 10
   let stop = crossing_time + 0.2u
   tran 1n $&stop 0 2n
 
+  * A run that stops with a time step too small as IchL or IchS turns on is run
+  * again at precharge_step's 0.5 ns, and the script accepts one stop for each retry.
+  let reached = time[length(time) - 1]
+  if reached < stop - 1n
+    reset
+    tran 1n $&stop 0 0.5n
+    let detector_retry_$&pass = 1
+    print detector_retry_$&pass
+  end
+
   meas tran ichs_on when v(pre_s)=$&half rise=1
   meas tran ichs_off when v(pre_s)=$&half fall=1 from=$&ichs_on
   meas tran crossing when v(vcap)=$&level rise=1 from=$&ichs_on

@@ -1,4 +1,4 @@
-core pre-charge at nine supplies: Tc, the release charge of a 2.4 us hold after IchS stops, and the bus weighed
+core pre-charge at nine supplies: Tc, the bus 2.4 us after IchS stops, the core's own overshoot, and the bus weighed
 .include $ROOT/benches/rectifier.inc
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -18,8 +18,9 @@ vcontrol control 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.767u {vdd} 1.768u 0)
 * bench current to weigh the bus after the hold, at the corner's supply only
 ibus 0 vcap pulse(0 {bus_current} 4.1u 1n 1n 100n 10u)
 
-* The release is read from the bus's own trip onwards, so trtol 40 serves. It
-* moved the release at typ by 1.6 uV and saved a third of the run.
+* A later trip moves the held charge and the overshoot alike, so the release
+* does not rest on the trip's timing and trtol 40 serves. It moved the bus's
+* fall after IchS off at typ by 1.6 uV and saved a third of the run.
 .option klu reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40
 
 .control
@@ -47,9 +48,20 @@ while k < 9
   end
   reset
   if k = 4
-    tran 10n 4.25u 0 2n
+    let finish = 4.25u
   else
-    tran 10n 3.9u 0 2n
+    let finish = 3.9u
+  end
+  tran 10n $&finish 0 2n
+
+  * A run that stops with a time step too small as IchL or IchS turns on is run
+  * again at precharge_step's 0.5 ns, and the script accepts one stop for each retry.
+  let reached = time[length(time) - 1]
+  if reached < finish - 1n
+    reset
+    tran 10n $&finish 0 0.5n
+    let release_retry_$&k = 1
+    print release_retry_$&k
   end
   let supply = vdd_c + step_now
 
@@ -58,30 +70,31 @@ while k < 9
   meas tran phase_one_end when v(pre_l)=$&half fall=1 from=$&precharge_rise
   let tc = phase_one_end - precharge_rise
 
-  * IchS off, and the bus then and 2.4 us later
+  * IchS off, the bus 2.4 us later, and the bus node's crossing of vref + trip
   meas tran ichs_on when v(pre_s)=$&half rise=1 from=$&precharge_rise
   meas tran ichs_off when v(pre_s)=$&half fall=1 from=$&ichs_on
+  let level = vref_c + trip[k]
+  meas tran crossing when v(vcap)=$&level rise=1 from=$&ichs_on
   let read = ichs_off + 2.4u
   let settled = ichs_off + 0.2u
-  meas tran bus_off find v(vcap) at=$&ichs_off
   meas tran bus_settled find v(vcap) at=$&settled
   meas tran bus_held find v(vcap) at=$&read
 
-  * the core's own detector delay from vref + trip, and the bus slope before it, for comparison
-  let level = vref_c + trip[k]
-  meas tran crossing when v(vcap)=$&level rise=1 from=$&ichs_on
+  * the core's own detector delay, and the bus slope before the crossing, which is IchS over bus_cap
+  * as the plates' lag holds steady
   let earlier = crossing - 50n
   meas tran bus_earlier find v(vcap) at=$&earlier
   let delay = ichs_off - crossing
   let slope = (level - bus_earlier) / 50n
   let release_supply_$&k = supply
   let release_tc_$&k = tc
-  let release_change_$&k = bus_held - bus_off
+  let release_held_$&k = bus_held
   let release_settled_$&k = bus_settled
   let release_droop_$&k = bus_held - bus_settled
   let release_delay_$&k = delay
   let release_slope_$&k = slope
-  print release_supply_$&k release_tc_$&k release_change_$&k release_settled_$&k release_droop_$&k
+  print release_supply_$&k release_tc_$&k release_held_$&k
+  print release_settled_$&k release_droop_$&k
   print release_delay_$&k release_slope_$&k
   if k = 4
     meas tran before find v(vcap) at=4.09u
