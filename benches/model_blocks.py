@@ -30,7 +30,7 @@ CHARGE_STEPS = (-0.025, -0.0125, 0.0, 0.0125, 0.025)
 BITS = 10
 RON_INPUTS = tuple(-0.5 + 0.125 * k for k in range(POINTS))
 DAC_INPUT = -0.02
-DAC_HOLD = 200e-9
+DROOP_HOLD = 1e-6
 DROOP_TIME = 2.2e-6
 DAC_SUPPLY_STEP = 0.025
 WEIGH_CHARGE = 5e-6 * 11e-9
@@ -274,7 +274,7 @@ def block_runs(runner, vdd, vref, temp_c):
     parameters["td_table"] = [point[1] for point in points]
 
     # dac
-    readings = ("sampled", "weighed", "early", "late", "bus_early", "bus_late")
+    readings = ("sampled", "weighed")
     counts = {f"dac_{run}_{reading}": 1 for run in range(3) for reading in readings}
     counts.update({f"dac_{run}_{field}_{j}": 1 for run in range(3) for field in ("difference", "bus")
                    for j in range(BITS + 1)})
@@ -289,8 +289,14 @@ def block_runs(runner, vdd, vref, temp_c):
     parameters["step_table"] = bit_order(steps)
     parameters["step_supply_table"] = bit_order(supply_steps)
     parameters["input_gain"] = [(dac["dac_1_sampled"] - dac["dac_0_sampled"]) / DAC_INPUT]
-    parameters["sampled_droop_rate"] = [(dac["dac_1_early"] - dac["dac_1_late"]) / dac["dac_1_early"] / DAC_HOLD]
     parameters["sample_cap"] = [2 * WEIGH_CHARGE / (dac["dac_1_weighed"] - dac["dac_1_sampled"])]
+
+    # droop of the held difference over 1 us with every bit waiting
+    droop = runner.run("droop", {"droop_sampled": 1, "droop_late": 1})
+    sampled, late = droop["droop_sampled"][0], droop["droop_late"][0]
+    if sampled < 0.4:
+        raise MeasurementError(f"model_droop.log: the held difference is {sampled:.4g} V, expected near 0.49 V")
+    parameters["sampled_droop_rate"] = [(sampled - late) / sampled / DROOP_HOLD]
 
     # comparator
     counts = {f"comparator_threshold_{code}": 1 for code in (32, 0, 63)}

@@ -1,4 +1,4 @@
-dac bit steps, supply sensitivity, input gain, droop and sampled capacitance, with the sampler ahead and the comparator as load
+dac bit steps, supply sensitivity, input gain and sampled capacitance, with the sampler ahead and the comparator as load
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -118,7 +118,7 @@ end
 * Three conversions with the same bits: run 0 at zero input, run 1 at -20 mV,
 * which with run 0 gives the attenuation of each connection, and run 2 at zero
 * input with the supply 25 mV up from 50 ns, between the bus's trip and bit 8.
-* Run 1 also weighs the sampled nodes and reads their droop before bit 8.
+* Run 1 also weighs the sampled nodes.
 * Keep run 1's input small. At -0.25 V its residue stayed near -256 LSB, and
 * at slow_cold the small bits' charged plates could not reach the high side.
 foreach run 0 1 2
@@ -145,17 +145,9 @@ foreach run 0 1 2
   * held after sampling, then weighed, then drooping until bit 8
   meas tran sampled find vd at=258n
   meas tran weighed find vd at=280n
-  meas tran sampled_early find vd at=290n
-  meas tran sampled_late find vd at=490n
-  meas tran bus_early find v(vcap) at=290n
-  meas tran bus_late find v(vcap) at=490n
   let dac_{$run}_sampled = sampled
   let dac_{$run}_weighed = weighed
-  let dac_{$run}_early = sampled_early
-  let dac_{$run}_late = sampled_late
-  let dac_{$run}_bus_early = bus_early
-  let dac_{$run}_bus_late = bus_late
-  print dac_{$run}_sampled dac_{$run}_weighed dac_{$run}_early dac_{$run}_late dac_{$run}_bus_early dac_{$run}_bus_late
+  print dac_{$run}_sampled dac_{$run}_weighed
 
   * difference and bus just before each connection and at the end
   let j = 0

@@ -15,7 +15,8 @@ Every deck runs the circuits of circuits/ from a flat supply of the corner's vdd
 | bus_cap | release | 1 uA into the held bus for 100 ns at the corner's supply, as precharge_step weighs it |
 | td_table | detector | bias, detector and pretimer, the bus a bench capacitor ramped by a bench current at IchS over bus_cap, from the crossing of vref plus the trip to pre_s falling |
 | dac_bus_v, step_table, step_supply_table | dac | three conversions with the same bits, described below |
-| input_gain, sample_cap, sampled_droop_rate | dac | the held difference at two inputs, 55 fC across the held nodes, and the held difference over 200 ns before bit 8 |
+| input_gain, sample_cap | dac | the held difference at two inputs, and 55 fC across the held nodes |
+| sampled_droop_rate | droop | the held difference of a 0.49 V sample over 1 us with every bit waiting (a 140 ns window read a rate two thirds higher at fast_hot, because the droop slows) |
 | held_droop_rate | release | the bus from 0.2 us to 2.4 us after IchS stops, at the corner's supply |
 | offset, trim_step | comparator_threshold | bisection of the first decision at trim codes 32, 0 and 63, on the difference held by the sampler as the first evaluation starts |
 | decision_time, cycle_long, cycle_short | comparator | enable to the first ready, and the second to the third ready with each delay, 0.25 mV about the threshold |
