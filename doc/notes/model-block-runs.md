@@ -38,10 +38,14 @@ A bit's connection shares the held difference with its plates, so the step that 
 
 Bits 8 to 4 connect 150 ns apart and bits 3 to the half bit 250 ns apart, each read 2 ns before the next connection. At slow_cold bits 3 and 1 moved by 0.03 to 0.05 LSB between 150 and 250 ns, bits 8 to 4 by under 0.01 LSB. The deck runs with gear, reltol 1e-4 and chgtol 1e-16 at a 2 ns step limit. Without chgtol, or with trap, the residue after the half bit moved by 17 and 44 uV, and reltol 1e-5 with chgtol 1e-17 moved it by 2 uV. An input of -0.25 V in place of -20 mV kept the residue near -256 LSB, where at slow_cold the small bits' charged plates could not reach the high side.
 
-The bus is left at vref by the operating point, so the stacked connect switches start at their leakage balance. After a real pre-charge the midpoints of bit 8's stacks sat 8.6 mV lower, and the residue after the half bit in the same conversion rose by 0.09 LSB. A conversion's steps therefore depend on what the switches saw before it, by about 0.1 LSB on the carry into bit 8. dac_steps, which converts after earlier conversions, gives carries into bits 8 and 7 of -0.010 and -0.033 LSB at typ against +0.088 and +0.030 LSB from this deck, with the other carries within 0.05 LSB and every bit step within 0.045 LSB of it. Its span of 1.085 against 1.065 comes from the comparator's input capacitance, which dac_steps leaves out (1.081 without it).
+The bus is left at vref by the operating point, so the stacked connect switches start at their leakage balance. After a real pre-charge the midpoints of bit 8's stacks sat 8.6 mV lower, and the residue after the half bit in the same conversion rose by 0.09 LSB. A conversion's steps therefore depend on what the switches saw before it, by about 0.1 LSB on the carry into bit 8. dac_steps, which converts after earlier conversions, gives carries into bits 8, 7 and 5 of -0.010, -0.033 and -0.027 LSB at typ against +0.074, +0.018 and -0.087 LSB from this deck, with the other carries within 0.04 LSB and every bit step within 0.04 LSB of it. Its span of 1.085 against 1.065 comes from the comparator's input capacitance, which dac_steps leaves out (1.081 without it).
+
+At fast_hot the held nodes drift between connections by leakage that does not follow the difference, so the steps read 250 ns apart carry that drift: bits 1, 0 and the half bit read 0.06, 0.09 and 0.10 LSB heavy and the carries -0.14 to -0.34 LSB. Taking out the drift of the last 50 ns before each connection was tried and dropped, because at slow_cold it read bit 4's settling as drift (0.2 LSB).
 
 ## Accuracy and cost
 
-The pre-charge runs use reltol 1e-4 and vntol 1e-7 as precharge_step does, with chgtol 1e-16, trtol 40 and a 2 ns step limit. At typ and slow_cold the held bus of the charge deck lies within 5 uV of runs at trtol 7 and of precharge_step's at its 0.5 ns limit, and its change over the five supplies within 3 uV. At a 2 ns limit a pre-charge stopped now and then with a time step too small on xbias.pbias as IchL turned on (once in about 40 runs), so a run that stops is run again at 0.5 ns, and the script accepts exactly one stop for each retry that a deck prints.
+The pre-charge runs use reltol 1e-4 and vntol 1e-7 as precharge_step does, with chgtol 1e-16, trtol 40 and a 2 ns step limit. At typ and slow_cold the held bus of the charge deck lies within 5 uV of runs at trtol 7 and of precharge_step's at its 0.5 ns limit, and its change over the five supplies within 3 uV. At a 2 ns limit a pre-charge stopped now and then with a time step too small on xbias.pbias as IchL turned on (five times in some 200 pre-charges, four of them in the release deck at fast_hot), so a run that stops is run again at 0.5 ns, and the script accepts exactly one stop for each retry that a deck prints.
 
 The comparator's simulated decision goes either way within about 60 uV of its threshold at every step limit and tolerance tried, so the offset is known to that and the trim step is taken over the whole trim range.
+
+A set of block runs takes 460, 482 and 476 CPU s at typ, slow_cold and fast_hot (`signoff sim` of benches/model_blocks.toml), and a mismatch sample at typ 470 to 515 s. The release deck's nine pre-charges take about 190 s and the charge deck's five about 105 s, each pre-charge some 20 s of its own before the 2.4 us hold, the dac deck 74 s, the detector deck 30 s, the comparator decks 55 s and the rest 25 s.
