@@ -52,7 +52,7 @@ parameters.txt holds one parameter a line, its name and then its values separate
 | tc_table | 9 | precharge rising to pre_l falling (s) |
 | td_table | 9 | bus at vref + trip to IchS off (s) |
 | trip_table | 9 | bus level at the detector's decision less vref (V) |
-| release_table | 9 | charge added to the bus from IchS off to the end of a 2.4 us hold (C) |
+| release_table | 9 | held charge at the end of a 2.4 us hold, less bus_cap (vref + trip) and less the core's own overshoot (the bus slope times the time from the crossing to IchS off), so that it also holds the plates' lag behind the bus at the trip and the detector's kick as it switches (C) |
 | bus_cap | 1 | capacitance of the bus with every bit on it (F) |
 | dac_bus_v | 1 | bus voltage at which the steps were measured (V) |
 | step_table | 10 | step of xp - xn as the bit connects, positive for the connection that raises it (V) |
