@@ -47,7 +47,9 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low |
 | pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, the phase outputs, and the pre_done flag that only an accepted crossing sets and the rising clk edge clears |
 | adc | circuits/adc.sp | the analog top with estimated wire loads |
-| control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready and started at the falling clk edge, start-up wait, trim search, calibration with late periods repeated, saturated correction, the settling delay of each decision, and the output register with late and timeout |
+| control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready and started at the falling clk edge, connect drivers straight from registers, start-up wait, trim search, calibration with late periods repeated, saturated correction of the registered raw code, the settling delay of each decision, and late and timeout beside the code |
+| model | model/, benches/model_blocks/ | real-number SystemVerilog model of the sampler, DAC, comparator and pre-charge around the controller RTL, and the block runs that give its parameters at each corner and sample (doc/model.md, doc/notes/model-block-runs.md) |
+| flow | flow/ | the controller through the stock OpenROAD flow on ihp-sg13g2 at its slow and fast corners with a 5% derate |
 | layout | layout/core.py, layout/rules.py | the detector and the bias drawn from IHP's PCells with gdstk, judged alone by signoff/detector.toml and signoff/bias.toml, and the project's own measure of the kit's LU.b and wide-line spacing rules |
 
 ## Ports
@@ -76,6 +78,11 @@ On a fresh machine:
     make layout  # draws build/layout/detector.gds and bias.gds
     make rules  # measures LU.b and wide-line spacing on them with layout/rules.py
     make layout_plot  # draws doc/detector_layout.png and bias_layout.png, in the kit's python
+    make model   # the real-number model on ideal parameters, into build/model
+    make model_blocks  # the model's block runs at one corner (CORNER=typ), parameters.txt in the run folder
+    make flow    # the controller through the stock OpenROAD flow, with its routing and slack figures
+    make power   # the power bench at typical
+    make plots   # the model and a pre-charge waveform at typical, then every datasheet plot
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and gdstk, the kit's Python ($PYTHON_EXE) with KLayout, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
