@@ -29,7 +29,8 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 | trim | 6 | 32 | comparator trim, offset binary, a higher code raises the threshold |
 | gain | 16 | 32768 | 1920 x 2^16 over the distance of the two polarity sums, so 32768 is a gain of one |
 | offset4 | 13 | 4094 | four times the raw offset in half-LSB steps, the sum of the four calibration codes |
-| code | 10 | 512 | 512 + gain x (4 raw - offset4) / 2^18, rounded and saturated at 0 and 1023 |
+| raw_code | 11 | 0 | raw code of the last conversion, in half-LSB steps, captured at the rising edge |
+| code | 10 | 512 | not a register: 512 + gain x (4 raw_code - offset4) / 2^18, rounded and saturated at 0 and 1023, formed from registers and settled within 100 ns of the rising edge; 512 until the capture that ends the discard period, and the default words until the capture after the one that stores the measured ones |
 
 ## Ports
 
@@ -85,6 +86,10 @@ The whole-converter and pre-charge figures come from `signoff run` in the clean-
 | DAC bit steps and carries, worst deviation from binary | 0.034 LSB | 0.140 LSB | 0.132 LSB | | dac_steps (block bench, gear, reltol 1e-4, chgtol 1e-16) |
 | DAC bus after the 40 ns reset, below ground | 1.75 mV | 1.63 mV | 1.48 mV | | dac_steps (block bench) |
 | outputs unknown after reset | 0 | | | 0 | logic |
+| failed checks of the logic bench around the model (77 checks) | 0 | | | 0 | logic |
+| supply power at 1.2 V, three mid-scale conversions | 20.45 uW | | | 10 uW | power (analog 5.84 uW from ngspice, logic 14.61 uW from OpenSTA with that run's activity) |
+| route violations of the controller | 0 | | | 0 | flow (make flow) |
+| worst slack at the slow and fast library corners, 5% derate | 0.091 and 0.135 ns | | | 0 | flow (make flow) |
 
 At slow_cold dac_steps gives the time that each bit takes to settle to a quarter LSB after its connect edge, which sets the comparator's delay after it.
 
@@ -93,6 +98,37 @@ At slow_cold dac_steps gives the time that each bit takes to settle to a quarter
 | settling to a quarter LSB, ns | 54 | 34 | 43 | 59 | 77 | 91 | 98 | 54 | 13 | 3 |
 | delay after it | short | short | short | long | long | long | long | short | short | short |
 
+## Model results
+
+The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from `signoff sim` of the model bench at each corner on the circuits of commit d1364fe, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
+
+| figure | typ | slow_cold | fast_hot | limit | bench |
+|---|---|---|---|---|---|
+| gain error after calibration | 0.40 LSB | 0.24 LSB | 0.82 LSB | 2 LSB | model |
+| gain error before calibration | 71.9 LSB | 69.4 LSB | 74.3 LSB | reported | model |
+| SNDR, -1 dBFS at 127.44 kHz, 50 mVpp 134.2 kHz ripple, 1024 samples | 59.40 dB | 59.77 dB | 57.13 dB | 56 dB | model |
+| SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple | 7.99 dB | 2.23 dB | 10.29 dB | 3 dB, stretch | model |
+| largest DNL, slow ramp histogram | 0.50 LSB | 0.56 LSB | 1.00 LSB | 0.8 LSB, stretch, judged over four mismatch samples at typ | model |
+| model against transistors, change of pre-charged charge over vdd ± 25 mV | 0.005 | 0.018 | 0.011 LSB charge | 0.3 | model |
+| span, trim word | 1.076, 31 | 1.073, 31 | 1.079, 31 | | model |
+| CPU time of the block runs and of the model | 461 and 20 s | 495 and 24 s | 486 and 18 s | | model |
+
+The block runs give these parameters (signoff sim of benches/model_blocks.toml at each corner, doc/notes/model-block-runs.md).
+
+| parameter | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| IchL and IchS at vdd | 859.5 and 330.4 nA | 695.5 and 267.4 nA | 1114 and 428.0 nA |
+| Tc at vdd | 543.0 ns | 728.6 ns | 393.4 ns |
+| detector delay from vdd - 0.1 V to vdd + 0.1 V | 60.96 to 59.82 ns | 81.98 to 78.23 ns | 43.60 to 43.49 ns |
+| detector trip error | -76 to -95 uV | +137 to +118 uV | -772 to -820 uV |
+| bus capacitance | 1581.8 fF | 1709.9 fF | 1453.8 fF |
+| bit 8, bit 0 and half-bit steps | 266.49, 1.057, 0.537 mV | 265.41, 1.038, 0.511 mV | 267.78, 1.139, 0.632 mV |
+| comparator offset and trim step | 199 and 192 uV | 129 and 144 uV | 271 and 234 uV |
+| comparator input noise, estimated from .noise | 58.7 uV | 53.1 uV | 66.4 uV |
+| decision time, long and short cycle | 16.1, 106.9, 81.1 ns | 22.6, 138.4, 104.2 ns | 13.8, 85.4, 66.1 ns |
+| signal gate at -0.5, 0 and 0.5 V | 188, 198, 165 ohm | 236, 259, 215 ohm | 184, 188, 150 ohm |
+| sampled and held droop rates | 82 and 34 /s | 6.3 and 29 /s | 2004 and 156 /s |
+
 ## Plots
 
 The first two are drawn by doc/plots.py from the clean-clone CI run on commit 185c4bf.
@@ -100,6 +136,16 @@ The first two are drawn by doc/plots.py from the clean-clone CI run on commit 18
 ![Spectrum of the 32-code sine record at typ (adc_sine)](sine_spectrum.png)
 
 ![Code error of the eight DC levels at each corner (adc_dc)](dc_levels.png)
+
+The next four are drawn by doc/plots.py from the model and precharge_ripple runs at typ that make plots makes (signoff sim of the model bench at typ on commit d1364fe's circuits).
+
+![Spectrum of the model's 1024-sample sine record at typ (model)](model_spectrum.png)
+
+![DNL and INL of the model's slow ramp at typ (model)](model_linearity.png)
+
+![Change of the pre-charged charge with supply, model and transistors, at typ (model)](charge_supply.png)
+
+![A pre-charge at typ process and 1.08 V with 134.2 kHz ripple, phase one on IchL and phase two on IchS (precharge_ripple)](precharge_wave.png)
 
 ## Layout
 
@@ -119,4 +165,7 @@ The detector and the bias are drawn (layout/core.py). The detector is 45.8 by 14
 - At slow_cold the plates of bits 6 and 5 lag the bus by 0.58 and 0.67 mV at the detector's trip, more than the bus switches were sized for, although charge_variation is met.
 - bias_stability is measured with the loop cut in the schematic halves of the bias, beside the extracted cell, which has nothing to cut.
 - The blocks' shortest benches were run once at four crossings of process, supply, temperature and passives (doc/crossings.md), outside CI. The trim range and the droop miss there as at slow_cold and fast_hot.
-- There is no power figure, no real-number model and no flow run of the logic yet, and of the blocks only the detector and the bias are drawn.
+- The supply power is 20.45 uW at typical against 10 uW. The logic takes 14.61 uW against its 3.0 uW budget, most of it the clock power of the 48 registers clocked by ready.
+- The model's SNDR falls by 7.99 and 10.29 dB at typ and fast_hot as the 13.56 MHz ripple grows to 200 mVpp, against the 3 dB of the stretch row, and its DNL reaches 1.00 LSB at fast_hot.
+- The model refers its DAC steps to the held input difference but takes the comparator's threshold, noise and trim step on xp - xn, so it does not yet scale them by each decision's attenuation (0.60 after bit 8 to 0.43 after the last bit).
+- Of the blocks only the detector and the bias are drawn.

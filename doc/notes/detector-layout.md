@@ -8,6 +8,6 @@ The pmos sit in a row along the top and the nmos along the bottom, each with its
 
 The input pair is ABBA over two pmos PCells of w=5u l=1u ng=2, drains outside, the tail in the middle of each and tied to its well. xin_cap takes the outer fingers and xin_ref the inner ones. Both PCells are symmetric, so all four fingers see the same diffusion length, and the tail well reaches 1.5 um past the pair to keep the well edge away. No dummies were drawn. The outer fingers still have no poly beside them on one side. If the offset budget needs that evened out, add one shorted dummy at each end, which needs two devices in circuits/detector.sp.
 
-Four places needed working round the kit. The PCell library writes its preprocessed modules under fixed names in TMPDIR, so two runs side by side would overwrite each other, and core.py gives it build/layout/tmp. ntap1 draws nBuLay under its tap, so the well and substrate ties are drawn by hand as Activ, Cont and Metal1, with pSD for the substrate. Metal1 on the column of a 0.3 um or 0.15 um finger is under the minimum area (M1.d failed on the first run), so each via pad on a column is 0.45 um long. The pmos PCell draws pSD only 0.18 um past its Activ, which would leave 0.14 um gaps between neighbours against pSD.b's 0.31 um, so each pmos row gets one pSD and one NWell over all its devices.
+Four places needed working round the kit. The PCell library writes its preprocessed modules under fixed names in TMPDIR, so two runs side by side would overwrite each other, and core.py gives it build/layout/tmp. ntap1 draws nBuLay under its tap, so the well and substrate ties are drawn directly as Activ, Cont and Metal1, with pSD for the substrate. Metal1 on the column of a 0.3 um or 0.15 um finger is under the minimum area (M1.d failed on the first run), so each via pad on a column is 0.45 um long. The pmos PCell draws pSD only 0.18 um past its Activ, which would leave 0.14 um gaps between neighbours against pSD.b's 0.31 um, so each pmos row gets one pSD and one NWell over all its devices.
 
 The schematic has 25 MOS and one cap_cmim, not 24 MOS. The largest wiring capacitances in the extraction are prec to prec_b (10 fF, adjacent tracks), casc to out1 (2.9 fF), and tail to vcap and to vref (2.4 and 2.0 fF).
