@@ -50,13 +50,16 @@ bout out 0 v = 1e4 * (i(vholdp) + i(vholdlp) - i(vholdq) - i(vholdln))
 
 .control
 set num_threads=1
-save v(xcomparator.clock) v(xcomparator.latchp)
+save v(xcomparator.clock) v(xcomparator.latchp) v(xcomparator.latchn)
 
 * integration time, clock rising to the first latch node 0.3 V below the supply
 tran 0.02n 40n
 let half = vdd_c / 2
 let engage = vdd_c - 0.3
-meas tran integrate trig v(xcomparator.clock) val=$&half rise=1 td=15n targ v(xcomparator.latchp) val=$&engage fall=1 td=15n
+* A mismatch sample's offset can outweigh vd, so either latch side may fall
+* first, and the lower of the two is watched.
+let lower = (v(xcomparator.latchp) + v(xcomparator.latchn) - abs(v(xcomparator.latchp) - v(xcomparator.latchn))) / 2
+meas tran integrate trig v(xcomparator.clock) val=$&half rise=1 td=15n targ lower val=$&engage fall=1 td=15n
 echo "comparator_integration_time = $&integrate"
 let bandwidth = 1 / (2 * integrate)
 set band = "$&bandwidth"
