@@ -20,20 +20,20 @@ Findings of the first review
      - Charge sharing attenuates the residue 1.0 times at the sign decision and 2.3 times at the last, so a 2 mV comparator offset moves the thresholds by 2 to 4.6 mV, gives missing codes and costs SNDR.
      - serious
      - Six-bit capacitive trim (0.15 to 0.25 mV a step) searched at start-up with xp shorted to xn, before gain calibration.
-     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. adc_dc and adc_sine run the trim on transistors and print the trim word, and adc_dc runs four fixed-seed mismatch samples. The model's DNL with offset is pending.
-     - partly covered
+     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. adc_dc and adc_sine run the trim on transistors and print the trim word, and adc_dc runs four fixed-seed mismatch samples. The model takes the offset and trim step from its own block runs at each corner and sample, runs the trim search of the controller RTL and gives DNL 0.63, 0.50 and 0.56 LSB with trim words 28, 28 and 22 at typ mismatch samples 1, 2 and 4 (clean-clone CI run on commit d1364fe, sample 3 failed in its noise deck). The model does not yet scale the offset by each decision's attenuation (model_attenuation in signoff/pending).
+     - covered by the model, attenuation pending
    * - 2
      - A minimum NMOS switch at zero gate drive leaks 0.17 nA at fast_hot, so a unit plate waiting for its bit loses up to 0.6 LSB.
      - serious
      - Every charged plate waits on the vcap bus until its bit connects. Ground switches of plates that join the sampled nodes are stacked NMOS pairs, and the bus reset is stacked too.
-     - precharge_step reads the held charge 2.4 us after the pre-charge ends. The droop run in the model is pending.
-     - partly covered
+     - precharge_step reads the held charge 2.4 us after the pre-charge ends. The model takes the held and sampled droop rates from its block runs (34, 29 and 156 /s held, 82, 6.3 and 2004 /s sampled at typ, slow_cold and fast_hot) into its gain error and SNDR (clean-clone CI run on commit d1364fe). The sampled droop at fast_hot misses its budget (sampled_node_droop in signoff/pending).
+     - covered, fast_hot droop pending
    * - 3
      - The SNDR budget had no room for capacitor mismatch.
      - serious
      - Comparator noise is held to 90 uV rms and the mismatch term is budgeted.
-     - The model's SNDR over mismatch is pending, because the model is not built.
-     - pending
+     - The model takes each DAC bit's step from its own block run at each mismatch sample, so the capacitor mismatch is the kit's. Its SNDR is 59.40, 59.77 and 57.13 dB at typ, slow_cold and fast_hot and 58.16, 58.98 and 58.02 dB at typ mismatch samples 1, 2 and 4 (clean-clone CI run on commit d1364fe). Sample 3 gave no value, since its comparator noise deck failed, which is mended but not yet run in CI.
+     - covered by the model
    * - 4
      - Calibration could run while the bias is still starting.
      - serious
@@ -93,7 +93,7 @@ Cases of the second review
    * - 1
      - A floating bit moves the differential charge by twice its own charge, so a change of the held bus charge counts twice. Counted once, charge_variation passes at 0.8 LSB.
      - serious
-     - precharge_step prints dq_lsb as twice the change of the held charge over the LSB charge, and the bus budget is 0.39 fC. The model's agreement row will count the same way.
+     - precharge_step prints dq_lsb as twice the change of the held charge over the LSB charge, and the bus budget is 0.39 fC. The model's agreement row counts the same way, and gives 0.005, 0.018 and 0.011 LSB charge at typ, slow_cold and fast_hot (clean-clone CI run on commit d1364fe).
      - precharge_step at every corner, and the measurement test of the factor.
      - fixed
    * - 2

@@ -49,7 +49,7 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 ## Results
 
-The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit 185c4bf, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of that commit, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
+The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit d1364fe, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of that commit, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ At slow_cold dac_steps gives the time that each bit takes to settle to a quarter
 
 ## Model results
 
-The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from `signoff sim` of the model bench at each corner on the circuits of commit d1364fe, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
+The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from the model bench in the clean-clone CI run on commit d1364fe, which repeated those of `signoff sim` at each corner on the same commit, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. Over the four fixed-seed mismatch samples at typ the model gives an SNDR of 58.16, 58.98 and 58.02 dB, a largest DNL of 0.63, 0.50 and 0.56 LSB and trim words of 28, 28 and 22 at samples 1, 2 and 4. Sample 3 gave no value, because the model's comparator noise deck failed there (doc/notes/model-noise-latch-side.md), so the DNL row was not judged. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The real-number model (doc/model.md) runs around the controller RTL with paramet
 | largest DNL, slow ramp histogram | 0.50 LSB | 0.56 LSB | 1.00 LSB | 0.8 LSB, stretch, judged over four mismatch samples at typ | model |
 | model against transistors, change of pre-charged charge over vdd ± 25 mV | 0.005 | 0.018 | 0.011 LSB charge | 0.3 | model |
 | span, trim word | 1.076, 31 | 1.073, 31 | 1.079, 31 | | model |
-| CPU time of the block runs and of the model | 461 and 20 s | 495 and 24 s | 486 and 18 s | | model |
+| CPU time of the block runs and of the model | 446 and 19 s | 467 and 21 s | 461 and 17 s | | model |
 
 The block runs give these parameters (signoff sim of benches/model_blocks.toml at each corner, doc/notes/model-block-runs.md).
 
@@ -131,7 +131,7 @@ The block runs give these parameters (signoff sim of benches/model_blocks.toml a
 
 ## Plots
 
-The first two are drawn by doc/plots.py from the clean-clone CI run on commit 185c4bf.
+The first two are drawn by doc/plots.py from the clean-clone CI run on commit 185c4bf, whose whole-converter figures the run on d1364fe repeated.
 
 ![Spectrum of the 32-code sine record at typ (adc_sine)](sine_spectrum.png)
 
