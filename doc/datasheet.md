@@ -113,21 +113,21 @@ The real-number model (doc/model.md) runs around the controller RTL with paramet
 | span, trim word | 1.076, 31 | 1.073, 31 | 1.079, 31 | | model |
 | CPU time of the block runs and of the model | 446 and 19 s | 467 and 21 s | 461 and 17 s | | model |
 
-The block runs give these parameters (signoff sim of benches/model_blocks.toml at each corner, doc/notes/model-block-runs.md).
+The block runs gave these parameters in the same CI run (doc/notes/model-block-runs.md).
 
 | parameter | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| IchL and IchS at vdd | 859.5 and 330.4 nA | 695.5 and 267.4 nA | 1114 and 428.0 nA |
+| IchL and IchS at vdd | 859.5 and 330.4 nA | 695.5 and 267.4 nA | 1113.5 and 428.0 nA |
 | Tc at vdd | 543.0 ns | 728.6 ns | 393.4 ns |
 | detector delay from vdd - 0.1 V to vdd + 0.1 V | 60.96 to 59.82 ns | 81.98 to 78.23 ns | 43.60 to 43.49 ns |
 | detector trip error | -76 to -95 uV | +137 to +118 uV | -772 to -820 uV |
 | bus capacitance | 1581.8 fF | 1709.9 fF | 1453.8 fF |
-| bit 8, bit 0 and half-bit steps | 266.49, 1.057, 0.537 mV | 265.41, 1.038, 0.511 mV | 267.78, 1.139, 0.632 mV |
+| bit 8, bit 0 and half-bit steps | 266.50, 1.057, 0.537 mV | 265.41, 1.038, 0.511 mV | 267.78, 1.139, 0.632 mV |
 | comparator offset and trim step | 199 and 192 uV | 129 and 144 uV | 271 and 234 uV |
 | comparator input noise, estimated from .noise | 58.7 uV | 53.1 uV | 66.4 uV |
 | decision time, long and short cycle | 16.1, 106.9, 81.1 ns | 22.6, 138.4, 104.2 ns | 13.8, 85.4, 66.1 ns |
-| signal gate at -0.5, 0 and 0.5 V | 188, 198, 165 ohm | 236, 259, 215 ohm | 184, 188, 150 ohm |
-| sampled and held droop rates | 82 and 34 /s | 6.3 and 29 /s | 2004 and 156 /s |
+| signal gate at -0.5, 0 and 0.5 V | 188, 197, 165 ohm | 236, 259, 215 ohm | 184, 182, 150 ohm |
+| sampled and held droop rates | 81.8 and 34.1 /s | 6.32 and 28.7 /s | 2004 and 156 /s |
 
 ## Plots
 
