@@ -288,6 +288,7 @@ def block_runs(runner, vdd, vref, temp_c):
     parameters["dac_bus_v"] = [bus]
     parameters["step_table"] = bit_order(steps)
     parameters["step_supply_table"] = bit_order(supply_steps)
+    parameters["attenuation_table"] = list(attenuation[1:])
     parameters["input_gain"] = [(dac["dac_1_sampled"] - dac["dac_0_sampled"]) / DAC_INPUT]
     parameters["sample_cap"] = [2 * WEIGH_CHARGE / (dac["dac_1_weighed"] - dac["dac_1_sampled"])]
 
@@ -340,7 +341,7 @@ def block_runs(runner, vdd, vref, temp_c):
     transistor_charge = [(vdd + step, charge_cap * charge[f"charge_held_{k}"][0])
                          for k, step in enumerate(CHARGE_STEPS)]
 
-    extras = {"attenuation": attenuation[1:], "core_delay": release["delay"],
+    extras = {"core_delay": release["delay"],
               "core_overshoot": overshoot,
               "block_overshoot": [current * delay for current, delay in zip(parameters["ichs_table"], parameters["td_table"])],
               "ichs_core": [slope * bus_cap for slope in release["slope"]], "charge_bus_cap": charge_cap}
@@ -350,7 +351,7 @@ def block_runs(runner, vdd, vref, temp_c):
 NAMES = ("vdd", "vref", "temp_c", "vdd_table", "ichl_table", "ichs_table", "tc_table", "td_table", "trip_table",
          "release_table", "bus_cap", "dac_bus_v", "step_table", "step_supply_table", "input_gain",
          "sampled_droop_rate", "held_droop_rate", "offset", "trim_step", "noise", "kick_gain", "decision_time",
-         "cycle_long", "cycle_short", "ron_input_table", "ron_table", "sample_cap")
+         "cycle_long", "cycle_short", "ron_input_table", "ron_table", "sample_cap", "attenuation_table")
 
 
 def write_files(folder, parameters, transistor_charge):
@@ -394,8 +395,6 @@ def main(argv=None):
         else:
             for index, value in enumerate(values):
                 report(f"{name}_{index}", value)
-    for index, value in enumerate(extras["attenuation"]):
-        report(f"attenuation_{index}", value)
     for index, value in enumerate(extras["core_delay"]):
         report(f"core_td_{index}", value)
     for index, value in enumerate(extras["ichs_core"]):

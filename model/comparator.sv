@@ -5,6 +5,7 @@ module comparator (
     input  logic       short_delay,
     input  logic [5:0] trim,
     input  real        seen,
+    input  real        attenuation,
     input  real        cycle_scale,
     input  real        offset_shift,
     output logic       strobe,
@@ -51,8 +52,9 @@ module comparator (
       strobe = 1'b1;
       #(LATCH);
       strobe = 1'b0;
+      // seen is referred to the held input, and the latch sees it attenuated
       threshold = offset + offset_shift + (real'(trim) - 32.0) * trim_step + noise * gaussian();
-      dec = seen > threshold;
+      dec = seen * attenuation > threshold;
       #(EVALUATION - LATCH);
       ready = 1'b1;
 

@@ -30,7 +30,7 @@ module converter (
   logic [5:0] trim;
   logic [8:0] positive, negative;
   logic positive_half, negative_half;
-  real sample, dac_total, seen, held_charge, held_voltage, trip_supply, release_time;
+  real sample, dac_total, attenuation, seen, held_charge, held_voltage, trip_supply, release_time;
 
   control logic_top (
       .clk(clk),
@@ -104,7 +104,8 @@ module converter (
       .supply_offset(supply_offset),
       .ripple_vpp(ripple_vpp),
       .ripple_hz(ripple_hz),
-      .total(dac_total)
+      .total(dac_total),
+      .attenuation(attenuation)
   );
 
   comparator comparator_block (
@@ -112,6 +113,7 @@ module converter (
       .short_delay(short_delay),
       .trim(trim),
       .seen(seen),
+      .attenuation(attenuation),
       .cycle_scale(cycle_scale),
       .offset_shift(offset_shift),
       .strobe(strobe),

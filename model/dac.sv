@@ -11,7 +11,8 @@ module dac (
     input  real        supply_offset,
     input  real        ripple_vpp,
     input  real        ripple_hz,
-    output real        total
+    output real        total,
+    output real        attenuation
 );
 
   import model_parameters::*;
@@ -25,10 +26,15 @@ module dac (
   localparam real DRIVER_DELAY = 1.0;
 
   real contribution [0:9];
+  logic connected [0:9];
 
   initial begin
     total = 0.0;
-    for (int b = 0; b < BITS; b++) contribution[b] = 0.0;
+    attenuation = 1.0;
+    for (int b = 0; b < BITS; b++) begin
+      contribution[b] = 0.0;
+      connected[b] = 1'b0;
+    end
   end
 
   // step of xp - xn as bit b connects, positive for the connection that raises it
@@ -46,11 +52,18 @@ module dac (
     return sum;
   endfunction
 
+  // The bits connect largest first, so the count of connected bits picks the share.
+  function real held_share();
+    int count;
+    count = 0;
+    for (int b = 0; b < BITS; b++) count += connected[b];
+    return count == 0 ? 1.0 : attenuation_table[count - 1];
+  endfunction
+
   genvar b;
   generate
     for (b = 0; b < BITS; b++) begin : bits
       logic up, down;
-      logic connected = 1'b0;
       if (b == HALF) begin : half
         assign #(DRIVER_DELAY) up = positive_half;
         assign #(DRIVER_DELAY) down = negative_half;
@@ -63,10 +76,11 @@ module dac (
       always @(up or down) begin
         if (!up && !down)
           contribution[b] = 0.0;
-        else if (!connected)
+        else if (!connected[b])
           contribution[b] = (up ? 1.0 : -1.0) * bit_step(b, $realtime * NS);
-        connected = up || down;
+        connected[b] = up || down;
         total = connected_sum();
+        attenuation = held_share();
       end
     end
   endgenerate

@@ -59,6 +59,8 @@ def ideal_parameters(vdd=1.2, vref=0.4, temp_c=27.0, span=1.0):
         "ron_input_table": [-0.5 + 0.125 * k for k in range(9)],
         "ron_table": [200.0] * 9,
         "sample_cap": [2.0e-12],
+        # the comparator sees the held input unattenuated
+        "attenuation_table": [1.0] * 10,
     }
 
 

@@ -27,11 +27,14 @@ package model_parameters;
   real ron_table [0:8];
   real sample_cap;
 
+  // held difference's share left after each connection, bit 8 first
+  real attenuation_table [0:9];
+
   // noise draws share one seed, and +noiseless turns every draw off
   integer seed = 1;
   real noise_on = 1.0;
 
-  localparam int NAMES = 27;
+  localparam int NAMES = 28;
   real row [0:15];
 
   function automatic string name_of(int index);
@@ -63,6 +66,7 @@ package model_parameters;
       24: return "ron_input_table";
       25: return "ron_table";
       26: return "sample_cap";
+      27: return "attenuation_table";
       default: return "";
     endcase
   endfunction
@@ -76,7 +80,7 @@ package model_parameters;
   function automatic int value_count(int index);
     case (index)
       3, 4, 5, 6, 7, 8, 9, 24, 25: return POINTS;
-      12, 13: return BITS;
+      12, 13, 27: return BITS;
       default: return 1;
     endcase
   endfunction
@@ -110,6 +114,7 @@ package model_parameters;
       24: for (int k = 0; k < POINTS; k++) ron_input_table[k] = row[k];
       25: for (int k = 0; k < POINTS; k++) ron_table[k] = row[k];
       26: sample_cap = row[0];
+      27: for (int k = 0; k < BITS; k++) attenuation_table[k] = row[k];
     endcase
   endtask
 
@@ -233,6 +238,10 @@ package model_parameters;
       fail("a comparator time is not positive");
     if (noise < 0.0)
       fail("noise is negative");
+    for (int k = 0; k < BITS; k++)
+      if (attenuation_table[k] <= 0.0 || attenuation_table[k] > 1.0
+          || (k > 0 && attenuation_table[k] > attenuation_table[k - 1]))
+        fail("attenuation_table is not falling within 0 to 1");
   endtask
 
   // Both tables are checked evenly spaced at load, so the segment follows from the first and last point.

@@ -182,6 +182,18 @@ def test_model_stops_on_a_garbled_parameter(tmp_path):
         run.record(tmp_path, tmp_path / "parameters.txt", "levels", 1, ["+levels=none.txt"], 1)
 
 
+def test_model_stops_on_a_rising_attenuation(tmp_path):
+    sys.path.insert(0, str(ROOT))
+    from model import ideal, run
+
+    parameters = ideal.ideal_parameters()
+    parameters["attenuation_table"] = [0.6, 0.5, 0.55] + [0.4] * 7
+    ideal.write_parameters(tmp_path / "parameters.txt", parameters)
+    run.build(tmp_path)
+    with pytest.raises(run.ModelError, match="attenuation_table is not falling"):
+        run.record(tmp_path, tmp_path / "parameters.txt", "levels", 1, ["+levels=none.txt"], 1)
+
+
 def test_model_record_with_a_missing_line_fails(tmp_path):
     sys.path.insert(0, str(ROOT))
     from model import ideal, run

@@ -34,7 +34,7 @@ While a select is high, each side follows its source through the source resistan
 
 ### Comparator
 
-The first evaluation comes decision_time after comparator_enable rises, and each later one cycle_long or cycle_short after the last ready, as short_delay asks just after that ready. dec is set 1 ns before ready, high when xp - xn > offset + (trim - 32) trim_step + noise draw. When comparator_enable falls, ready falls 2 ns later and dec keeps its value.
+The first evaluation comes decision_time after comparator_enable rises, and each later one cycle_long or cycle_short after the last ready, as short_delay asks just after that ready. The model carries xp - xn referred to the held input, while the latch sees it shared with the plates of the bits connected so far. dec is set 1 ns before ready, high when a_n (xp - xn) > offset + (trim - 32) trim_step + noise draw, where a_n is attenuation_table after the n-th connection of the conversion and 1 before the first. The offset, its trim and the noise therefore weigh up to 2.3 times more in the late decisions than in the sign decision. When comparator_enable falls, ready falls 2 ns later and dec keeps its value.
 
 ### Bench inputs
 
@@ -42,7 +42,7 @@ The testbench drives the differential source (level + slope t + amplitude sin(2 
 
 ## Parameter file
 
-parameters.txt holds one parameter a line, its name and then its values separated by spaces, in SI units, in any order. Every name must be present exactly once with its count of values, every value must be a number, the supply and input points must be evenly spaced, and the steps must rise from bit 0 to bit 8, or the run stops at time 0 with the reason. The path is given by +parameters=FILE. Tables over supply have nine values at the points of vdd_table. Bit tables have ten values, bit 0 to bit 8 and then the half bit.
+parameters.txt holds one parameter a line, its name and then its values separated by spaces, in SI units, in any order. Every name must be present exactly once with its count of values, every value must be a number, the supply and input points must be evenly spaced, and the steps must rise from bit 0 to bit 8, or the run stops at time 0 with the reason. The path is given by +parameters=FILE. Tables over supply have nine values at the points of vdd_table. Bit tables have ten values, bit 0 to bit 8 and then the half bit, except attenuation_table, which runs in the order of connection, bit 8 first.
 
 | name | values | meaning |
 |---|---|---|
@@ -66,6 +66,7 @@ parameters.txt holds one parameter a line, its name and then its values separate
 | cycle_long, cycle_short | 1 each | ready to ready with the long and the short settling delay (s) |
 | ron_input_table, ron_table | 9 each | differential input points, -0.5 to 0.5 V, and one side's gate resistance there (ohm) |
 | sample_cap | 1 | Cs of one side with the parasitics on xp (F) |
+| attenuation_table | 10 | share of the held difference that the latch sees after each connection, bit 8 first |
 
 model/ideal.py writes ideal values from the design's nominal ones. They are not measured: binary steps, no noise, droop or kick, constant currents and times, no release charge, and a comparator offset of a quarter trim step. With no offset at all the calibration level lies exactly on the edge of a raw code, where the rounding of the arithmetic picks the code and can move the gain word by one part in 2000.
 

@@ -14,7 +14,7 @@ Every deck runs the circuits of circuits/ from a flat supply of the corner's vdd
 | release_table | release | the charge that the bus holds 2.4 us after IchS stops, as precharge_step counts it, less bus_cap times vref plus the trip and less the core's own overshoot (below) |
 | bus_cap | release | 1 uA into the held bus for 100 ns at the corner's supply, as precharge_step weighs it |
 | td_table | detector | bias, detector and pretimer, the bus a bench capacitor ramped by a bench current at IchS over bus_cap, from the crossing of vref plus the trip to pre_s falling |
-| dac_bus_v, step_table, step_supply_table | dac | three conversions with the same bits, described below |
+| dac_bus_v, step_table, step_supply_table, attenuation_table | dac | three conversions with the same bits, described below |
 | input_gain, sample_cap | dac | the held difference at two inputs, and 55 fC across the held nodes |
 | sampled_droop_rate | droop | the held difference of a 0.49 V sample over 1 us with every bit waiting (a 140 ns window read a rate two thirds higher at fast_hot, because the droop slows) |
 | held_droop_rate | release | the bus from 0.2 us to 2.4 us after IchS stops, at the corner's supply |
@@ -34,7 +34,7 @@ The DAC stands in the release deck as in the converter. A lumped capacitor of th
 
 ## DAC steps
 
-A bit's connection shares the held difference with its plates, so the step that xp - xn takes depends on the residue that it meets and shrinks as more bits connect. The model adds steps to the held difference, so step_table holds each bit's step referred to that difference. The dac deck converts zero input and -20 mV with the same bits (bit 8 up, every later bit down, which walks the residue from 256 LSB towards zero as a conversion at zero input does). The two conversions give the attenuation after each connection, and the referred step of a bit is the change, across its connection, of the difference divided by the attenuation. A third conversion at zero input with the supply 25 mV higher from before bit 8 gives step_supply_table. Each step is scaled back to the bus voltage at bit 8's connection at held_droop_rate, which the model applies itself. The bus kicks of the bits that leave before a bit stay in its step.
+A bit's connection shares the held difference with its plates, so the step that xp - xn takes depends on the residue that it meets and shrinks as more bits connect. The model adds steps to the held difference, so step_table holds each bit's step referred to that difference. The dac deck converts zero input and -20 mV with the same bits (bit 8 up, every later bit down, which walks the residue from 256 LSB towards zero as a conversion at zero input does). The two conversions give the attenuation after each connection, which the model's comparator applies to the held difference, and the referred step of a bit is the change, across its connection, of the difference divided by the attenuation. A third conversion at zero input with the supply 25 mV higher from before bit 8 gives step_supply_table. Each step is scaled back to the bus voltage at bit 8's connection at held_droop_rate, which the model applies itself. The bus kicks of the bits that leave before a bit stay in its step.
 
 Bits 8 to 4 connect 150 ns apart and bits 3 to the half bit 250 ns apart, each read 2 ns before the next connection. At slow_cold bits 3 and 1 moved by 0.03 to 0.05 LSB between 150 and 250 ns, bits 8 to 4 by under 0.01 LSB. The deck runs with gear, reltol 1e-4 and chgtol 1e-16 at a 2 ns step limit. Without chgtol, or with trap, the residue after the half bit moved by 17 and 44 uV, and reltol 1e-5 with chgtol 1e-17 moved it by 2 uV. An input of -0.25 V in place of -20 mV kept the residue near -256 LSB, where at slow_cold the small bits' charged plates could not reach the high side.
 
