@@ -7,7 +7,7 @@ BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
 LAYOUTS := detector bias
 
-.PHONY: all rtl layout layout_plot rules sizing sim model test pytest signoff pending clean blocks crossings model_blocks plots flow power
+.PHONY: all rtl layout layout_plot rules sizing sim model test pytest signoff pending clean blocks crossings model_blocks ramp_state plots flow power
 
 all: rtl
 
@@ -83,6 +83,10 @@ crossings:
 # the model's block runs at one corner, outside sign-off, parameters.txt and transistor_charge.txt in the run folder
 model_blocks: layout
 	signoff sim benches/model_blocks.toml model_blocks --corner $(CORNER) --out build/runs/model_blocks_$(CORNER)
+
+# the converter's bus and waiting plates from the supply ramp through the first two pre-charges
+ramp_state: rtl layout
+	signoff sim benches/ramp_state.toml ramp_state --corner $(CORNER) --samples 0 --out build/runs/ramp_state_$(CORNER)
 
 # the controller through the stock OpenROAD flow into build/flow, with its route and slack figures
 flow:

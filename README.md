@@ -89,6 +89,7 @@ On a fresh machine:
     make layout_plot  # draws doc/detector_layout.png and bias_layout.png, in the kit's python
     make model   # the real-number model on ideal parameters, into build/model
     make model_blocks  # the model's block runs at one corner (CORNER=typ), parameters.txt in the run folder
+    make ramp_state  # the converter's bus and waiting plates through the supply ramp, at one corner
     make flow    # the controller through the stock OpenROAD flow, with its routing and slack figures
     make power   # the power bench at typical
     make plots   # the model and a pre-charge waveform at typical, then every datasheet plot
