@@ -308,9 +308,10 @@ def replay(folder, netlist, start, stop):
 def logic_power(folder, netlist, ready_cycle):
     """OpenSTA's power of the mapped netlist with the replayed activity.
 
-    OpenSTA takes the activity of register clock pins from the clock's
-    period rather than from the VCD, so ready is given its mean cycle in the
-    window, not the shortest cycle that the flow's constraints hold it to.
+    OpenSTA takes the activity of the clock pins on a clock's own net from
+    the clock's period rather than from the VCD, so ready is given its mean
+    cycle in the window, not the shortest cycle that the flow's constraints
+    hold it to. Clock pins behind a clock gate take the VCD's activity.
     """
     liberty = pathlib.Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/lib" / TYPICAL_LIBERTY
     script = f"""read_liberty {liberty}

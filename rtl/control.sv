@@ -52,6 +52,7 @@ module control (
   logic        this_conversion;
   logic [3:0]  step;
   logic [10:0] raw;
+  logic [10:0] bit_ready;
   logic        converted;
 
   logic [11:0] pos_sum;
@@ -71,6 +72,7 @@ module control (
       .this_conversion(this_conversion),
       .step(step),
       .raw(raw),
+      .bit_ready(bit_ready),
       .trim(trim)
   );
 
@@ -115,8 +117,6 @@ module control (
   // connects and the stop are cleared while the window is closed, which is
   // never at a ready edge, so they leave the window's rising edge free.
   logic [3:0] decision;
-  logic [8:0] positive_bits;
-  logic [8:0] negative_bits;
   logic       positive_half_bit;
   logic       negative_half_bit;
   logic       finished;
@@ -125,31 +125,46 @@ module control (
   // the decision that this ready completes, 12 past the last
   assign decision = step + 4'd1;
 
-  always_ff @(posedge ready or negedge window) begin
+  // A bit connects after its decision, against the sign that decision found.
+  // Its registers take the gated ready of the sequencer's bit two places up,
+  // which rises only at that decision, so no decode of the decision is needed.
+  for (genvar k = 0; k < 9; k++) begin : connect
+    logic positive_bit;
+    logic negative_bit;
+
+    always_ff @(posedge bit_ready[k + 2] or negedge window) begin
+      if (!window) begin
+        positive_bit <= 1'b0;
+        negative_bit <= 1'b0;
+      end else if (!trimming_mode(mode)) begin
+        positive_bit <= !dec;
+        negative_bit <= dec;
+      end
+    end
+
+    assign positive[k] = positive_bit;
+    assign negative[k] = negative_bit;
+  end
+
+  // half bit at the tenth decision
+  always_ff @(posedge bit_ready[1] or negedge window) begin
     if (!window) begin
-      positive_bits     <= 9'd0;
-      negative_bits     <= 9'd0;
       positive_half_bit <= 1'b0;
       negative_half_bit <= 1'b0;
-      finished          <= 1'b0;
-    end else begin
-      // a bit connects after its decision, against the sign that decision found
-      for (int k = 0; k < 9; k++)
-        if (decision == 4'(9 - k) && !trimming_mode(mode)) begin
-          positive_bits[k] <= !dec;
-          negative_bits[k] <= dec;
-        end
-      if (decision == 4'd10 && !trimming_mode(mode)) begin
-        positive_half_bit <= !dec;
-        negative_half_bit <= dec;
-      end
-      if (decision == 4'd11)
-        finished <= 1'b1;
+    end else if (!trimming_mode(mode)) begin
+      positive_half_bit <= !dec;
+      negative_half_bit <= dec;
     end
   end
 
-  assign positive      = positive_bits;
-  assign negative      = negative_bits;
+  // stop at the eleventh
+  always_ff @(posedge bit_ready[0] or negedge window) begin
+    if (!window)
+      finished <= 1'b0;
+    else
+      finished <= 1'b1;
+  end
+
   assign positive_half = positive_half_bit;
   assign negative_half = negative_half_bit;
 
@@ -221,17 +236,11 @@ module control (
   logic [15:0] gain_measured;
   assign gain_measured = quotient > 32'd65535 ? 16'd65535 : quotient[15:0];
 
-  // capture and calibration at the rising edge
+  // capture at the rising edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       window_close <= 1'b0;
       mode       <= WAIT;
-      wait_count <= 4'd0;
-      pos_sum    <= 12'd0;
-      neg_sum    <= 12'd0;
-      gain       <= GAIN_DEFAULT;
-      offset4    <= OFFSET_DEFAULT;
-      cal_done   <= 1'b0;
       calibrated <= 1'b0;
       raw_code   <= 11'd0;
       late       <= 1'b0;
@@ -250,34 +259,51 @@ module control (
       end
 
       case (mode)
-        WAIT: begin
-          wait_count <= wait_count + 4'd1;
-          if (wait_count == 4'(WAIT_PERIODS - 1))
-            mode <= DISCARD;
-        end
+        WAIT:     if (wait_count == 4'(WAIT_PERIODS - 1)) mode <= DISCARD;
         DISCARD:  mode <= TRIM;
         TRIM:     if (!repeat_step) mode <= VERIFY;
         VERIFY:   if (!repeat_step) mode <= CAL_POS1;
-        CAL_POS1: if (!repeat_step) begin
-          pos_sum <= {1'b0, calibration_raw};
-          mode    <= CAL_NEG1;
-        end
-        CAL_NEG1: if (!repeat_step) begin
-          neg_sum <= {1'b0, calibration_raw};
-          mode    <= CAL_POS2;
-        end
-        CAL_POS2: if (!repeat_step) begin
-          pos_sum <= pos_sum + {1'b0, calibration_raw};
-          mode    <= CAL_NEG2;
-        end
+        CAL_POS1: if (!repeat_step) mode <= CAL_NEG1;
+        CAL_NEG1: if (!repeat_step) mode <= CAL_POS2;
+        CAL_POS2: if (!repeat_step) mode <= CAL_NEG2;
+        CAL_NEG2: if (!repeat_step) mode <= NORMAL;
+        default:  mode <= NORMAL;
+      endcase
+    end
+  end
+
+  // The wait count and the calibration words move only in the wait and
+  // calibration modes, so they take a gated clk that stands still in normal
+  // conversion.
+  logic calibration_clk;
+
+  clock_gate calibration_gate (
+      .clock(clk),
+      .enable(mode == WAIT || (mode >= CAL_POS1 && mode <= CAL_NEG2)),
+      .gated(calibration_clk)
+  );
+
+  always_ff @(posedge calibration_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      wait_count <= 4'd0;
+      pos_sum    <= 12'd0;
+      neg_sum    <= 12'd0;
+      gain       <= GAIN_DEFAULT;
+      offset4    <= OFFSET_DEFAULT;
+      cal_done   <= 1'b0;
+    end else begin
+      case (mode)
+        WAIT: wait_count <= wait_count + 4'd1;
+        CAL_POS1: if (!repeat_step) pos_sum <= {1'b0, calibration_raw};
+        CAL_NEG1: if (!repeat_step) neg_sum <= {1'b0, calibration_raw};
+        CAL_POS2: if (!repeat_step) pos_sum <= pos_sum + {1'b0, calibration_raw};
         CAL_NEG2: if (!repeat_step) begin
           neg_sum  <= neg_total;
           gain     <= gain_measured;
           offset4  <= {1'b0, pos_sum} + {1'b0, neg_total};
           cal_done <= 1'b1;
-          mode     <= NORMAL;
         end
-        default: mode <= NORMAL;
+        default: ;
       endcase
     end
   end

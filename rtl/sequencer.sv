@@ -1,5 +1,28 @@
 `timescale 1ns/1ns
 
+// The flow maps the gate to the library's integrated clock gate, whose latch
+// holds enable while clock is high, so enable may change while clock is high.
+// Simulation uses the same latch and AND.
+module clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.CLK(clock), .GATE(enable), .GCLK(gated));
+`else
+  logic enable_held;
+
+  always_latch
+    if (!clock)
+      enable_held = enable;
+
+  assign gated = clock && enable_held;
+`endif
+
+endmodule
+
 module sequencer (
     input  logic        ready,
     input  logic        rst_n,
@@ -11,32 +34,65 @@ module sequencer (
     output logic        this_conversion,
     output logic [3:0]  step,
     output logic [10:0] raw,
+    output logic [10:0] bit_ready,
     output logic [5:0]  trim
 );
 
   logic [3:0]  count;
   logic [10:0] bits;
+  logic [10:0] decided;
 
   // The falling clk edge moves conversion_id away from id, which clears the
   // step and the raw code of the last conversion, so a period without decisions
   // reads as none. The rising edge leaves both standing for the capture.
   assign this_conversion = (id == conversion_id);
   assign step = this_conversion ? count : 4'd0;
-  assign raw  = this_conversion ? bits : 11'd0;
+
+  // The bits of the last conversion are masked by count rather than cleared at
+  // the first decision, so that each bit's register is clocked only at its own
+  // decision.
+  always_comb
+    for (int k = 0; k < 11; k++)
+      decided[k] = count >= 4'(11 - k);
+
+  assign raw = this_conversion ? bits & decided : 11'd0;
 
   always_ff @(posedge ready or negedge rst_n) begin
-    if (!rst_n) begin
-      id    <= 1'b0;
+    if (!rst_n)
       count <= 4'd11;
-      bits  <= 11'd0;
-    end else if (!this_conversion) begin
-      id    <= conversion_id;
+    else if (!this_conversion)
       count <= 4'd1;
-      bits  <= {dec, 10'd0};
-    end else if (count < 4'd11) begin
+    else if (count < 4'd11)
       count <= count + 4'd1;
-      bits[4'd10 - count] <= dec;
+  end
+
+  // Each register on ready costs its clock power at every decision, so every
+  // bit takes its own gated ready, which rises only at the decision that sets
+  // it. The connects and the stop in control share these clocks.
+  for (genvar k = 0; k < 11; k++) begin : decision
+    logic enable;
+    logic value;
+
+    assign enable = (k == 10) ? !this_conversion : this_conversion && count == 4'(10 - k);
+
+    clock_gate gate (.clock(ready), .enable(enable), .gated(bit_ready[k]));
+
+    always_ff @(posedge bit_ready[k] or negedge rst_n) begin
+      if (!rst_n)
+        value <= 1'b0;
+      else
+        value <= dec;
     end
+
+    assign bits[k] = value;
+  end
+
+  // a new conversion at the first decision
+  always_ff @(posedge bit_ready[10] or negedge rst_n) begin
+    if (!rst_n)
+      id <= 1'b0;
+    else
+      id <= conversion_id;
   end
 
   // trim search: six decisions set the code from the top bit down, the
@@ -89,7 +145,12 @@ module sequencer (
     end
   end
 
-  always_ff @(posedge ready or negedge rst_n) begin
+  // trim registers only in the trim and verify modes
+  logic trim_ready;
+
+  clock_gate trim_gate (.clock(ready), .enable(trimming || verifying), .gated(trim_ready));
+
+  always_ff @(posedge trim_ready or negedge rst_n) begin
     if (!rst_n) begin
       trim      <= 6'd32;
       trim_step <= 4'd0;

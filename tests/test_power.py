@@ -1,5 +1,7 @@
 import importlib.util
+import os
 import pathlib
+import subprocess
 
 import numpy as np
 import pytest
@@ -169,3 +171,76 @@ def test_a_garbled_or_missing_power_report_fails(tmp_path):
         power.read_power_report(tmp_path / "truncated.rpt")
     with pytest.raises(measure.MeasurementError):
         power.read_power_report(tmp_path / "missing.rpt")
+
+
+GATED_NETLIST = """module gated (clk, rst_n, enable, d, q_direct, q_gated);
+  input clk, rst_n, enable, d;
+  output q_direct, q_gated;
+  wire clk_gated;
+  sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(clk_gated));
+  sg13g2_dfrbpq_1 direct (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q_direct));
+  sg13g2_dfrbpq_1 behind (.CLK(clk_gated), .D(d), .RESET_B(rst_n), .Q(q_gated));
+endmodule
+"""
+
+
+def gated_vcd(periods, every):
+    """A VCD of the gated netlist as Icarus dumps it, top nets and each cell's pins.
+
+    clk has a 300 ns period, and the gate is open for one rising edge in every.
+    """
+    signals = {"clk": ["clk", "direct.CLK", "gate.CLK"], "rst_n": ["rst_n", "direct.RESET_B", "behind.RESET_B"],
+               "enable": ["enable", "gate.GATE"], "d": ["d", "direct.D", "behind.D"],
+               "q_direct": ["q_direct", "direct.Q"], "q_gated": ["q_gated", "behind.Q"],
+               "clk_gated": ["clk_gated", "gate.GCLK", "behind.CLK"]}
+    codes = {name: chr(33 + k) for k, name in enumerate(signals)}
+    lines = ["$timescale 1 ns $end", "$scope module top $end"]
+    scopes = {}
+    for name, places in signals.items():
+        for place in places:
+            scope, _, pin = place.rpartition(".")
+            scopes.setdefault(scope, []).append(f"$var wire 1 {codes[name]} {pin} $end")
+    lines += scopes.pop("")
+    for scope, variables in scopes.items():
+        lines += [f"$scope module {scope} $end", *variables, "$upscope $end"]
+    lines += ["$upscope $end", "$enddefinitions $end", "#0"]
+    lines += [f"{int(name == 'rst_n')}{code}" for name, code in codes.items()]
+    for period in range(periods):
+        start = period * 300
+        open_edge = period % every == 0
+        lines += [f"#{start}", f"1{codes['clk']}"] + ([f"1{codes['clk_gated']}"] if open_edge else [])
+        lines += [f"#{start + 150}", f"0{codes['clk']}"] + ([f"0{codes['clk_gated']}"] if open_edge else [])
+        lines += [f"#{start + 160}", f"{int((period + 1) % every == 0)}{codes['enable']}"]
+    lines.append(f"#{periods * 300}")
+    return "\n".join(lines) + "\n"
+
+
+def gated_power(folder, period_ns):
+    """OpenSTA's power of the two registers of the gated netlist with its VCD."""
+    liberty = pathlib.Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/lib" / power.TYPICAL_LIBERTY
+    (folder / "gated.tcl").write_text(f"""read_liberty {liberty}
+read_verilog gated.v
+link_design gated
+create_clock -name clk -period {period_ns} [get_ports clk]
+read_vcd -scope top gated.vcd
+report_power -digits 6 -instances [get_cells {{direct behind}}]
+""")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "gated.tcl"], cwd=folder, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {fields[4]: float(fields[3]) for fields in map(str.split, result.stdout.splitlines())
+            if len(fields) == 5 and fields[4] in ("direct", "behind")}
+
+
+def test_a_register_behind_a_clock_gate_is_charged_at_its_recorded_rate(tmp_path):
+    # The bench's logic figure rests on this. OpenSTA charges a clock pin on the
+    # defined clock at the clock's period whatever the VCD says, and a clock pin
+    # behind the library's gate at the rate that the VCD records.
+    (tmp_path / "gated.v").write_text(GATED_NETLIST)
+    (tmp_path / "gated.vcd").write_text(gated_vcd(220, 11))
+    at_period = gated_power(tmp_path, 300)
+    at_ten_periods = gated_power(tmp_path, 3000)
+    assert at_period["direct"] > 0.1e-6
+    assert at_period["behind"] < at_period["direct"] / 5
+    assert at_ten_periods["direct"] < at_period["direct"] / 5
+    assert at_ten_periods["behind"] == pytest.approx(at_period["behind"], rel=0.05)
