@@ -50,7 +50,7 @@ module control (
   logic        late_pending;
   logic        repeat_step;
   logic        this_conversion;
-  logic [3:0]  step;
+  logic [10:0] decided;
   logic [10:0] raw;
   logic [10:0] bit_ready;
   logic        converted;
@@ -70,7 +70,7 @@ module control (
       .verifying(running && mode == VERIFY),
       .id(id),
       .this_conversion(this_conversion),
-      .step(step),
+      .decided(decided),
       .raw(raw),
       .bit_ready(bit_ready),
       .trim(trim)
@@ -84,7 +84,7 @@ module control (
     return m == TRIM || m == VERIFY;
   endfunction
 
-  assign converted = this_conversion && step == 4'd11;
+  assign converted = decided[0];
 
   // Each conversion starts at the falling edge, which sets conversion_id apart
   // from the sequencer's id and so clears its step. id is stable at that edge,
@@ -112,18 +112,14 @@ module control (
   assign window = window_open ^ window_close;
 
   // Every connect driver, the comparator's stop and the delay choice come from
-  // registers clocked by ready. Decoding them from step and raw, which change
+  // registers clocked by ready. Decoding them from count and raw, which change
   // together at each ready, could pulse a connect of the wrong sign. The
   // connects and the stop are cleared while the window is closed, which is
   // never at a ready edge, so they leave the window's rising edge free.
-  logic [3:0] decision;
   logic       positive_half_bit;
   logic       negative_half_bit;
   logic       finished;
   logic       short_next;
-
-  // the decision that this ready completes, 12 past the last
-  assign decision = step + 4'd1;
 
   // A bit connects after its decision, against the sign that decision found.
   // Its registers take the gated ready of the sequencer's bit two places up,
@@ -176,8 +172,9 @@ module control (
   // short delay. dac_steps at slow_cold shows bits 5 to 2 settling slowest
   // (59 to 98 ns to a quarter LSB) and bits 8 to 6 within 54 ns. The choice is
   // registered at the ready before the decision and gated by this_conversion,
-  // which changes at a ready only from 0 to 1, when the choice is short.
-  assign short_next = decision <= 4'd3 || decision >= 4'd8;
+  // which changes at a ready only from 0 to 1, when the choice is short. The
+  // ready that connects one of bits 5 to 2 finds three to six bits decided.
+  assign short_next = !(decided[8] && !decided[4]);
 
   logic short_chosen;
   always_ff @(posedge ready or negedge rst_n) begin

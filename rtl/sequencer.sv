@@ -32,7 +32,7 @@ module sequencer (
     input  logic        verifying,
     output logic        id,
     output logic        this_conversion,
-    output logic [3:0]  step,
+    output logic [10:0] decided,
     output logic [10:0] raw,
     output logic [10:0] bit_ready,
     output logic [5:0]  trim
@@ -40,30 +40,52 @@ module sequencer (
 
   logic [3:0]  count;
   logic [10:0] bits;
-  logic [10:0] decided;
+
+  // Count runs through a code that changes one bit a decision, and two from the
+  // eleventh to the first, so that the decoders behind it switch about half
+  // as often as with a binary count.
+  function automatic logic [3:0] code(int decisions);
+    case (decisions)
+      1:       return 4'b0011;
+      2:       return 4'b0010;
+      3:       return 4'b0110;
+      4:       return 4'b0111;
+      5:       return 4'b0101;
+      6:       return 4'b0100;
+      7:       return 4'b1100;
+      8:       return 4'b1101;
+      9:       return 4'b1111;
+      10:      return 4'b1110;
+      default: return 4'b1010;
+    endcase
+  endfunction
 
   // The falling clk edge moves conversion_id away from id, which clears the
-  // step and the raw code of the last conversion, so a period without decisions
-  // reads as none. The rising edge leaves both standing for the capture.
+  // decided bits and the raw code of the last conversion, so a period without
+  // decisions reads as none. The rising edge leaves both standing for the capture.
   assign this_conversion = (id == conversion_id);
-  assign step = this_conversion ? count : 4'd0;
 
-  // The bits of the last conversion are masked by count rather than cleared at
-  // the first decision, so that each bit's register is clocked only at its own
-  // decision.
+  // The bits of the last conversion are masked rather than cleared at the first
+  // decision, so that each bit's register is clocked only at its own decision.
   always_comb
-    for (int k = 0; k < 11; k++)
-      decided[k] = count >= 4'(11 - k);
+    for (int k = 0; k < 11; k++) begin
+      decided[k] = 1'b0;
+      for (int n = 1; n <= 11; n++)
+        if (this_conversion && n >= 11 - k && count == code(n))
+          decided[k] = 1'b1;
+    end
 
-  assign raw = this_conversion ? bits & decided : 11'd0;
+  assign raw = bits & decided;
 
   always_ff @(posedge ready or negedge rst_n) begin
     if (!rst_n)
-      count <= 4'd11;
+      count <= code(11);
     else if (!this_conversion)
-      count <= 4'd1;
-    else if (count < 4'd11)
-      count <= count + 4'd1;
+      count <= code(1);
+    else
+      for (int n = 1; n < 11; n++)
+        if (count == code(n))
+          count <= code(n + 1);
   end
 
   // Each register on ready costs its clock power at every decision, so every
@@ -73,7 +95,7 @@ module sequencer (
     logic enable;
     logic value;
 
-    assign enable = (k == 10) ? !this_conversion : this_conversion && count == 4'(10 - k);
+    assign enable = (k == 10) ? !this_conversion : this_conversion && count == code(10 - k);
 
     clock_gate gate (.clock(ready), .enable(enable), .gated(bit_ready[k]));
 
@@ -116,6 +138,10 @@ module sequencer (
   (* keep *) logic [5:0] trim_if_zero;
   logic [5:0] trim_bit;
   logic [5:0] trim_next_bit;
+  logic       verify_step;
+
+  // the ready of the eleventh decision of a verify period
+  assign verify_step = verifying && decided[1] && !decided[0];
 
   // the bit that this search decision sets, and the one it tries next
   assign trim_bit      = 6'b100000 >> trim_step[2:0];
@@ -132,7 +158,7 @@ module sequencer (
         trim_if_one  = trim | trim_bit | trim_next_bit;
         trim_if_zero = (trim & ~trim_bit) | trim_next_bit;
       end
-    end else if (verifying && this_conversion && count == 4'd10) begin
+    end else if (verify_step) begin
       // nine or more ones of eleven step the trim up, two or fewer down
       if (ones >= 4'd8 && trim != 6'd63)
         trim_if_one = trim + 6'd1;
