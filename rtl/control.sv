@@ -87,10 +87,10 @@ module control (
   assign converted = decided[0];
 
   // Each conversion starts at the falling edge, which sets conversion_id apart
-  // from the sequencer's id and so clears its step. id is stable at that edge,
-  // because ready rises only while the comparator runs, in the low half of clk
-  // and at most one decision past the rising edge. A pre-charge that has not
-  // ended by the falling edge makes no conversion and is flagged.
+  // from the sequencer's id and so clears its decided bits. id is stable at
+  // that edge, because ready rises only while the comparator runs, in the low
+  // half of clk and at most one decision past the rising edge. A pre-charge
+  // that has not ended by the falling edge makes no conversion and is flagged.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       conversion_id <= 1'b0;

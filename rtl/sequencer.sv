@@ -2,7 +2,8 @@
 
 // The flow maps the gate to the library's integrated clock gate, whose latch
 // holds enable while clock is high, so enable may change while clock is high.
-// Simulation uses the same latch and AND.
+// The cell is on the platform's don't-use list, which keeps synthesis from
+// choosing it but keeps an instance. Simulation uses the same latch and AND.
 module clock_gate (
     input  logic clock,
     input  logic enable,
