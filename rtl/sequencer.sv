@@ -1,5 +1,29 @@
 `timescale 1ns/1ns
 
+// The flow maps the gate to the library's integrated clock gate, whose latch
+// holds enable while clock is high, so enable may change while clock is high.
+// The cell is on the platform's don't-use list, which keeps synthesis from
+// choosing it but keeps an instance. Simulation uses the same latch and AND.
+module clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.CLK(clock), .GATE(enable), .GCLK(gated));
+`else
+  logic enable_held;
+
+  always_latch
+    if (!clock)
+      enable_held = enable;
+
+  assign gated = clock && enable_held;
+`endif
+
+endmodule
+
 module sequencer (
     input  logic        ready,
     input  logic        rst_n,
@@ -9,34 +33,89 @@ module sequencer (
     input  logic        verifying,
     output logic        id,
     output logic        this_conversion,
-    output logic [3:0]  step,
+    output logic [10:0] decided,
     output logic [10:0] raw,
+    output logic [10:0] bit_ready,
     output logic [5:0]  trim
 );
 
   logic [3:0]  count;
   logic [10:0] bits;
 
+  // Count runs through a code that changes one bit a decision, and two from the
+  // eleventh to the first, so that the decoders behind it switch about half
+  // as often as with a binary count.
+  function automatic logic [3:0] code(int decisions);
+    case (decisions)
+      1:       return 4'b0011;
+      2:       return 4'b0010;
+      3:       return 4'b0110;
+      4:       return 4'b0111;
+      5:       return 4'b0101;
+      6:       return 4'b0100;
+      7:       return 4'b1100;
+      8:       return 4'b1101;
+      9:       return 4'b1111;
+      10:      return 4'b1110;
+      default: return 4'b1010;
+    endcase
+  endfunction
+
   // The falling clk edge moves conversion_id away from id, which clears the
-  // step and the raw code of the last conversion, so a period without decisions
-  // reads as none. The rising edge leaves both standing for the capture.
+  // decided bits and the raw code of the last conversion, so a period without
+  // decisions reads as none. The rising edge leaves both standing for the capture.
   assign this_conversion = (id == conversion_id);
-  assign step = this_conversion ? count : 4'd0;
-  assign raw  = this_conversion ? bits : 11'd0;
+
+  // The bits of the last conversion are masked rather than cleared at the first
+  // decision, so that each bit's register is clocked only at its own decision.
+  always_comb
+    for (int k = 0; k < 11; k++) begin
+      decided[k] = 1'b0;
+      for (int n = 1; n <= 11; n++)
+        if (this_conversion && n >= 11 - k && count == code(n))
+          decided[k] = 1'b1;
+    end
+
+  assign raw = bits & decided;
 
   always_ff @(posedge ready or negedge rst_n) begin
-    if (!rst_n) begin
-      id    <= 1'b0;
-      count <= 4'd11;
-      bits  <= 11'd0;
-    end else if (!this_conversion) begin
-      id    <= conversion_id;
-      count <= 4'd1;
-      bits  <= {dec, 10'd0};
-    end else if (count < 4'd11) begin
-      count <= count + 4'd1;
-      bits[4'd10 - count] <= dec;
+    if (!rst_n)
+      count <= code(11);
+    else if (!this_conversion)
+      count <= code(1);
+    else
+      for (int n = 1; n < 11; n++)
+        if (count == code(n))
+          count <= code(n + 1);
+  end
+
+  // Each register on ready costs its clock power at every decision, so every
+  // bit takes its own gated ready, which rises only at the decision that sets
+  // it. The connects and the stop in control share these clocks.
+  for (genvar k = 0; k < 11; k++) begin : decision
+    logic enable;
+    logic value;
+
+    assign enable = (k == 10) ? !this_conversion : this_conversion && count == code(10 - k);
+
+    clock_gate gate (.clock(ready), .enable(enable), .gated(bit_ready[k]));
+
+    always_ff @(posedge bit_ready[k] or negedge rst_n) begin
+      if (!rst_n)
+        value <= 1'b0;
+      else
+        value <= dec;
     end
+
+    assign bits[k] = value;
+  end
+
+  // a new conversion at the first decision
+  always_ff @(posedge bit_ready[10] or negedge rst_n) begin
+    if (!rst_n)
+      id <= 1'b0;
+    else
+      id <= conversion_id;
   end
 
   // trim search: six decisions set the code from the top bit down, the
@@ -60,6 +139,10 @@ module sequencer (
   (* keep *) logic [5:0] trim_if_zero;
   logic [5:0] trim_bit;
   logic [5:0] trim_next_bit;
+  logic       verify_step;
+
+  // the ready of the eleventh decision of a verify period
+  assign verify_step = verifying && decided[1] && !decided[0];
 
   // the bit that this search decision sets, and the one it tries next
   assign trim_bit      = 6'b100000 >> trim_step[2:0];
@@ -76,7 +159,7 @@ module sequencer (
         trim_if_one  = trim | trim_bit | trim_next_bit;
         trim_if_zero = (trim & ~trim_bit) | trim_next_bit;
       end
-    end else if (verifying && this_conversion && count == 4'd10) begin
+    end else if (verify_step) begin
       // nine or more ones of eleven step the trim up, two or fewer down
       if (ones >= 4'd8 && trim != 6'd63)
         trim_if_one = trim + 6'd1;
@@ -89,7 +172,12 @@ module sequencer (
     end
   end
 
-  always_ff @(posedge ready or negedge rst_n) begin
+  // trim registers only in the trim and verify modes
+  logic trim_ready;
+
+  clock_gate trim_gate (.clock(ready), .enable(trimming || verifying), .gated(trim_ready));
+
+  always_ff @(posedge trim_ready or negedge rst_n) begin
     if (!rst_n) begin
       trim      <= 6'd32;
       trim_step <= 4'd0;
