@@ -66,15 +66,28 @@ module sequencer (
   // decisions reads as none. The rising edge leaves both standing for the capture.
   assign this_conversion = (id == conversion_id);
 
+  // the top n bits, once count has reached the code of n decisions
+  function automatic logic [10:0] decided_by(logic [3:0] value);
+    case (value)
+      4'b0011: return 11'b10000000000;
+      4'b0010: return 11'b11000000000;
+      4'b0110: return 11'b11100000000;
+      4'b0111: return 11'b11110000000;
+      4'b0101: return 11'b11111000000;
+      4'b0100: return 11'b11111100000;
+      4'b1100: return 11'b11111110000;
+      4'b1101: return 11'b11111111000;
+      4'b1111: return 11'b11111111100;
+      4'b1110: return 11'b11111111110;
+      4'b1010: return 11'b11111111111;
+      default: return 11'b00000000000;
+    endcase
+  endfunction
+
   // The bits of the last conversion are masked rather than cleared at the first
   // decision, so that each bit's register is clocked only at its own decision.
-  always_comb
-    for (int k = 0; k < 11; k++) begin
-      decided[k] = 1'b0;
-      for (int n = 1; n <= 11; n++)
-        if (this_conversion && n >= 11 - k && count == code(n))
-          decided[k] = 1'b1;
-    end
+  // A table rather than a loop over the codes, which made the model run three times slower in Icarus.
+  assign decided = this_conversion ? decided_by(count) : 11'd0;
 
   assign raw = bits & decided;
 
