@@ -139,3 +139,26 @@ def test_retried_stop_is_excused_once():
         model_blocks.check_log(stopped + stopped + "charge_retry_1 = 1.000000e+00\n")
     with pytest.raises(MeasurementError, match="fewer runs stopped"):
         model_blocks.check_log((CASES / "model_blocks.log").read_text() + "charge_retry_1 = 1.000000e+00\n")
+
+
+def stepping(name):
+    """The lines of a core deck that set how ngspice steps its pre-charges."""
+    lines = [line.strip() for line in (ROOT / "benches/model_blocks" / f"{name}.sp").read_text().splitlines()]
+    return [line for line in lines if line.startswith((".include", ".option", "bpace", "xpace", "set ", "tran "))]
+
+
+def test_charge_and_release_decks_step_alike():
+    # charge_error_lsb compares the held bus of the two decks, so a difference in
+    # their tolerances, step limits or pacing would read as an error of the model
+    assert stepping("charge") == stepping("release")
+    assert any(line.startswith("xpace") for line in stepping("charge"))
+
+
+def test_tables_are_filled_between_simulated_points():
+    values = {k: 2.0 * k for k in model_blocks.SIMULATED}
+    table = model_blocks.fill_table(values)
+    assert len(table) == model_blocks.POINTS
+    assert table == pytest.approx([2.0 * k for k in range(model_blocks.POINTS)])
+    assert all(table[k] == values[k] for k in model_blocks.SIMULATED)
+    with pytest.raises(MeasurementError, match="expected"):
+        model_blocks.fill_table({k: 0.0 for k in range(model_blocks.POINTS)})

@@ -1,21 +1,25 @@
 pre-charged charge of the core with the dac and sampler at five supplies, counted as precharge_step counts it
-.include $ROOT/benches/rectifier.inc
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/precharge_core.inc
+.include $ROOT/benches/model_blocks/pace.inc
 
-.param step=0
-.param bus_current=0
 .csparam vdd_c={vdd}
 
-* supply at its level from the start, as in precharge_step
-xrect vdd 0 rectifier mean={vdd+step} ripple=0 tramp=1n initial={vdd+step}
+* supply at its level from the start through the rectifier's source resistance, as in precharge_step
+vsupply source 0 dc {vdd}
+rsource source vdd 10
 
 * one pre-charge while clk is high, then the bits held on the bus
 vcontrol control 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.767u {vdd} 1.768u 0)
 
-* bench current to weigh the bus after the hold, at the corner's supply only
-ibus 0 vcap pulse(0 {bus_current} 4.1u 1n 1n 100n 10u)
+* bench current to weigh the bus after the hold, which only the run at the
+* corner's supply reaches
+ibus 0 vcap pulse(0 1u 4.1u 1n 1n 100n 10u)
+
+* steps near 2 ns until pre_done rises, then up to 20 ns through the hold
+bpace_enable pace_enable 0 v = {vdd} - v(pre_done)
+xpace pace_enable pace level={vdd/2}
 
 * reltol 1e-4 and vntol 1e-7 as in precharge_step, which hold the trip within a
 * fraction of a ns. trtol 40 moved the held bus at typ and slow_cold by under
@@ -43,27 +47,26 @@ let k = 0
 * A 2 ns step limit moved the held voltage by under 4 uV from precharge_step's
 * 0.5 ns, and chgtol 1e-16 keeps it clear of the time step too small that
 * stopped a run on xbias.pbias as IchL turned on.
+* The supply is set with alter, because alterparam needs a reset that reads the
+* kit's models again, about 1 s a run. Each tran still starts from its own
+* operating point.
 while k < 5
   let step_now = steps[k]
-  alterparam step = $&step_now
-  if k = 2
-    alterparam bus_current = 1u
-  else
-    alterparam bus_current = 0
-  end
-  reset
+  let supply = vdd_c + step_now
+  alter vsupply dc = $&supply
   if k = 2
     let finish = 4.25u
   else
     let finish = 3.9u
   end
-  tran 10n $&finish 0 2n
+  tran 10n $&finish 0 20n
 
   * A run that stops with a time step too small as IchL or IchS turns on is run
   * again at precharge_step's 0.5 ns, and the script accepts one stop for each retry.
   let reached = time[length(time) - 1]
   if reached < finish - 1n
     reset
+    alter vsupply dc = $&supply
     tran 10n $&finish 0 0.5n
     let charge_retry_$&k = 1
     print charge_retry_$&k
@@ -71,7 +74,6 @@ while k < 5
   meas tran done when v(pre_done)=$&half rise=1
   let read = done + 2.4u
   meas tran held find v(vcap) at=$&read
-  let supply = vdd_c + step_now
   let charge_supply_$&k = supply
   let charge_held_$&k = held
   print charge_supply_$&k charge_held_$&k

@@ -65,6 +65,8 @@ cwire_dec dec 0 5f
 set num_threads=1
 let half = vdd_c / 2
 let count = 0
+let short_stop = 350n
+let kick_stop = 180n
 
 * timing at code 32, the sampler tracking, first decision 0.25 mV below the
 * threshold and the rest 0.25 mV above it, the long and then the short delay
@@ -79,7 +81,7 @@ foreach delay 0 1
   if $delay = 0
     tran 0.2n 450n
   else
-    tran 0.2n 350n
+    tran 0.2n $&short_stop
   end
   meas tran enable_rise when v(en)=$&half rise=1
   meas tran ready1 when v(ready)=$&half rise=1 td=$&opening_c
@@ -96,6 +98,15 @@ foreach delay 0 1
   echo "comparator_decision_time_$delay = $&decision_time"
   echo "comparator_cycle_$delay = $&cycle"
   echo "comparator_decisions_$delay = $&dec_first_level $&dec_second_level"
+
+  * The short delay's third ready comes before the long delay's, and the kick
+  * runs' second evaluation, at 0.4 V, starts before the short delay's second
+  * ready, so those runs stop 5 ns past them.
+  if $delay = 0
+    let short_stop = ready3 + 5n
+  else
+    let kick_stop = ready2 + 5n
+  end
 end
 
 * kickback kept on the held sampled nodes, read as the first evaluation starts
@@ -106,7 +117,7 @@ foreach differential -0.4 0.4
   alterparam vd = $differential
   alterparam next = $differential
   reset
-  tran 0.2n 180n
+  tran 0.2n $&kick_stop
   meas tran clock1 when v(xcomparator.clock)=$&half rise=1 td=$&opening_c
   meas tran clock2 when v(xcomparator.clock)=$&half rise=2 td=$&opening_c
   let before = clock1 - 0.5n

@@ -1,22 +1,26 @@
-core pre-charge at nine supplies: Tc, the bus 2.4 us after IchS stops, the core's own overshoot, and the bus weighed
-.include $ROOT/benches/rectifier.inc
+core pre-charge at seven of the nine supplies: Tc, the bus 2.4 us after IchS stops, the core's own overshoot, and the bus weighed
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/precharge_core.inc
+.include $ROOT/benches/model_blocks/pace.inc
 
-.param step=0
-.param bus_current=0
 .csparam vdd_c={vdd}
 .csparam vref_c={vref}
 
-* supply at its level from the start
-xrect vdd 0 rectifier mean={vdd+step} ripple=0 tramp=1n initial={vdd+step}
+* supply at its level from the start through the rectifier's source resistance
+vsupply source 0 dc {vdd}
+rsource source vdd 10
 
 * one pre-charge while clk is high, then the bits held on the bus
 vcontrol control 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.767u {vdd} 1.768u 0)
 
-* bench current to weigh the bus after the hold, at the corner's supply only
-ibus 0 vcap pulse(0 {bus_current} 4.1u 1n 1n 100n 10u)
+* bench current to weigh the bus after the hold, which only the run at the
+* corner's supply reaches
+ibus 0 vcap pulse(0 1u 4.1u 1n 1n 100n 10u)
+
+* steps near 2 ns until pre_done rises, then up to 20 ns through the hold
+bpace_enable pace_enable 0 v = {vdd} - v(pre_done)
+xpace pace_enable pace level={vdd/2}
 
 * A later trip moves the held charge and the overshoot alike, so the release
 * does not rest on the trip's timing and trtol 40 serves. It moved the bus's
@@ -33,37 +37,40 @@ save v(vcap) v(precharge) v(pre_l) v(pre_s)
 * value that a loop carries across analyses is made here.
 let half = vdd_c / 2
 compose trip values $TRIP
+compose points values $POINTS
+let count = length(points)
+let index = 0
 let k = 0
 
+* The script names the points, and fills vdd - 75 mV and vdd + 75 mV between their neighbours.
 * IchS stops within 1.5 us at every corner, and the hold runs 2.4 us past it.
 * chgtol 1e-16 keeps the runs clear of the time step too small that stopped
 * one on xbias.pbias as IchL turned on.
-while k < 9
+* The supply is set with alter, because alterparam needs a reset that reads the
+* kit's models again, about 1 s a run. Each tran still starts from its own
+* operating point.
+while index < count
+  let k = points[index]
   let step_now = (k - 4) * 25m
-  alterparam step = $&step_now
-  if k = 4
-    alterparam bus_current = 1u
-  else
-    alterparam bus_current = 0
-  end
-  reset
+  let supply = vdd_c + step_now
+  alter vsupply dc = $&supply
   if k = 4
     let finish = 4.25u
   else
     let finish = 3.9u
   end
-  tran 10n $&finish 0 2n
+  tran 10n $&finish 0 20n
 
   * A run that stops with a time step too small as IchL or IchS turns on is run
   * again at precharge_step's 0.5 ns, and the script accepts one stop for each retry.
   let reached = time[length(time) - 1]
   if reached < finish - 1n
     reset
+    alter vsupply dc = $&supply
     tran 10n $&finish 0 0.5n
     let release_retry_$&k = 1
     print release_retry_$&k
   end
-  let supply = vdd_c + step_now
 
   * phase one, precharge rising to pre_l falling
   meas tran precharge_rise when v(precharge)=$&half rise=1
@@ -102,7 +109,7 @@ while k < 9
     let release_bus_cap = 1u * 101n / (after - before)
     print release_bus_cap
   end
-  let k = k + 1
+  let index = index + 1
 end
 rusage time
 .endc
