@@ -17,7 +17,7 @@ vcontrol control 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.767u {vdd} 1.768u 0)
 * corner's supply reaches
 ibus 0 vcap pulse(0 1u 4.1u 1n 1n 100n 10u)
 
-* steps near 2 ns until pre_done rises, then up to 20 ns through the hold
+* steps near 1.8 ns until pre_done rises, then up to 20 ns through the hold
 bpace_enable pace_enable 0 v = {vdd} - v(pre_done)
 xpace pace_enable pace level={vdd/2}
 
@@ -45,8 +45,9 @@ let k = 0
 
 * Every run holds the bus 2.4 us past the latest trip of any corner.
 * A 2 ns step limit moved the held voltage by under 4 uV from precharge_step's
-* 0.5 ns, and chgtol 1e-16 keeps it clear of the time step too small that
-* stopped a run on xbias.pbias as IchL turned on.
+* 0.5 ns, and pacing at 1.8 ns by under 11 uV from the 2 ns limit. chgtol 1e-16
+* keeps the runs clear of the time step too small that stopped a run on
+* xbias.pbias as IchL turned on.
 * The supply is set with alter, because alterparam needs a reset that reads the
 * kit's models again, about 1 s a run. Each tran still starts from its own
 * operating point.

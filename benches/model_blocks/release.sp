@@ -18,7 +18,7 @@ vcontrol control 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.767u {vdd} 1.768u 0)
 * corner's supply reaches
 ibus 0 vcap pulse(0 1u 4.1u 1n 1n 100n 10u)
 
-* steps near 2 ns until pre_done rises, then up to 20 ns through the hold
+* steps near 1.8 ns until pre_done rises, then up to 20 ns through the hold
 bpace_enable pace_enable 0 v = {vdd} - v(pre_done)
 xpace pace_enable pace level={vdd/2}
 

@@ -10,10 +10,10 @@ Every deck runs the circuits of circuits/ from a flat supply of the corner's vdd
 |---|---|---|
 | ichl_table, ichs_table | bias | .dc of the supply with the output into a node held at vref, one leg enabled at a time |
 | trip_table | trip | detector enabled, a bench servo drives the bus until cross sits at half the supply, so each operating point is the trip (within 0.2 uV of a fine sweep at typ) |
-| tc_table | release | the core's own pre-charge at each supply, precharge rising to pre_l falling |
+| tc_table | release | the core's own pre-charge at seven supplies (below), precharge rising to pre_l falling |
 | release_table | release | the charge that the bus holds 2.4 us after IchS stops, as precharge_step counts it, less bus_cap times vref plus the trip and less the core's own overshoot (below) |
 | bus_cap | release | 1 uA into the held bus for 100 ns at the corner's supply, as precharge_step weighs it |
-| td_table | detector | bias, detector and pretimer, the bus a bench capacitor ramped by a bench current at IchS over bus_cap, from the crossing of vref plus the trip to pre_s falling |
+| td_table | detector | bias, detector and pretimer at seven supplies, the bus a bench capacitor ramped by a bench current at IchS over bus_cap, from the crossing of vref plus the trip to pre_s falling |
 | dac_bus_v, step_table, step_supply_table | dac | three conversions with the same bits, described below |
 | input_gain, sample_cap | dac | the held difference at two inputs, and 55 fC across the held nodes |
 | sampled_droop_rate | droop | the held difference of a 0.49 V sample over 1 us with every bit waiting (a 140 ns window read a rate two thirds higher at fast_hot, because the droop slows) |
@@ -25,6 +25,8 @@ Every deck runs the circuits of circuits/ from a flat supply of the corner's vdd
 | ron_table | sampler | 5 uA drawn from xp through the tracking gate after each hold, at nine inputs |
 
 transistor_charge.txt comes from the charge deck, a run of its own: the core, DAC and sampler pre-charged once at vdd and at 12.5 and 25 mV either side of it, counted as precharge_step counts it. No block run shares a simulation with it.
+
+The release and detector decks run at seven of the nine points of vdd_table, all but vdd − 75 mV and vdd + 75 mV, and the script fills those two points of tc_table, release_table and td_table on the line between their neighbours, as the model interpolates between table points. The model run on the parameters of the clean-clone CI run on d1364fe, with those two points so filled, gave the same figures at typ, slow_cold and fast_hot except sndr_drop_db, which moved by under 0.02 dB. At slow_cold the release at vdd − 75 mV lies 0.25 fC off that line, where the low supply curves the table. Filling the points at vdd ± 50 mV as well moved sndr_drop_db at slow_cold by 0.13 dB, so those points are simulated.
 
 ## Release
 
@@ -42,10 +44,53 @@ The bus is left at vref by the operating point, so the stacked connect switches 
 
 At fast_hot the held nodes drift between connections by leakage that does not follow the difference, so the steps read 250 ns apart carry that drift: bits 1, 0 and the half bit read 0.06, 0.09 and 0.10 LSB heavy and the carries -0.14 to -0.34 LSB. Taking out the drift of the last 50 ns before each connection was tried and dropped, because at slow_cold it read bit 4's settling as drift (0.2 LSB).
 
-## Accuracy and cost
+## Accuracy
 
-The pre-charge runs use reltol 1e-4 and vntol 1e-7 as precharge_step does, with chgtol 1e-16, trtol 40 and a 2 ns step limit. At typ and slow_cold the held bus of the charge deck lies within 5 uV of runs at trtol 7 and of precharge_step's at its 0.5 ns limit, and its change over the five supplies within 3 uV. At a 2 ns limit a pre-charge stopped now and then with a time step too small on xbias.pbias as IchL turned on (five times in some 200 pre-charges, four of them in the release deck at fast_hot), so a run that stops is run again at 0.5 ns, and the script accepts exactly one stop for each retry that a deck prints.
+The pre-charge runs use reltol 1e-4 and vntol 1e-7 as precharge_step does, with chgtol 1e-16 and trtol 40. ngspice keeps one step limit for a whole run, and at the former 2 ns limit the 2.4 us hold took about half of each run's points. The release and charge decks therefore pace the step (benches/model_blocks/pace.inc). Eight idle capacitors, driven through 100 ohm by sines a sixteenth of a period apart, hold the truncation error step near 1.8 ns until pre_done rises, and the hold then steps at up to 20 ns. Without the resistors a paced capacitor rang under the trapezoidal rule as its sine switched on, and the step grew past the sine's period. With two or four phases the limit swung enough along a period to reject up to a third of the points. The charge and release decks step alike, which tests/test_model_blocks.py checks, so their held bus agrees within 0.1 uV at the three supplies that they share.
 
-The comparator's simulated decision goes either way within about 60 uV of its threshold at every step limit and tolerance tried, so the offset is known to that and the trim step is taken over the whole trim range.
+Against the 2 ns limit of the clean-clone CI run on d1364fe, pacing moved the held bus of the release deck by 0 to 6.3 uV at typ, −0.8 to 9.9 uV at slow_cold and −11.9 to 22.2 uV at fast_hot, and that of the charge deck by 0.3 to 3.9 uV, −0.8 to 1.7 uV and −10.9 to 10.8 uV. At typ and fast_hot nearly all of it is already in the bus 0.2 us after IchS stops, so it comes from the steps of the pre-charge, not of the hold. At slow_cold at vdd − 100 mV and vdd − 50 mV the bus now falls 11 uV less over the hold, as much as at the points above, where in the CI run it had fallen 12 uV more. A 0.5 ns limit in place of the 2 ns limit moved the held bus at typ by 8.8 uV, so the shifts are of the size of the pre-charge's own step error. At typ and slow_cold the held bus of the charge deck at the 2 ns limit lay within 5 uV of runs at trtol 7 and of precharge_step's at its 0.5 ns limit, and its change over the five supplies within 3 uV.
 
-A set of block runs takes 460, 482 and 476 CPU s at typ, slow_cold and fast_hot (`signoff sim` of benches/model_blocks.toml), and a mismatch sample at typ 470 to 515 s. The release deck's nine pre-charges take about 190 s and the charge deck's five about 105 s, each pre-charge some 20 s of its own before the 2.4 us hold, the dac deck 74 s, the detector deck 30 s, the comparator decks 55 s and the rest 25 s.
+At a 2 ns limit a pre-charge stopped now and then with a time step too small on xbias.pbias as IchL turned on (five times in some 200 pre-charges, four of them in the release deck at fast_hot), so a run that stops is run again at 0.5 ns, and the script accepts exactly one stop for each retry that a deck prints. Paced, the pre-charge at vdd + 25 mV at fast_hot stopped in both decks and ran again, and a detector pass at typ stopped on vdd as IchL turned on and ran again.
+
+The release, charge and detector decks set their supply and sources with alter between runs rather than alterparam, because alterparam needs a reset that reads the kit's models again, about 1 s a run with the core. Each tran still computes its own operating point, and the detector deck gave the same delays to six digits either way on the CI run's inputs at typ.
+
+The comparator's simulated decision goes either way within about 60 uV of its threshold at every step limit and tolerance tried, so the offset is known to that and the trim step is taken over the whole trim range. The comparator_threshold deck keeps alterparam and its 0.1 ns limit. With alter its search at trim code 32 ended 93 uV from the CI run's, within that fuzz, and saved under 0.4 s a run. Pacing it at 0.1 ns until ready rose, with a 0.5 ns limit after, took longer than the plain limit.
+
+The dac deck keeps its 2 ns limit. A 10 ns limit moved no reading at typ by more than 0.5 uV, but at fast_hot it moved bit steps by up to 7 uV and gain_error_lsb by 0.06 LSB, for a few seconds a run.
+
+## Cost
+
+CPU seconds of each deck, as the bench prints them (cpu_*_s). The CI columns are the clean-clone CI run on d1364fe. The runs of this version are `signoff sim signoff/slosar.toml model --corner C --samples 0 -j 1` into build/runs/fin_typ, fin_slow_cold and fin_fast_hot at d7e143b. They shared the 8 cores with five to eight other simulations, and in them the decks that did not change took 1.2 to 2 times their CI time, so their sums do not compare with CI's. Main's decks at 44e0338 ran beside fin_fast_hot, started with it (build/runs/base2_fast_hot, `signoff sim benches/model_blocks.toml model_blocks`). The last two columns are each changed deck at typ, main's and this version's run side by side on the CI run's inputs, which is the fair comparison.
+
+| deck | CI typ | CI slow_cold | CI fast_hot | typ | slow_cold | fast_hot | main beside fast_hot | main, typ pair | this, typ pair |
+|---|---|---|---|---|---|---|---|---|---|
+| bias | 1 | 1 | 1 | 2 | 2 | 1 | 1 | | |
+| trip | 2 | 1 | 1 | 3 | 2 | 1 | 2 | | |
+| release | 179 | 203 | 207 | 107 | 122 | 173 | 304 | 212 | 98 |
+| detector | 30 | 33 | 27 | 28 | 29 | 30 | 37 | 49 | 25 |
+| dac | 74 | 67 | 70 | 93 | 96 | 109 | 130 | | |
+| droop | 9 | 9 | 9 | 15 | 12 | 14 | 15 | | |
+| comparator_threshold | 28 | 30 | 27 | 35 | 35 | 39 | 34 | | |
+| comparator | 21 | 20 | 20 | 22 | 20 | 31 | 27 | 30 | 28 |
+| comparator_noise | 5 | 5 | 4 | 6 | 6 | 9 | 5 | | |
+| sampler | 4 | 4 | 4 | 5 | 5 | 8 | 8 | | |
+| charge | 94 | 94 | 90 | 85 | 94 | 126 | 136 | 130 | 88 |
+| all decks | 446 | 467 | 461 | 400 | 423 | 542 | 700 | | |
+
+The pairs take the release deck to 0.46 of main's, the detector deck to 0.51, the charge deck to 0.68 and the comparator deck to 0.93. Scaled by those ratios, the CI run's block runs would take about 300 to 310 CPU s a corner, against 446 to 467 s. At fast_hot the pre-charge at vdd + 25 mV stopped in both core decks and ran again at 0.5 ns, which costs about three times a paced run, and main's release deck also had one retry there.
+
+The aim of 3 CPU minutes a corner is not reached. The release deck's seven pre-charges and the charge deck's five cost about 12 s each before the hold, set by reltol 1e-4 and the 1.8 ns step through the trip, so the two decks take about 145 s. The dac deck's three conversions take about 70 s and the comparator threshold search about 28 s. No mismatch sample was run with this version.
+
+## Figures after the change
+
+The model bench's figures in the runs above, against the CI run on d1364fe.
+
+| figure | typ, CI | typ | slow_cold, CI | slow_cold | fast_hot, CI | fast_hot |
+|---|---|---|---|---|---|---|
+| gain_error_lsb | 0.397 | 0.397 | 0.237 | 0.237 | 0.824 | 0.824 |
+| gain_error_raw_lsb | 71.877 | 71.877 | 69.420 | 69.420 | 74.269 | 74.269 |
+| sndr_db | 59.396 | 59.416 | 59.766 | 59.766 | 57.129 | 57.128 |
+| sndr_drop_db | 7.987 | 7.987 | 2.235 | 1.853 | 10.295 | 10.287 |
+| charge_error_lsb | 0.0051 | 0.0040 | 0.0183 | 0.0183 | 0.0108 | 0.0168 |
+
+The dac, comparator, droop, sampler, bias and trip parameters are the CI run's to the printed digit. The parameters that moved are those of the core's pre-charge (tc_table, release_table, bus_cap, held_droop_rate) and td_table. At typ the figures stayed within 0.02 dB and 0.002 LSB charge. At slow_cold sndr_drop_db fell by 0.38 dB. In model runs on the CI run's parameters, raising release_table at vdd − 100 mV by 0.01 fC, about 6 uV on the held bus, moved sndr_drop_db by the same 0.38 dB, while lowering it by as much and filling the points at vdd ± 75 mV moved nothing. At slow_cold this figure therefore scatters by that much with the held bus's own step error. At fast_hot charge_error_lsb rose by 0.006 LSB charge, because the charge deck's held bus at vdd − 12.5 mV moved by −10.9 uV while the other four points moved by 7.0 to 10.8 uV, within the pre-charge's step error above.
