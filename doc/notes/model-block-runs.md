@@ -79,11 +79,11 @@ CPU seconds of each deck, as the bench prints them (cpu_*_s). The CI columns are
 
 The pairs take the release deck to 0.46 of main's, the detector deck to 0.51, the charge deck to 0.68 and the comparator deck to 0.93. Scaled by those ratios, the CI run's block runs would take about 300 to 310 CPU s a corner, against 446 to 467 s. At fast_hot the pre-charge at vdd + 25 mV stopped in both core decks and ran again at 0.5 ns, which costs about three times a paced run, and main's release deck also had one retry there.
 
-The aim of 3 CPU minutes a corner is not reached. The release deck's seven pre-charges and the charge deck's five cost about 12 s each before the hold, set by reltol 1e-4 and the 1.8 ns step through the trip, so the two decks take about 145 s. The dac deck's three conversions take about 70 s and the comparator threshold search about 28 s. No mismatch sample was run with this version.
+The aim of 3 CPU minutes a corner is not reached. The release deck's seven pre-charges and the charge deck's five cost about 12 s each before the hold, set by reltol 1e-4 and the 1.8 ns step through the trip, so the two decks take about 145 s. The dac deck's three conversions take about 70 s and the comparator threshold search about 28 s. Typ mismatch samples 1 and 2 (build/runs/fin_samples, `--corner typ --samples 2 -j 2`) took 420 and 401 s on shared cores, against 433 and 472 s in CI, the release deck 104 and 115 s against 172 and 208 s. Samples 3 and 4 were not run with this version.
 
 ## Figures after the change
 
-The model bench's figures in the runs above, against the CI run on d1364fe.
+The model bench's figures in the runs above and at typ mismatch samples 1 and 2, against the CI run on d1364fe.
 
 | figure | typ, CI | typ | slow_cold, CI | slow_cold | fast_hot, CI | fast_hot |
 |---|---|---|---|---|---|---|
@@ -93,4 +93,12 @@ The model bench's figures in the runs above, against the CI run on d1364fe.
 | sndr_drop_db | 7.987 | 7.987 | 2.235 | 1.853 | 10.295 | 10.287 |
 | charge_error_lsb | 0.0051 | 0.0040 | 0.0183 | 0.0183 | 0.0108 | 0.0168 |
 
-The dac, comparator, droop, sampler, bias and trip parameters are the CI run's to the printed digit. The parameters that moved are those of the core's pre-charge (tc_table, release_table, bus_cap, held_droop_rate) and td_table. At typ the figures stayed within 0.02 dB and 0.002 LSB charge. At slow_cold sndr_drop_db fell by 0.38 dB. In model runs on the CI run's parameters, raising release_table at vdd − 100 mV by 0.01 fC, about 6 uV on the held bus, moved sndr_drop_db by the same 0.38 dB, while lowering it by as much and filling the points at vdd ± 75 mV moved nothing. At slow_cold this figure therefore scatters by that much with the held bus's own step error. At fast_hot charge_error_lsb rose by 0.006 LSB charge, because the charge deck's held bus at vdd − 12.5 mV moved by −10.9 uV while the other four points moved by 7.0 to 10.8 uV, within the pre-charge's step error above.
+| figure | sample 1, CI | sample 1 | sample 2, CI | sample 2 |
+|---|---|---|---|---|
+| gain_error_lsb | 0.095 | 0.065 | 0.449 | 0.449 |
+| sndr_db | 58.160 | 58.186 | 58.983 | 58.974 |
+| sndr_drop_db | 8.625 | 8.623 | 8.394 | 8.325 |
+| charge_error_lsb | 0.1832 | 0.1829 | 0.0035 | 0.0030 |
+| dnl_lsb | 0.625 | 0.625 | 0.500 | 0.500 |
+
+The dac, comparator, droop, sampler, bias and trip parameters are the CI run's to the printed digit. The parameters that moved are those of the core's pre-charge (tc_table, release_table, bus_cap, held_droop_rate) and td_table. At typ the figures stayed within 0.02 dB and 0.002 LSB charge. At slow_cold sndr_drop_db fell by 0.38 dB. In model runs on the CI run's parameters, raising release_table at vdd − 100 mV by 0.01 fC, about 6 uV on the held bus, moved sndr_drop_db by the same 0.38 dB, while lowering it by as much and filling the points at vdd ± 75 mV moved nothing. At slow_cold this figure therefore scatters by that much with the held bus's own step error. At fast_hot charge_error_lsb rose by 0.006 LSB charge, because the charge deck's held bus at vdd − 12.5 mV moved by −10.9 uV while the other four points moved by 7.0 to 10.8 uV, within the pre-charge's step error above. At sample 1 gain_error_lsb fell by 0.03 LSB. release_table there moved by up to 0.024 fC, about 14 uV on the held bus and 4e-5 of the held charge, which is 0.04 LSB at full scale, and the CI run's parameters with only release_table replaced gave 0.078 LSB. The typ run repeated to the last digit in build/runs/fin_samples.
