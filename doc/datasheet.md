@@ -6,7 +6,7 @@ slosar converts a differential input of 1.0 Vppd full scale to a 10-bit offset b
 
 The DAC has one switch set a bit, shared by the bit's two halves, whose plates are wired crosswise so that both nodes see equal plate parasitics. Its unit is a 1.29 um square (2.70 fF), and each half bit is one cap_cmim instance with the summed area and perimeter of its units. Each bus switch has two dummies of half its width on the bus side, so the bits still waiting keep their charge as the larger bits leave. The bus switches of bits 8, 7 and 6 are 2.4, 1.2 and 0.6 um, so that at slow_cold their plates lag the bus by at most 0.58 mV while IchS runs, and the others are minimum devices. Bits 8 to 6 are trimmed together for their carries against the bits below them, and bits 4 to 0 and the half bit are sized net of their switches.
 
-On the falling edge of clk the conversion starts once the pre-charge has ended. The StrongARM comparator holds its first evaluation 4 to 7 ns behind its enable, so that the sampler has opened. Eleven decisions connect the nine floating bits and the half bit with the polarity that reduces the residue. Each is followed by settling timed by the comparator's own delay ramp, long after bits 5 to 2 and 0.72 of that after bits 8 to 6, 1, 0 and the half bit, which settle sooner. The raw code has 11 bits in half-LSB steps. The controller corrects it with the stored gain and offset words and registers the code on the next rising edge of clk.
+On the falling edge of clk the conversion starts once the pre-charge has ended. The StrongARM comparator holds its first evaluation 4 to 7 ns behind its enable, so that the sampler has opened. Eleven decisions connect the nine floating bits and the half bit with the polarity that reduces the residue. Each is followed by settling timed by the comparator's own delay ramp, long after bits 5 to 2 and 0.72 of that after bits 8 to 6, 1, 0 and the half bit, which settle sooner. The raw code has 11 bits in half-LSB steps. The controller corrects it with the stored gain and offset words and registers the code on the next rising edge of clk. Its registers on ready sit behind the library's integrated clock gates, so that each bit's registers are clocked only at the decision that sets them, the trim registers only while the trim is searched and checked, and the calibration words only during start-up.
 
 ## Operation
 
