@@ -49,7 +49,7 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 ## Results
 
-The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit d1364fe, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of that commit, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
+The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit cc93862, which gave the same figures as the run on d1364fe, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of that commit, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -87,9 +87,9 @@ The whole-converter and pre-charge figures come from `signoff run` in the clean-
 | DAC bus after the 40 ns reset, below ground | 1.75 mV | 1.63 mV | 1.48 mV | | dac_steps (block bench) |
 | outputs unknown after reset | 0 | | | 0 | logic |
 | failed checks of the logic bench around the model (77 checks) | 0 | | | 0 | logic |
-| supply power at 1.2 V, three mid-scale conversions | 20.45 uW | | | 10 uW | power (analog 5.84 uW from ngspice, logic 14.61 uW from OpenSTA with that run's activity) |
-| route violations of the controller | 0 | | | 0 | flow (make flow) |
-| worst slack at the slow and fast library corners, 5% derate | 0.091 and 0.135 ns | | | 0 | flow (make flow) |
+| supply power at 1.2 V, three mid-scale conversions | 12.61 uW | | | 10 uW | power (analog 5.84 uW from ngspice, logic 6.77 uW from OpenSTA with that run's activity) |
+| route violations of the controller | 0 | | | 0 | flow |
+| worst slack at the slow and fast library corners, 5% derate | 0.253 and 0.087 ns | | | 0 | flow |
 
 At slow_cold dac_steps gives the time that each bit takes to settle to a quarter LSB after its connect edge, which sets the comparator's delay after it.
 
@@ -100,18 +100,18 @@ At slow_cold dac_steps gives the time that each bit takes to settle to a quarter
 
 ## Model results
 
-The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from the model bench in the clean-clone CI run on commit d1364fe, which repeated those of `signoff sim` at each corner on the same commit, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. Over the four fixed-seed mismatch samples at typ the model gives an SNDR of 58.16, 58.98 and 58.02 dB, a largest DNL of 0.63, 0.50 and 0.56 LSB and trim words of 28, 28 and 22 at samples 1, 2 and 4. Sample 3 gave no value, because the model's comparator noise deck failed there (doc/notes/model-noise-latch-side.md), so the DNL row was not judged. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
+The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from the model bench in the clean-clone CI run on commit cc93862, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. The comparator sees the held difference attenuated by the bits connected so far, so its offset and noise weigh up to 2.3 times more in the last decisions than in the first. Over the four fixed-seed mismatch samples at typ the model gives an SNDR of 57.63, 58.69, 58.16 and 57.78 dB, a largest DNL of 0.75, 0.50, 0.81 and 0.56 LSB and trim words of 27, 28, 45 and 21. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
-| gain error after calibration | 0.40 LSB | 0.24 LSB | 0.82 LSB | 2 LSB | model |
+| gain error after calibration | 0.40 LSB | 0.21 LSB | 0.79 LSB | 2 LSB | model |
 | gain error before calibration | 71.9 LSB | 69.4 LSB | 74.3 LSB | reported | model |
-| SNDR, -1 dBFS at 127.44 kHz, 50 mVpp 134.2 kHz ripple, 1024 samples | 59.40 dB | 59.77 dB | 57.13 dB | 56 dB | model |
-| SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple | 7.99 dB | 2.23 dB | 10.29 dB | 3 dB, stretch | model |
-| largest DNL, slow ramp histogram | 0.50 LSB | 0.56 LSB | 1.00 LSB | 0.8 LSB, stretch, judged over four mismatch samples at typ | model |
-| model against transistors, change of pre-charged charge over vdd ± 25 mV | 0.005 | 0.018 | 0.011 LSB charge | 0.3 | model |
+| SNDR, -1 dBFS at 127.44 kHz, 50 mVpp 134.2 kHz ripple, 1024 samples | 58.69 dB | 59.36 dB | 56.54 dB | 56 dB | model |
+| SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple | 7.98 dB | 1.92 dB | 10.08 dB | 3 dB, stretch | model |
+| largest DNL, slow ramp histogram | 0.56 LSB | 0.69 LSB | 1.00 LSB | 0.8 LSB, stretch, judged over four mismatch samples at typ | model |
+| model against transistors, change of pre-charged charge over vdd ± 25 mV | 0.004 | 0.018 | 0.017 LSB charge | 0.3 | model |
 | span, trim word | 1.076, 31 | 1.073, 31 | 1.079, 31 | | model |
-| CPU time of the block runs and of the model | 446 and 19 s | 467 and 21 s | 461 and 17 s | | model |
+| CPU time of the block runs and of the model | 377 and 34 s | 406 and 34 s | 443 and 26 s | | model |
 
 The block runs gave these parameters in the same CI run (doc/notes/model-block-runs.md).
 
@@ -119,7 +119,7 @@ The block runs gave these parameters in the same CI run (doc/notes/model-block-r
 |---|---|---|---|
 | IchL and IchS at vdd | 859.5 and 330.4 nA | 695.5 and 267.4 nA | 1113.5 and 428.0 nA |
 | Tc at vdd | 543.0 ns | 728.6 ns | 393.4 ns |
-| detector delay from vdd - 0.1 V to vdd + 0.1 V | 60.96 to 59.82 ns | 81.98 to 78.23 ns | 43.60 to 43.49 ns |
+| detector delay from vdd - 0.1 V to vdd + 0.1 V | 60.96 to 59.82 ns | 81.96 to 78.23 ns | 43.60 to 43.49 ns |
 | detector trip error | -76 to -95 uV | +137 to +118 uV | -772 to -820 uV |
 | bus capacitance | 1581.8 fF | 1709.9 fF | 1453.8 fF |
 | bit 8, bit 0 and half-bit steps | 266.50, 1.057, 0.537 mV | 265.41, 1.038, 0.511 mV | 267.78, 1.139, 0.632 mV |
@@ -127,17 +127,16 @@ The block runs gave these parameters in the same CI run (doc/notes/model-block-r
 | comparator input noise, estimated from .noise | 58.7 uV | 53.1 uV | 66.4 uV |
 | decision time, long and short cycle | 16.1, 106.9, 81.1 ns | 22.6, 138.4, 104.2 ns | 13.8, 85.4, 66.1 ns |
 | signal gate at -0.5, 0 and 0.5 V | 188, 197, 165 ohm | 236, 259, 215 ohm | 184, 182, 150 ohm |
-| sampled and held droop rates | 81.8 and 34.1 /s | 6.32 and 28.7 /s | 2004 and 156 /s |
+| sampled and held droop rates | 81.8 and 34.1 /s | 6.32 and 28.6 /s | 2004 and 156 /s |
+| held difference's share after bit 8 and after the half bit | 0.600 and 0.429 | 0.602 and 0.431 | 0.599 and 0.426 |
 
 ## Plots
 
-The first two are drawn by doc/plots.py from the clean-clone CI run on commit 185c4bf, whose whole-converter figures the run on d1364fe repeated.
+Every plot below is drawn by doc/plots.py from the run folders of the clean-clone CI run on commit cc93862: adc_sine and adc_dc for the first two, and the model bench and precharge_ripple at typ for the next four. make plots draws the same plots from runs of its own at typ.
 
 ![Spectrum of the 32-code sine record at typ (adc_sine)](sine_spectrum.png)
 
 ![Code error of the eight DC levels at each corner (adc_dc)](dc_levels.png)
-
-The next four are drawn by doc/plots.py from the model and precharge_ripple runs at typ that make plots makes (signoff sim of the model bench at typ on commit d1364fe's circuits).
 
 ![Spectrum of the model's 1024-sample sine record at typ (model)](model_spectrum.png)
 
@@ -157,7 +156,7 @@ The detector and the bias are drawn (layout/core.py). The detector is 45.8 by 14
 
 ## Limitations
 
-- A whole-converter clk period costs about 57 s of analysis in the CI runs, against the 30 CPU s budget, at the 0.8 ns step limit that the kit's compiled MOS models allow with the loaded self-timed nodes, and CI takes about 50 minutes against 30.
+- A whole-converter clk period costs about 47 to 60 s of analysis in the CI runs, against the 30 CPU s budget, at the 0.8 ns step limit that the kit's compiled MOS models allow with the loaded self-timed nodes, and CI took 54 and 60 minutes against 30 in the runs on d1364fe and cc93862. A 1.2 ns limit with more nodes loaded took no less time.
 - At slow_cold with the block bench's 150 nA reference a long comparator decision cycle takes 148 ns, so the block bench sees no eleventh ready within its 1.45 us enable, while the converter's slow_cold run converts in 1180 ns.
 - The detector's input noise (103 uV rms at typical, an estimate from .noise) is above its 50 uV budget.
 - The comparator trim reaches -4.63 to +4.37 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws 3.07 uA at typical (about 3.7 uW) against 2.1 uW.
@@ -165,7 +164,6 @@ The detector and the bias are drawn (layout/core.py). The detector is 45.8 by 14
 - At slow_cold the plates of bits 6 and 5 lag the bus by 0.58 and 0.67 mV at the detector's trip, more than the bus switches were sized for, although charge_variation is met.
 - bias_stability is measured with the loop cut in the schematic halves of the bias, beside the extracted cell, which has nothing to cut.
 - The blocks' shortest benches were run once at four crossings of process, supply, temperature and passives (doc/crossings.md), outside CI. The trim range and the droop miss there as at slow_cold and fast_hot.
-- The supply power is 20.45 uW at typical against 10 uW. The logic takes 14.61 uW against its 3.0 uW budget, most of it the clock power of the 48 registers clocked by ready.
-- The model's SNDR falls by 7.99 and 10.29 dB at typ and fast_hot as the 13.56 MHz ripple grows to 200 mVpp, against the 3 dB of the stretch row, and its DNL reaches 1.00 LSB at fast_hot.
-- The model refers its DAC steps to the held input difference but takes the comparator's threshold, noise and trim step on xp - xn, so it does not yet scale them by each decision's attenuation (0.60 after bit 8 to 0.43 after the last bit).
+- The supply power is 12.61 uW at typical against 10 uW. The logic takes 6.77 uW against its 3.0 uW budget, though its registers on ready now sit behind clock gates.
+- The model's SNDR falls by 7.98 and 10.08 dB at typ and fast_hot as the 13.56 MHz ripple grows to 200 mVpp, against the 3 dB of the stretch row, all of it from the bit steps' coupling to the supply between the detector's trip and each connection. Its DNL reaches 1.00 LSB at fast_hot and 0.81 LSB at typ mismatch sample 3.
 - Of the blocks only the detector and the bias are drawn.
