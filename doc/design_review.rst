@@ -20,19 +20,19 @@ Findings of the first review
      - Charge sharing attenuates the residue 1.0 times at the sign decision and 2.3 times at the last, so a 2 mV comparator offset moves the thresholds by 2 to 4.6 mV, gives missing codes and costs SNDR.
      - serious
      - Six-bit capacitive trim (0.15 to 0.25 mV a step) searched at start-up with xp shorted to xn, before gain calibration.
-     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. adc_dc and adc_sine run the trim on transistors and print the trim word, and adc_dc runs four fixed-seed mismatch samples. The model takes the offset and trim step from its own block runs at each corner and sample, runs the trim search of the controller RTL and gives DNL 0.63, 0.50 and 0.56 LSB with trim words 28, 28 and 22 at typ mismatch samples 1, 2 and 4 (clean-clone CI run on commit d1364fe, sample 3 failed in its noise deck). The model does not yet scale the offset by each decision's attenuation (model_attenuation in signoff/pending).
-     - covered by the model, attenuation pending
+     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. adc_dc and adc_sine run the trim on transistors and print the trim word, and adc_dc runs four fixed-seed mismatch samples. The model takes the offset, trim step and each decision's attenuation from its own block runs at each corner and sample, runs the trim search of the controller RTL and gives DNL 0.75, 0.50, 0.81 and 0.56 LSB with trim words 27, 28, 45 and 21 at typ mismatch samples 1 to 4 (clean-clone CI run on commit cc93862). The DNL misses its stretch limit of 0.8 LSB at sample 3.
+     - covered by the model, stretch DNL missed at one sample
    * - 2
      - A minimum NMOS switch at zero gate drive leaks 0.17 nA at fast_hot, so a unit plate waiting for its bit loses up to 0.6 LSB.
      - serious
      - Every charged plate waits on the vcap bus until its bit connects. Ground switches of plates that join the sampled nodes are stacked NMOS pairs, and the bus reset is stacked too.
-     - precharge_step reads the held charge 2.4 us after the pre-charge ends. The model takes the held and sampled droop rates from its block runs (34, 29 and 156 /s held, 82, 6.3 and 2004 /s sampled at typ, slow_cold and fast_hot) into its gain error and SNDR (clean-clone CI run on commit d1364fe). The sampled droop at fast_hot misses its budget (sampled_node_droop in signoff/pending).
+     - precharge_step reads the held charge 2.4 us after the pre-charge ends. The model takes the held and sampled droop rates from its block runs (34, 29 and 156 /s held, 82, 6.3 and 2004 /s sampled at typ, slow_cold and fast_hot) into its gain error and SNDR (clean-clone CI run on commit cc93862). The sampled droop at fast_hot misses its budget (sampled_node_droop in signoff/pending).
      - covered, fast_hot droop pending
    * - 3
      - The SNDR budget had no room for capacitor mismatch.
      - serious
      - Comparator noise is held to 90 uV rms and the mismatch term is budgeted.
-     - The model takes each DAC bit's step from its own block run at each mismatch sample, so the capacitor mismatch is the kit's. Its SNDR is 59.40, 59.77 and 57.13 dB at typ, slow_cold and fast_hot and 58.16, 58.98 and 58.02 dB at typ mismatch samples 1, 2 and 4 (clean-clone CI run on commit d1364fe). Sample 3 gave no value, since its comparator noise deck failed, which is mended but not yet run in CI.
+     - The model takes each DAC bit's step from its own block run at each mismatch sample, so the capacitor mismatch is the kit's. Its SNDR is 58.69, 59.36 and 56.54 dB at typ, slow_cold and fast_hot and 57.63, 58.69, 58.16 and 57.78 dB at typ mismatch samples 1 to 4 (clean-clone CI run on commit cc93862).
      - covered by the model
    * - 4
      - Calibration could run while the bias is still starting.
@@ -93,7 +93,7 @@ Cases of the second review
    * - 1
      - A floating bit moves the differential charge by twice its own charge, so a change of the held bus charge counts twice. Counted once, charge_variation passes at 0.8 LSB.
      - serious
-     - precharge_step prints dq_lsb as twice the change of the held charge over the LSB charge, and the bus budget is 0.39 fC. The model's agreement row counts the same way, and gives 0.005, 0.018 and 0.011 LSB charge at typ, slow_cold and fast_hot (clean-clone CI run on commit d1364fe).
+     - precharge_step prints dq_lsb as twice the change of the held charge over the LSB charge, and the bus budget is 0.39 fC. The model's agreement row counts the same way, and gives 0.004, 0.018 and 0.017 LSB charge at typ, slow_cold and fast_hot (clean-clone CI run on commit cc93862).
      - precharge_step at every corner, and the measurement test of the factor.
      - fixed
    * - 2
@@ -126,8 +126,8 @@ Findings of the review of the first landing and of the revised DAC plan
      - A whole-converter run cost about 350 CPU s a clk period with tight tolerances, so no run finished in CI.
      - serious
      - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a 1 ns logic tick and a three-period start-up wait taken from the startup bench. The comparator latch, its output latch, its delay detector, the detector output and the pretimer latches are loaded so that every self-timed edge outlasts the 0.8 ns step limit and is seen by the step control.
-     - adc_dc runs in CI at every corner and sample that it is locked for, at about 57 s of analysis a clk period since the bootstrapped sampler and the extracted bias and detector (1232 to 1307 s a run in the clean-clone CI run on commit 185c4bf, 991 to 1047 s in the one on 97b6d10), and adc_sine runs in CI (2616 s and 1962 s in the same runs). A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs (the attempts file of simulation_cost).
-     - partly fixed, over budget, three attempts recorded, listed
+     - adc_dc runs in CI at every corner and sample that it is locked for, at about 57 s of analysis a clk period since the bootstrapped sampler and the extracted bias and detector (1301 to 1424 s a run in the clean-clone CI run on commit cc93862, 1024 to 1084 s in the one on d1364fe), and adc_sine runs in CI (2646 s and 2036 s in the same runs). A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs, and a 1.2 ns limit with more self-timed nodes loaded ran but took no less time (the attempts at simulation_cost).
+     - partly fixed, over budget, four attempts recorded, out of reach for the present circuit, listed
    * - 12
      - Bridges with two thresholds counted an edge twice, so conversions ended after 6 of 11 decisions.
      - serious
