@@ -56,7 +56,7 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low |
 | pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, the phase outputs, and the pre_done flag that only an accepted crossing sets and the rising clk edge clears |
 | adc | circuits/adc.sp | the analog top with estimated wire loads |
-| control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready and started at the falling clk edge, connect drivers straight from registers, start-up wait, trim search, calibration with late periods repeated, saturated correction of the registered raw code, the settling delay of each decision, and late and timeout beside the code |
+| control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready and started at the falling clk edge, connect drivers straight from registers, start-up wait, trim search, calibration with late periods repeated, saturated correction of the registered raw code, the settling delay of each decision, late and timeout beside the code, and clock gates on ready so that each bit's registers are clocked only at their own decision |
 | model | model/, benches/model_blocks/ | real-number SystemVerilog model of the sampler, DAC, comparator and pre-charge around the controller RTL, and the block runs that give its parameters at each corner and sample (doc/model.md, doc/notes/model-block-runs.md) |
 | flow | flow/ | the controller through the stock OpenROAD flow on ihp-sg13g2 at its slow and fast corners with a 5% derate |
 | layout | layout/core.py, layout/rules.py | the detector and the bias drawn from IHP's PCells with gdstk, judged alone by signoff/detector.toml and signoff/bias.toml, and the project's own measure of the kit's LU.b and wide-line spacing rules |

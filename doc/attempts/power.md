@@ -12,3 +12,5 @@ The row limits the supply power at 1.2 V typical to 10 uW, the analog part from 
 The analog part is within its share. Before attempt 3 the 48 registers clocked by ready took 9.63 uW of the logic, about 0.2 uW each at the mean ready cycle of 303 ns. Attempts 1 and 2 took it that the bench charges every register clock pin at its clock's full rate. A small netlist showed that OpenSTA charges only the pins on a clock's own net at its period, and pins behind a clock gate at the rate that the VCD records, so attempt 3 gates ready. Its first step, the clock gates alone, gave 7.17 uW of logic and 13.01 uW in all (build/runs/power3). The flow closed attempt 3 with no route violation and 0.2535 ns and 0.1187 ns of slack at the slow and fast corners.
 
 Of the 6.72 uW, about 1.3 uW is the code logic settling at the two rising edges that end the calibration, at the start of the bench's window, 0.89 uW is leakage, and about 2.0 uW is count, the delay choice and the twelve clock gates that see every ready. Attempts 1 and 2 are described in the note Correction and gain division recomputed at every ready, and attempt 3 in the note Clock gates on ready.
+
+In the clean-clone CI run on commit cc93862, with the decided bits taken from a table of the count's codes, the power bench gave 12.61 uW at typ: analog 5.84 uW and logic 6.77 uW (internal 4.77, switching 1.14, leakage 0.86).
