@@ -96,7 +96,7 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and gdstk, the kit's Python ($PYTHON_EXE) with KLayout, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. The configurations of the drawn blocks run beside the converter's at low priority, and the bias's own configuration runs the start-up fault. On this machine (8 cores) CI took 3585 s (60 minutes) on a clean clone of commit cc93862, and it ends in SIGNOFF OPEN for slosar and the detector and SIGNOFF PASS for the bias. That is over the 30 minutes that CI is sized for. The spec group took 3068 s. adc_sine started about 7 minutes into CI, behind the pre-charge benches and the adc_dc runs, and ran for 2646 s, and the flow bench, which waited for a core behind the model benches, ended last. The planted faults took 436 s, against 851 s in the run on d1364fe, since the DAC width fault now runs the model bench at its three corners at once. The detector's configuration, at low priority, took 2179 s for its spec group.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. The configurations of the drawn blocks run beside the converter's at low priority, and the bias's own configuration runs the start-up fault. On this machine (8 cores) CI took 3585 s (60 minutes) on a clean clone of commit cc93862, and it ends in SIGNOFF OPEN for slosar and the detector and SIGNOFF PASS for the bias. That is over the 30 minutes that CI is sized for. The spec group took 3068 s. adc_sine started about 8 minutes into CI, behind the pre-charge benches and the adc_dc runs, and ran for 2646 s, and the flow bench, which waited for a core behind the model benches, ended last. The planted faults took 436 s, against 851 s in the run on d1364fe, since the DAC width fault now runs the model bench at its three corners at once. The detector's configuration, at low priority, took 2179 s for its spec group.
 
 ## Simulation cost
 

@@ -5,3 +5,5 @@ CI on commit 5cc63ae failed in signoff/detector.toml. Its precharge_step run at 
 The Makefile runs the drawn blocks' configurations at nice 10 beside the converter's, whose whole-converter runs keep all eight cores busy for their first twenty minutes. A run at nice 10 then gets about a tenth of a core. In the clean-clone CI run on d1364fe the detector's spec group took 1790 s, so it had passed by ten seconds.
 
 The detector's precharge_step now has 90 minutes. The priority stays, because these runs would otherwise slow adc_sine, which sets the length of CI.
+
+In the clean-clone CI run on cc93862 the detector's spec group took 2179 s, past the old 30 minutes, and its verdict was SIGNOFF OPEN as expected.
