@@ -104,7 +104,7 @@ The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, ch
 
 An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration, conversion, the starved period and its recovery. In the clean-clone CI run on commit cc93862 the seven adc_dc runs took 1301 to 1424 s of ngspice analysis time each, about 60 s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 2646 s (44 minutes against 25). In the run on commit d1364fe the same decks took 1024 to 1084 s and 2036 s, and in the run on 185c4bf 1232 to 1307 s and 2616 s, on the same circuits, and the runs do not show why. The converter has 547 MOS devices (DAC 270, sampler 78 with its bootstrap, comparator 72, pretimer 71, bias 31, detector 25), and the bias and the detector are simulated with their extracted wiring. Device evaluation is about 90% of the time. precharge_step runs at reltol 1e-4 (see the note on the trip scatter of precharge_step) and takes about 5 minutes a run, and precharge_ripple about a minute and a half.
 
-The model bench's block runs took 355 to 443 CPU s a corner or sample in the same CI run and the model itself 26 to 42 s, against the 3 CPU minutes aimed at and the 12 that the architecture allows beside adc_sine. The power bench's ngspice run took 725 s of analysis, and the flow bench about 12 minutes. These run on the cores that adc_sine leaves idle. The whole-converter runs of the CI run (adc_dc, adc_sine and the power bench's run) add up to about 215 CPU minutes, which is about 108 minutes on 2 cores, and all of its runs to about 340 CPU minutes, so on 2 cores CI would pass its hard limit of 120 minutes. CI was not run on 2 cores. Four attempts at a cheaper converter run are recorded in doc/attempts/simulation_cost.md. The last, a 1.2 ns step limit with more self-timed nodes loaded, took no less time, because each decision takes about a hundred short steps whatever the limit.
+The model bench's block runs took 355 to 443 CPU s a corner or sample in the same CI run and the model itself 26 to 42 s, against the 3 CPU minutes aimed at and the 12 that the architecture allows beside adc_sine. The power bench's ngspice run took 725 s of analysis, and the flow bench about 12 minutes. These run on the cores that adc_sine leaves idle. The whole-converter runs of the CI run (adc_dc, adc_sine and the power bench's run) add up to about 215 CPU minutes, which is about 108 minutes on 2 cores, and all of its runs to about 340 CPU minutes, an estimate that takes the pre-charge decks at about four minutes a run and the flow at about twelve, since their logs give the analysis time of the last transient only, so on 2 cores CI would pass its hard limit of 120 minutes. CI was not run on 2 cores. Four attempts at a cheaper converter run are recorded in doc/attempts/simulation_cost.md. The last, a 1.2 ns step limit with more self-timed nodes loaded, took no less time, because each decision takes about a hundred short steps whatever the limit.
 
 ## Documents
 
