@@ -23,14 +23,14 @@ xrect_intact vdd_intact 0 rectifier mean={vdd} fripple=134.2k tramp=1n
 rpre_s_intact vdd_intact pre_s_intact 1k
 rpre_l_intact pre_l_intact 0 1k
 vichs_intact ich_intact 0 {vref}
-xdut vdd_intact 0 pre_l_intact pre_s_intact ich_intact idet_intact itimer_intact icomp_intact bias
+xdut vdd_intact 0 pre_l_intact pre_s_intact ich_intact idet_intact itimer_intact icomp_intact 0 bias
 xdetector_intact idet_intact idet_intact vdd_intact vdd_intact sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtimer_intact itimer_intact itimer_intact vdd_intact vdd_intact sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcomparator_intact icomp_intact icomp_intact vdd_intact vdd_intact sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * the cell's two halves, with the mirror gate cut from nbias
 xcore vdd 0 pbias ncascode nbias gate bias_core
-xoutputs vdd 0 pre_l pre_s ich idet itimer icomp pbias ncascode nbias bias_outputs
+xoutputs vdd 0 pre_l pre_s ich idet itimer icomp 0 pbias ncascode nbias bias_outputs
 
 * bench-only break: the inductor keeps the operating point, the capacitor injects
 lbreak nbias gate 1e9

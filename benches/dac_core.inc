@@ -1,7 +1,7 @@
 * pre-charge core, dac and sampler as in the analog top
-xbias vdd 0 pre_l pre_s vcap idet itimer icomp bias
+xbias vdd 0 pre_l pre_s vcap idet itimer icomp iramp bias
 xdetector vdd 0 prec vcap vref_in idet cross detector
-xpretimer vdd 0 start cross vref_in itimer prec pre_l pre_s pre_done precharge pretimer
+xpretimer vdd 0 start cross vref_in itimer iramp prec pre_l pre_s pre_done precharge pretimer
 xdac vdd 0 vcap xp xn precharge start
 + positive8 positive7 positive6 positive5 positive4 positive3 positive2 positive1 positive0 positivehalf
 + negative8 negative7 negative6 negative5 negative4 negative3 negative2 negative1 negative0 negativehalf dac
@@ -21,6 +21,7 @@ cwire_pre_s pre_s 0 5f
 cwire_start start 0 5f
 cwire_idet idet 0 5f
 cwire_itimer itimer 0 5f
+cwire_iramp iramp 0 5f
 cwire_icomp icomp 0 10f
 
 * input at the common mode through 1 kohm a side

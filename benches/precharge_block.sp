@@ -6,6 +6,7 @@ detector and pretimer, two pre-charges back to back, an abort and a supply step
 .param ripple_amp=50m
 .param itimer_value={vdd < 1.1 ? 180n : (vdd > 1.3 ? 250n : 200n)}
 .param ichl_value={5*itimer_value}
+.param iramp_value={ichl_value/4}
 .param ichs_value={vdd < 1.1 ? 300n : (vdd > 1.3 ? 415n : 330n)}
 .param half={vdd/2}
 .param period=3.33333u
@@ -46,6 +47,7 @@ bitimer itimer 0 i={itimer_value*(1-exp(-max(v(itimer),0)/0.05))}
 * pre-charge currents switched by the enables
 bichl 0 vcap i={ichl_value*0.5*(1+tanh((v(pre_l)-{half})/0.03))}
 bichs 0 vcap i={ichs_value*0.5*(1+tanh((v(pre_s)-{half})/0.03))}
+biramp 0 iramp i={iramp_value*0.5*(1+tanh((v(pre_l)-{half})/0.03))}
 
 * dac and its reset, 40 ns before each pre_go rise
 cdac vcap 0 {cdac}
@@ -67,7 +69,7 @@ vprecharge precharge 0 pwl(0 0 {start-41n} 0 {start-40n} {vdd} {high_end} {vdd} 
 + {start+2*period-41n} 0 {start+2*period-40n} {vdd} {start+2*period+300n} {vdd} {start+2*period+301n} 0)
 
 xdetector vdd_det 0 prec vcap vref idet cross detector
-xpretimer vdd_pt 0 pre_go cross vref itimer prec pre_l pre_s pre_done precharge pretimer
+xpretimer vdd_pt 0 pre_go cross vref itimer iramp prec pre_l pre_s pre_done precharge pretimer
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * pre-charge core and dac, with every dac bit held on the bus
-xbias vdd 0 pre_l pre_s vcap idet itimer icomp bias
+xbias vdd 0 pre_l pre_s vcap idet itimer icomp iramp bias
 xdetector vdd 0 prec vcap vref_in idet cross detector
-xpretimer vdd 0 start cross vref_in itimer prec pre_l pre_s pre_done precharge pretimer
+xpretimer vdd 0 start cross vref_in itimer iramp prec pre_l pre_s pre_done precharge pretimer
 xdac vdd 0 vcap xp xn precharge start
 + 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 dac
@@ -39,6 +39,7 @@ cwire_pre_s pre_s 0 5f
 cwire_start start 0 5f
 cwire_idet idet 0 5f
 cwire_itimer itimer 0 5f
+cwire_iramp iramp 0 5f
 cwire_icomp icomp 0 10f
 
 vreference reference 0 {vref}

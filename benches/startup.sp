@@ -6,7 +6,7 @@ xrect vdd 0 rectifier mean={vdd} fripple=134.2k tramp=10u
 rpre_s vdd pre_s 1k
 rpre_l pre_l 0 1k
 vichs ich 0 {vref}
-xdut vdd 0 pre_l pre_s ich idet itimer icomp bias
+xdut vdd 0 pre_l pre_s ich idet itimer icomp 0 bias
 
 * receivers' diode-connected loads
 xdetector_load idet idet vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -15,9 +15,9 @@ xdac vdd vss vcap xp xn precharge start
 
 xcomparator vdd vss xp xn comparator_enable trim5 trim4 trim3 trim2 trim1 trim0 icomp ready dec short_delay comparator
 
-xbias vdd vss pre_l pre_s vcap idet itimer icomp bias
+xbias vdd vss pre_l pre_s vcap idet itimer icomp iramp bias
 xdetector vdd vss prec vcap vref idet cross detector
-xpretimer vdd vss start cross vref itimer prec pre_l pre_s pre_done precharge pretimer
+xpretimer vdd vss start cross vref itimer iramp prec pre_l pre_s pre_done precharge pretimer
 
 * estimated wire loads between blocks, about 0.2 fF/um
 cwire_xp xp vss 20f
@@ -30,6 +30,7 @@ cwire_pre_s pre_s vss 5f
 cwire_start start vss 5f
 cwire_idet idet vss 5f
 cwire_itimer itimer vss 5f
+cwire_iramp iramp vss 5f
 cwire_icomp icomp vss 10f
 cwire_ready ready vss 5f
 cwire_dec dec vss 5f

@@ -45,7 +45,7 @@ xhold start vss cap_cmim w=8u l=8u  $ 100 fF against a few fF of coupling to vdd
 xfilter pbias vdd cap_cmim w=26u l=26u
 .ends bias_core
 
-.subckt bias_outputs vdd vss pre_l pre_s ich idet itimer icomp pbias ncascode nbias
+.subckt bias_outputs vdd vss pre_l pre_s ich idet itimer icomp iramp pbias ncascode nbias
 
 * cascode bias, 0.25 V of drain headroom for the output mirrors
 xpcascode pcascode pcascode vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ gm/id 8, 0.25 V above the cascodes' vgs
@@ -64,11 +64,18 @@ xichs_inverter ichs_off pre_s vdd vss bias_inverter
 xichs_driver ichs_on ichs_off vdd vss bias_inverter
 
 * ichl
-xichl_mirror ichl_source pbias vdd vdd sg13_lv_pmos w=26u l=1u ng=26 as=5.22p ad=4.92p ps=38.44u pd=35.84u  $ l of the reference, 26 fingers for ichl x tc under 0.92 at slow_cold
-xichl_cascode ichl_drain pcascode ichl_source vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u  $ same density as the ichs cascode
-xichl_switch ichl_drain ichl_on ich vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xichl_mirror ichl_source pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=40 as=7.88p ad=7.58p ps=58.2u pd=55.6u  $ l of the reference, 40 fingers for about 0.5 us of phase one at slow_cold
+xichl_cascode ichl_drain pcascode ichl_source vdd sg13_lv_pmos w=18u l=0.5u ng=5 as=3.6p ad=3.6p ps=23.6u pd=23.6u  $ about the density of the ichs cascode
+xichl_switch ichl_drain ichl_on ich vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xichl_inverter ichl_off pre_l vdd vss bias_inverter
 xichl_driver ichl_on ichl_off vdd vss bias_inverter
+
+* tc ramp current, a scaled copy of the ichl leg
+* It shares the ichl gate, cascode and switch drive, so ichl x tc is a finger ratio
+* times the pretimer's capacitor ratio and the reference's own spread cancels.
+xramp_mirror ramp_source pbias vdd vdd sg13_lv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u  $ a quarter of ichl
+xramp_cascode ramp_drain pcascode ramp_source vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ the density of the ichs cascode
+xramp_switch ramp_drain ichl_on iramp vss sg13_lv_nmos w=0.22u l=0.13u as=0.075p ad=0.075p ps=1.12u pd=1.12u  $ ichl's switch scaled
 
 * reference sinks, 200 nA each, cascoded by ncascode
 xdetector_cascode idet ncascode detector_tail vss sg13_lv_nmos w=2u l=1u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
@@ -87,8 +94,8 @@ xn y a vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends bias_inverter
 
-.subckt bias vdd vss pre_l pre_s ich idet itimer icomp
+.subckt bias vdd vss pre_l pre_s ich idet itimer icomp iramp
 * The core's mirror gate is a port only so that the loop bench can cut it.
 xcore vdd vss pbias ncascode nbias nbias bias_core
-xoutputs vdd vss pre_l pre_s ich idet itimer icomp pbias ncascode nbias bias_outputs
+xoutputs vdd vss pre_l pre_s ich idet itimer icomp iramp pbias ncascode nbias bias_outputs
 .ends bias

@@ -1,4 +1,4 @@
-.subckt pretimer vdd vss pre_go cross vref itimer prec pre_l pre_s pre_done precharge
+.subckt pretimer vdd vss pre_go cross vref itimer ramp prec pre_l pre_s pre_done precharge
 
 * run latch, cleared while precharge is high and pre_go still low
 * The latch holds through the low half of clk, so pre_done is a flag that only an
@@ -78,9 +78,8 @@ xdiode itimer itimer vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=
 xbias_on bias_p phase1_b itimer vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch
 xbias_off bias_p pre_l vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the mirror gates at vdd
 
-* timer ramp, tc = c x vref / i so that ichl x tc is a mirror ratio times a capacitor ratio
-xramp_src ramp bias_p vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ 200 nA, same unit as the diode
-xramp_cap ramp vss cap_cmim w=12.1u l=12.1u
+* timer ramp, charged by the bias's copy of ichl, so tc = c x vref / i
+xramp_cap ramp vss cap_cmim w=13.3u l=13.3u $ phase one to about 0.83 of the target charge
 xramp_rst ramp phase1_b vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clears the ramp outside phase one
 
 * ramp comparator

@@ -292,3 +292,23 @@ Findings of the review of the third landing and of the plan's revisions after it
      - The carry into each large bit is budgeted against the bits below it, and bits 8, 7 and 6 are trimmed together (1.15, 0.55 and 0.2 units), not bit 8 alone.
      - dac_steps prints carry_K_lsb for every bit. The carries into bits 8, 7 and 6 stay within 0.075 LSB at typ, slow_cold and fast_hot, and the worst bit or carry error is 0.034, 0.140 and 0.132 LSB (signoff sim at each corner).
      - fixed on the schematic, bench outside CI
+
+Faults found in later runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - 37
+     - Mismatch at slow_cold ended phase one at 0.64 to 1.06 of vref, pre_done up to 1751 ns after the edge.
+     - serious
+     - Tc ramp fed by a quarter copy of the IchL leg, IchL at 40 fingers.
+     - precharge_mismatch, 20 samples a corner.
+     - fixed

@@ -265,8 +265,9 @@ def bias():
     # rows and channel, tracks from the nmos row up
     # Keep the output legs' nets, which swing as a leg switches, below the sinks and away from the bias nets.
     # Leave a free slot on each side of a landing track, since the kit's via stack has a 0.61 um metal3 pad.
-    tracks = ["ich", None, "ichs_drain", "ichl_drain", "pre_s", "pre_l", "ichs_off", "ichl_off", "ichs_on", "ichl_on",
-              "ichs_source", "ichl_source", "idet", "itimer", "icomp", "detector_tail", "timer_tail", "comparator_tail",
+    tracks = ["ich", None, "iramp", "ichs_drain", "ichl_drain", "ramp_drain", "pre_s", "pre_l", "ichs_off", "ichl_off",
+              "ichs_on", "ichl_on", "ichs_source", "ichl_source", "ramp_source", "idet", "itimer", "icomp",
+              "detector_tail", "timer_tail", "comparator_tail",
               "mirror", "pcascode_tail", "nbias", "ncascode", "degenerated", None, "start", None, "pbias", None,
               "pcascode"]
     nmos_top = 2.4
@@ -339,7 +340,7 @@ def bias():
     start = 0.8
     left = row(start - gap, "pmos", [
         inverter("pmos", "ichs_off", "pre_s", "d"), inverter("pmos", "ichs_on", "ichs_off", "s", True),
-        part("xichs_cascode", 1, "d"), part("xichl_cascode", 3, "d"),
+        part("xichs_cascode", 1, "d"), part("xichl_cascode", 5, "d"), part("xramp_cascode", 1, "d"),
         inverter("pmos", "ichl_on", "ichl_off", "d"), inverter("pmos", "ichl_off", "pre_l", "s", True),
         part("xpcascode", 1, "d"), part("xstart", 1), part("xrelease", 1)])
 
@@ -351,15 +352,15 @@ def bias():
     descent = landing["pcascode"] + 1.0
 
     # beta multiplier and output mirrors in one row, symmetric about the reference
-    mirrors = [part("xichl_mirror", 13), part("xdegenerated", 6), part("xichs_mirror", 5), part("xdegenerated", 6),
-               part("xreference", 3), part("xdegenerated", 6), part("xichs_mirror", 5, "d"),
-               part("xdegenerated", 6), part("xichl_mirror", 13, "d")]
+    mirrors = [part("xichl_mirror", 20), part("xramp_mirror", 5), part("xdegenerated", 6), part("xichs_mirror", 5),
+               part("xdegenerated", 6), part("xreference", 3), part("xdegenerated", 6), part("xichs_mirror", 5, "d"),
+               part("xdegenerated", 6), part("xramp_mirror", 5, "d"), part("xichl_mirror", 20, "d")]
     pmos_right = row(descent + 1.0, "pmos", mirrors)
 
     # nmos row, switches under their legs, then sinks grouped with the diode in the middle
     row(start - gap, "nmos", [
         inverter("nmos", "ichs_off", "pre_s", "d"), inverter("nmos", "ichs_on", "ichs_off", "s", True),
-        part("xichs_switch", 1), part("xichl_switch", 1),
+        part("xichs_switch", 1), part("xichl_switch", 1), part("xramp_switch", 1),
         inverter("nmos", "ichl_on", "ichl_off", "d"), inverter("nmos", "ichl_off", "pre_l", "s", True)])
     nmos_right = row(descent + 1.0, "nmos", [
         part("xdetector_cascode", 2), part("xtimer_cascode", 2),
@@ -388,12 +389,12 @@ def bias():
     for net, x in landing.items():
         ends[net].append(x)
     ends["degenerated"].append(descent)
-    for net in ("ich", "pre_s", "pre_l"):
+    for net in ("ich", "iramp", "pre_s", "pre_l"):
         ends[net].append(0.145)
     for net, y in track_y.items():
         low = min(ends[net]) - 0.145
         box(cell, METAL3, low, y - 0.1, max(max(ends[net]) + 0.145, low + 0.8), y + 0.1)
-    for net in ("ich", "pre_s", "pre_l", "idet", "itimer", "icomp"):
+    for net in ("ich", "iramp", "pre_s", "pre_l", "idet", "itimer", "icomp"):
         cell.add(gdstk.Label(net, (min(ends[net]), track_y[net]), layer=TEXT[METAL3][0], texttype=TEXT[METAL3][1]))
     right = max(pmos_right, nmos_right) + 0.5
 

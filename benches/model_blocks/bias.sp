@@ -18,7 +18,7 @@ rpre_s_low pre_s 0 {phase == 2 ? 1e12 : 1k}
 * output into the bus held at vref
 vbus ich 0 {vref}
 
-xbias vdd 0 pre_l pre_s ich idet itimer icomp bias
+xbias vdd 0 pre_l pre_s ich idet itimer icomp 0 bias
 
 * receivers' input diodes
 xdetector_load idet idet vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u

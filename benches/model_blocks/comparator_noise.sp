@@ -31,7 +31,7 @@ rpre_l pre_l 0 1k
 rpre_s pre_s 0 1k
 vbus bus 0 {vref}
 rbus bus ich 1k
-xbias vdd 0 pre_l pre_s ich idet itimer icomp bias
+xbias vdd 0 pre_l pre_s ich idet itimer icomp 0 bias
 xdetector_load idet idet vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 xtimer_load itimer itimer vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 cwire_icomp icomp 0 10f

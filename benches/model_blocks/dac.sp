@@ -79,7 +79,7 @@ rpre_s pre_s 0 1k
 rprec prec 0 1k
 vreference reference 0 {vref}
 rreference reference vref_in 1k
-xbias vdd 0 pre_l pre_s vcap idet itimer icomp bias
+xbias vdd 0 pre_l pre_s vcap idet itimer icomp 0 bias
 xdetector vdd 0 prec vcap vref_in idet cross detector
 xtimer_load itimer itimer vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 

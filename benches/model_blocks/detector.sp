@@ -30,9 +30,9 @@ vgo pre_go 0 pwl(0 0 0.14u 0 0.141u {vdd})
 * IchL and IchS into a node held at vref, so that only the bench current moves the bus
 vich ich_level 0 {vref}
 rich ich_level ich 1k
-xbias vdd 0 pre_l pre_s ich idet itimer icomp bias
+xbias vdd 0 pre_l pre_s ich idet itimer icomp iramp bias
 xdetector vdd 0 prec vcap vref_in idet cross detector
-xpretimer vdd 0 pre_go cross vref_in itimer prec pre_l pre_s pre_done precharge pretimer
+xpretimer vdd 0 pre_go cross vref_in itimer iramp prec pre_l pre_s pre_done precharge pretimer
 xcomparator_load icomp icomp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads as in the analog top
@@ -43,6 +43,7 @@ cwire_pre_s pre_s 0 5f
 cwire_pre_go pre_go 0 5f
 cwire_idet idet 0 5f
 cwire_itimer itimer 0 5f
+cwire_iramp iramp 0 5f
 cwire_icomp icomp 0 10f
 
 .option klu reltol=1e-4 vntol=1e-7

@@ -25,7 +25,7 @@ rpre_l pre_l 0 1k
 rpre_s pre_s 0 1k
 vich ich_level 0 {vref}
 rich ich_level ich 1k
-xbias vdd 0 pre_l pre_s ich idet itimer icomp bias
+xbias vdd 0 pre_l pre_s ich idet itimer icomp 0 bias
 xdetector vdd 0 prec vcap vref_in idet cross detector
 xtimer_load itimer itimer vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 xcomparator_load icomp icomp vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

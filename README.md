@@ -52,9 +52,9 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | sampler | circuits/sampler.sp | transmission gates for the signal, the calibration level straight and crossed, and the trim short, one driver for each control, and the 2 pF sampling capacitors; the NMOS of each signal and calibration gate is bootstrapped by a 150 fF capacitor |
 | dac | circuits/dac.sp | nine floating bits and the half bit, one lumped cap_cmim instance a half bit, one switch set a bit with NMOS-only charged side and bus dummies, bus switches of 2.4, 1.2 and 0.6 um for bits 8 to 6, the bus reset with its 40 ns one-shot, and the bit drivers |
 | comparator | circuits/comparator.sp | StrongARM latch with a six-bit capacitive trim, delayed first evaluation, output latch, ready detection and the settling delay ramp timed from icomp, with a short delay of 0.72 of the long one selected by the logic |
-| bias | circuits/bias.sp | rppd beta multiplier with start-up, the IchL and IchS output legs with enables, and three 200 nA reference sinks |
+| bias | circuits/bias.sp | rppd beta multiplier with start-up, the IchL and IchS output legs with enables, a copy of the IchL leg at a quarter of its fingers that charges the pretimer's Tc capacitor, and three 200 nA reference sinks |
 | detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low |
-| pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot that charges a cap_cmim to vref from a mirrored current, the phase outputs, and the pre_done flag that only an accepted crossing sets and the rising clk edge clears |
+| pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot whose cap_cmim the bias's copy of IchL charges to vref, so that IchL x Tc is a finger ratio times a capacitor ratio, the phase outputs, and the pre_done flag that only an accepted crossing sets and the rising clk edge clears |
 | adc | circuits/adc.sp | the analog top with estimated wire loads |
 | control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready and started at the falling clk edge, connect drivers straight from registers, start-up wait, trim search, calibration with late periods repeated, saturated correction of the registered raw code, the settling delay of each decision, late and timeout beside the code, and clock gates on ready so that each bit's registers are clocked only at their own decision |
 | model | model/, benches/model_blocks/ | real-number SystemVerilog model of the sampler, DAC, comparator and pre-charge around the controller RTL, and the block runs that give its parameters at each corner and sample (doc/model.md, doc/notes/model-block-runs.md) |
