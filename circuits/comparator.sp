@@ -124,7 +124,9 @@ xvalid_pa valid latchp vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p p
 xvalid_pb valid latchn vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ready
-* Keep ready more than 1 ns behind dec, because a bridge that sees both cross within one time step gives the logic a race.
+* ready is made to trail dec by more than 1 ns, because a bridge that sees both cross within one time step
+* gives the logic a race. On small residues dec can still settle after ready, by an amount that depends on
+* the residue, and no run bounds it.
 * slow fall
 xready_n1 ready_b valid vss vss sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * about 30 fF, so that ready follows dec's slower edge

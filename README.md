@@ -27,12 +27,12 @@ Every figure below comes from the clean-clone CI run on commit cc93862 (build/si
 | precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 891 | 1201 | 601 | precharge_ripple | met |
 | charge_variation, dq_lsb | at most 0.4 LSB charge | 0.045 | 0.126 | 0.076 | precharge_step | met |
 | charge_variation in signoff/detector.toml | at most 0.4 LSB charge | 0.045 | 0.126 | 0.076 | precharge_step | met, pending until the core is drawn |
-| dc_levels, max_error_lsb | at most 3 LSB | 0.02 | 1.98 | 2 | adc_dc | met |
-| dc_levels_mismatch, max_error_lsb, four samples at typ | at most 3 LSB | 0.02, 1, 1, 1 | | | adc_dc | met |
+| dc_levels, max_error_lsb at ±0.499, ±0.3125, ±0.1875 and ±0.0625 V (six on code centres), at the supply mean of calibration | at most 3 LSB | 0.02 | 1.98 | 2 | adc_dc | met |
+| dc_levels_mismatch, max_error_lsb, four samples at typ, the same levels and supply | at most 3 LSB | 0.02, 1, 1, 1 | | | adc_dc | met |
 | conversion_time, conv_time_ns | at most 1400 ns | 907 | 1180 | 734 | adc_dc | met |
 | conversion_tt, sndr_db | at least 54 dB | 57.90 | | | adc_sine | met |
 | reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
-| gain_error, gain_error_lsb | at most 2 LSB | 0.40 | 0.21 | 0.79 | model | met |
+| gain_error, gain_error_lsb, at the supply mean of calibration | at most 2 LSB | 0.40 | 0.21 | 0.79 | model | met |
 | gain_error_raw, gain_error_raw_lsb | reported | 71.9 | 69.4 | 74.3 | model | stretch |
 | sndr, sndr_db | at least 56 dB | 58.69 | 59.36 | 56.54 | model | met |
 | model_agreement, charge_error_lsb | at most 0.3 LSB charge | 0.004 | 0.018 | 0.017 | model | met |
@@ -70,7 +70,7 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | vcalp, vcaln | analog in | calibration level, 0.46875 V differential (480 LSB) |
 | vref | analog in | detector reference, 0.4 V |
 | clk | in | 300 kHz, 50% duty, high tracks and pre-charges |
-| rst_n | in | low until the supply has risen |
+| rst_n | in | low until the supply has risen, and low again to calibrate anew after the supply mean moves, since the trim, gain and offset words hold only at the supply mean and temperature of start-up |
 | code[9:0] | out | corrected code, offset binary, one clk period of latency |
 | cal_done | out | high once the trim, gain and offset words are stored |
 | late | out | the pre-charge of the period that gave this code had not ended at the falling edge, so no conversion was made |

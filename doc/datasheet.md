@@ -10,7 +10,7 @@ On the falling edge of clk the conversion starts once the pre-charge has ended. 
 
 ## Operation
 
-After rst_n is released the controller waits for the third rising edge of clk, discards the conversion of the period that it starts, searches the comparator trim in two periods with the sampled nodes shorted at the input common mode, and converts the calibration level twice in each polarity. The wait follows the startup bench, which settles IchS to 0.1% by 16.5 us at the slowest corner, so the trim starts about 4 us later. cal_done rises at the rising edge that captures the fourth calibration conversion. pre_done is set only by the detector's accepted crossing and cleared by the rising edge. A pre-charge still running at the falling edge is ended there, the comparator stays off for that period, and the rising edge registers late and timeout with its code. A conversion still running at the next rising edge is closed with its remaining bits at zero and flagged as a timeout. A trim, check or calibration period that is late or times out is run again rather than stored.
+After rst_n is released the controller waits for the third rising edge of clk, discards the conversion of the period that it starts, searches the comparator trim in two periods with the sampled nodes shorted at the input common mode, and converts the calibration level twice in each polarity. The wait follows the startup bench, which settles IchS to 0.1% by 16.5 us at the slowest corner, so the trim starts about 4 us later. cal_done rises at the rising edge that captures the fourth calibration conversion. The trim, gain and offset words are measured once, at the supply mean and temperature of start-up, and are not tracked. The gain and DC-level figures hold for conversions at that supply mean, so after the supply mean moves, rst_n is taken low to calibrate again. pre_done is set only by the detector's accepted crossing and cleared by the rising edge. A pre-charge still running at the falling edge is ended there, the comparator stays off for that period, and the rising edge registers late and timeout with its code. A conversion still running at the next rising edge is closed with its remaining bits at zero and flagged as a timeout. A trim, check or calibration period that is late or times out is run again rather than stored.
 
 | rising edge after release | mode of the period that it starts | sampler |
 |---|---|---|
@@ -41,7 +41,7 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 | vcalp, vcaln | analog in | calibration level, 0.46875 V differential |
 | vref | analog in | detector reference, 0.4 V |
 | clk | in | 300 kHz, 50% duty |
-| rst_n | in | low until the supply has risen |
+| rst_n | in | low until the supply has risen, and low again to calibrate anew after the supply mean moves |
 | code[9:0] | out | corrected code |
 | cal_done | out | calibration stored |
 | late | out | no conversion in the period that gave this code, since its pre-charge had not ended at the falling edge |
@@ -62,14 +62,14 @@ The whole-converter and pre-charge figures come from `signoff run` in the clean-
 | the same, in the detector's own configuration | 0.045 | 0.126 | 0.076 LSB charge | 0.4 | precharge_step, signoff/detector.toml |
 | largest plate lag behind the bus at the trip | 0.18 mV | 0.67 mV | 0.11 mV | | precharge_step |
 | bus capacitance | 1582 fF | 1710 fF | 1454 fF | | precharge_step |
-| worst DC level error after calibration, 13.56 MHz ripple | 0.02 LSB | 1.98 LSB | 2 LSB | 3 LSB | adc_dc |
+| worst DC level error after calibration, at the supply mean of calibration, 13.56 MHz ripple, levels ±0.499, ±0.3125, ±0.1875 and ±0.0625 V, six of them on code centres | 0.02 LSB | 1.98 LSB | 2 LSB | 3 LSB | adc_dc |
 | the same, unsaturated | 0.44 LSB | 1.96 LSB | 2.21 LSB | | adc_dc |
 | span (DAC range over sampled full scale) | 1.074 | 1.075 | 1.071 | 1.01 to 1.12 | adc_dc |
 | trim word after the search | 32 | 32 | 32 | | adc_dc |
 | longest conversion, end of sampling to the eleventh decision | 907 ns | 1180 ns | 734 ns | 1400 ns, 1260 ns with 10% margin at slow_cold | adc_dc |
 | starved period, code, late and timeout | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | | adc_dc |
 | the next period, error at +0.25 V | 1 LSB | 1 LSB | 0 LSB | | adc_dc |
-| worst DC level error over four fixed-seed mismatch samples | 0.02, 1, 1, 1 LSB | | | 3 LSB | adc_dc |
+| worst DC level error over four fixed-seed mismatch samples, the same levels and supply | 0.02, 1, 1, 1 LSB | | | 3 LSB | adc_dc |
 | SNDR, -1 dBFS on bin 13 of 32, 134.2 kHz ripple | 57.90 dB | | | 54 dB | adc_sine |
 | held-sample SNDR of the sampler, the adc_sine input | 75.6 dB | 78.2 dB | 75.2 dB | 67 dB | sampler_track (block bench) |
 | the same, HD3 | -77.1 dBc | -84.1 dBc | -75.9 dBc | | sampler_track (block bench) |
@@ -104,7 +104,7 @@ The real-number model (doc/model.md) runs around the controller RTL with paramet
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
-| gain error after calibration | 0.40 LSB | 0.21 LSB | 0.79 LSB | 2 LSB | model |
+| gain error after calibration, at the supply mean of calibration | 0.40 LSB | 0.21 LSB | 0.79 LSB | 2 LSB | model |
 | gain error before calibration | 71.9 LSB | 69.4 LSB | 74.3 LSB | reported | model |
 | SNDR, -1 dBFS at 127.44 kHz, 50 mVpp 134.2 kHz ripple, 1024 samples | 58.69 dB | 59.36 dB | 56.54 dB | 56 dB | model |
 | SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple | 7.98 dB | 1.92 dB | 10.08 dB | 3 dB, stretch | model |
