@@ -24,11 +24,10 @@ xpace pace_enable pace level={vdd/2}
 * reltol 1e-4 and vntol 1e-7 as in precharge_step, which hold the trip within a
 * fraction of a ns. trtol 40 moved the held bus at typ and slow_cold by under
 * 3 uV against the change over the five supplies, and saved a sixth of the run.
-* rshunt 1e12 gives every node a path to ground for the operating point. Without it
-* the release deck found no operating point at vdd - 25 mV at slow_cold, with a
-* singular matrix at a resistor segment of the extracted bias. It takes about
-* 0.4 pA from the held bus, under 1 uV over the hold.
-.option klu reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40 rshunt=1e12
+* ngspice's own sparse solver, not KLU, because with KLU the release deck found no
+* operating point at vdd - 25 mV at slow_cold, with a singular matrix at a resistor
+* segment of the extracted bias.
+.option reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40
 
 .control
 set num_threads=1

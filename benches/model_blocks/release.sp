@@ -25,11 +25,10 @@ xpace pace_enable pace level={vdd/2}
 * A later trip moves the held charge and the overshoot alike, so the release
 * does not rest on the trip's timing and trtol 40 serves. It moved the bus's
 * fall after IchS off at typ by 1.6 uV and saved a third of the run.
-* rshunt 1e12 gives every node a path to ground for the operating point. Without it
-* the release deck found no operating point at vdd - 25 mV at slow_cold, with a
-* singular matrix at a resistor segment of the extracted bias. It takes about
-* 0.4 pA from the held bus, under 1 uV over the hold.
-.option klu reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40 rshunt=1e12
+* ngspice's own sparse solver, not KLU, because with KLU the release deck found no
+* operating point at vdd - 25 mV at slow_cold, with a singular matrix at a resistor
+* segment of the extracted bias.
+.option reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40
 
 .control
 set num_threads=1

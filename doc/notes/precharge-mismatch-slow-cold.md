@@ -22,4 +22,6 @@ After the fix the same bench gives, over 20 samples at each corner:
 
 The rows precharge_time_mismatch and phase_one_mismatch in signoff/slosar.toml hold these figures to 1500 ns and to 0.65 to 0.92 at every corner. Without mismatch, precharge_ripple now gives 708, 952 and 476 ns with 134.2 kHz ripple and 678, 898 and 460 ns with 13.56 MHz ripple at typ, slow_cold and fast_hot, precharge_step gives 0.041, 0.144 and 0.085 LSB charge, and startup 9.35, 11.17 and 6.73 us (signoff sim of each at every corner).
 
+In adc_dc the gain and offset words at typ stayed the same, and three positive levels at typ and the -0.499 V level at slow_cold each came one raw step (0.54 LSB) away, so the worst code error went from 0.02 to 1 LSB at typ and from 1.98 to 2.98 LSB at slow_cold (signoff sim of adc_dc at typ on the former and the new circuit side by side, and the clean-clone CI run on commit 299ac63). The same pair of typ runs took 1713 and 1701 s of analysis, so the new legs cost no simulation time.
+
 The reference's own spread remains, about 12% sigma on IchS at slow_cold. A scratch run with the NMOS mirror four times larger cut it only to 9%, since the three reference fingers remain, and would have needed the three sinks four times wider too, so it was not kept.
