@@ -17,31 +17,35 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit cc93862 (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. In signoff/slosar.toml the bias and the detector are simulated from their extracted layouts and the sampler, DAC, comparator and pretimer from their schematics with estimated wire loads, with the logic co-simulated through d_cosim. The model rows come from the real-number model, whose parameters its own block runs measure on those netlists at the same corner. signoff/bias.toml and signoff/detector.toml judge the drawn blocks alone. No row is judged on a wholly extracted converter yet.
+Every figure below comes from the clean-clone CI run on commit 5a9cf49 (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. In signoff/slosar.toml the bias and the detector are simulated from their extracted layouts and the sampler, DAC, comparator and pretimer from their schematics with estimated wire loads, with the logic co-simulated through d_cosim. The model rows come from the real-number model, whose parameters its own block runs measure on those netlists at the same corner. signoff/bias.toml and signoff/detector.toml judge the drawn blocks alone. No row is judged on a wholly extracted converter yet.
 
 | row | limit | typ | slow_cold | fast_hot | run | state |
 |---|---|---|---|---|---|---|
-| startup, t_settle_us | at most 20 us | 9.03 | 10.93 | 6.55 | startup, in signoff/slosar.toml and signoff/bias.toml | met |
+| startup, t_settle_us | at most 20 us | 9.35 | 11.17 | 6.73 | startup, in signoff/slosar.toml and signoff/bias.toml | met |
 | bias_stability, peak_db | at most -3 dB | -9.42 | -9.42 | -9.45 | bias_loop, loop cut in the schematic halves | met |
-| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 933 | 1272 | 625 | precharge_ripple | met |
-| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 891 | 1201 | 601 | precharge_ripple | met |
-| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.045 | 0.126 | 0.076 | precharge_step | met |
-| charge_variation in signoff/detector.toml | at most 0.4 LSB charge | 0.045 | 0.126 | 0.076 | precharge_step | met, pending until the core is drawn |
-| dc_levels, max_error_lsb at ±0.499, ±0.3125, ±0.1875 and ±0.0625 V (six on code centres), at the supply mean of calibration | at most 3 LSB | 0.02 | 1.98 | 2 | adc_dc | met |
-| dc_levels_mismatch, max_error_lsb, four samples at typ, the same levels and supply | at most 3 LSB | 0.02, 1, 1, 1 | | | adc_dc | met |
-| conversion_time, conv_time_ns | at most 1400 ns | 907 | 1180 | 734 | adc_dc | met |
-| conversion_tt, sndr_db | at least 54 dB | 57.90 | | | adc_sine | met |
+| precharge_time, t_done_ns at 1.08 V, 134.2 kHz ripple | at most 1500 ns | 708 | 952 | 476 | precharge_ripple | met |
+| precharge_time, t_done_ns at 1.08 V, 13.56 MHz ripple | at most 1500 ns | 678 | 898 | 460 | precharge_ripple | met |
+| precharge_time_mismatch, t_done_ns at a flat 1.08 V, 20 samples a corner | at most 1500 ns | 610 to 913 | 811 to 1263 | 418 to 595 | precharge_mismatch | met |
+| phase_one_mismatch, ratio_tc at a flat 1.08 V, 20 samples a corner | 0.65 to 0.92 | 0.788 to 0.860 | 0.787 to 0.866 | 0.806 to 0.871 | precharge_mismatch | met |
+| charge_variation, dq_lsb | at most 0.4 LSB charge | 0.041 | 0.144 | 0.085 | precharge_step | met |
+| charge_variation in signoff/detector.toml | at most 0.4 LSB charge | 0.041 | 0.144 | 0.085 | precharge_step | met, pending until the core is drawn |
+| dc_levels, max_error_lsb at ±0.499, ±0.3125, ±0.1875 and ±0.0625 V (six on code centres), at the supply mean of calibration | at most 3 LSB | 1 | 2.98 | 1.02 | adc_dc | met |
+| dc_levels_mismatch, max_error_lsb, four samples at typ, the same levels and supply | at most 3 LSB | 1.02, 0.98, 2.98, 1 | | | adc_dc | met |
+| conversion_time, conv_time_ns | at most 1400 ns | 907 | 1179 | 733 | adc_dc | met |
+| conversion_tt, sndr_db | at least 54 dB | 57.17 | | | adc_sine | met |
 | reset_unknowns | 0 | 0 | | | logic (Icarus reset test) | met |
-| gain_error, gain_error_lsb, at the supply mean of calibration | at most 2 LSB | 0.40 | 0.21 | 0.79 | model | met |
-| gain_error_raw, gain_error_raw_lsb | reported | 71.9 | 69.4 | 74.3 | model | stretch |
-| sndr, sndr_db | at least 56 dB | 58.69 | 59.36 | 56.54 | model | met |
-| model_agreement, charge_error_lsb | at most 0.3 LSB charge | 0.004 | 0.018 | 0.017 | model | met |
-| sndr_ripple_drop, sndr_drop_db | at most 3 dB | 7.98 | 1.92 | 10.08 | model | stretch, missed at typ and fast_hot (see the note on the SNDR drop under ripple) |
-| dnl, dnl_lsb, four samples at typ | at most 0.8 LSB | 0.75, 0.50, 0.81, 0.56 | | | model | stretch, missed at sample 3 |
-| power, total_uw | at most 10 uW | 12.61 | | | power (analog 5.84, logic 6.77) | missed, pending |
+| gain_error, gain_error_lsb, at the supply mean of calibration | at most 2 LSB | 0.19 | 0.73 | 0.19 | model | met |
+| gain_error_raw, gain_error_raw_lsb | reported | 71.8 | 69.4 | 74.3 | model | stretch |
+| sndr, sndr_db | at least 56 dB | 58.59 | 59.32 | 56.47 | model | met |
+| model_agreement, charge_error_lsb | at most 0.3 LSB charge | 0.004 | 0.034 | 0.013 | model | met |
+| sndr_ripple_drop, sndr_drop_db | at most 3 dB | 8.98 | 3.42 | 1.02 | model | stretch, missed at typ and slow_cold (see the note on the SNDR drop under ripple) |
+| dnl, dnl_lsb, four samples at typ | at most 0.8 LSB | 0.69, 0.81, 0.56, 0.56 | | | model | stretch, missed at sample 2 |
+| power, total_uw | at most 10 uW | 12.58 | | | power (analog 5.72, logic 6.86) | missed, pending |
 | logic_bench, failures | 0 | 0 | | | logic (77 checks around the model) | met |
 | route_violations | 0 | 0 | | | flow | met |
 | slack_slow and slack_fast | at least 0 ns | 0.253 and 0.087 | | | flow | met |
+
+The fixed-seed mismatch samples draw a value for each device in netlist order, and the bias and the pretimer changed their device lists in commit cb89640, so the sample columns are not the same dies as in the runs before it.
 
 signoff/pending lists each row that is not met with its reason, and the open items of the design that no row judges yet.
 
@@ -96,15 +100,15 @@ On a fresh machine:
 
 The tools that the project needs are ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Yosys, Python 3 with NumPy, pytest and gdstk, the kit's Python ($PYTHON_EXE) with KLayout, GNU make, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. The configurations of the drawn blocks run beside the converter's at low priority, and the bias's own configuration runs the start-up fault. On this machine (8 cores) CI took 3585 s (60 minutes) on a clean clone of commit cc93862, and it ends in SIGNOFF OPEN for slosar and the detector and SIGNOFF PASS for the bias. That is over the 30 minutes that CI is sized for. The spec group took 3068 s. adc_sine started about 8 minutes into CI, behind the pre-charge benches and the adc_dc runs, and ran for 2646 s, and the flow bench, which waited for a core behind the model benches, ended last. The planted faults took 436 s, against 851 s in the run on d1364fe, since the DAC width fault now runs the model bench at its three corners at once. The detector's configuration, at low priority, took 2179 s for its spec group.
+CI runs `.ci/run`, which installs the packages that it uses and calls `make test`. The configurations of the drawn blocks run beside the converter's at low priority, and the bias's own configuration runs the start-up fault. On this machine (8 cores) CI took 3131 s (52 minutes) on a clean clone of commit 5a9cf49, and it ends in SIGNOFF OPEN for slosar and the detector and SIGNOFF PASS for the bias. That is over the 30 minutes that CI is sized for. The spec group took 2692 s. adc_sine started about 5 minutes into it, behind the pre-charge benches and the adc_dc runs, and ran for 2305 s. The sixty precharge_mismatch runs, listed last, started about 28 minutes into the spec group, took 75 to 96 s of analysis each and ended last, about a minute and a half after adc_sine. The planted faults took 389 s, and the detector's configuration, at low priority, 2567 s for its spec group.
 
 ## Simulation cost
 
 The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.8 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that holds a whole latch flip or gate cascade can stop a run for good. The comparator, detector and pretimer therefore load their self-timed nodes so that those edges outlast a step and carry enough charge for the step control to see them (see the note on whole-converter stops at self-timed events). Between events the steps sit at the limit with two Newton iterations, while each comparator decision takes about a hundred steps of 5 to 100 ps whatever the limit, so a longer limit saves little (Attempt 4 in the attempts at simulation_cost).
 
-An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration, conversion, the starved period and its recovery. In the clean-clone CI run on commit cc93862 the seven adc_dc runs took 1301 to 1424 s of ngspice analysis time each, about 60 s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 2646 s (44 minutes against 25). In the run on commit d1364fe the same decks took 1024 to 1084 s and 2036 s, and in the run on 185c4bf 1232 to 1307 s and 2616 s, on the same circuits, and the runs do not show why. The converter has 547 MOS devices (DAC 270, sampler 78 with its bootstrap, comparator 72, pretimer 71, bias 31, detector 25), and the bias and the detector are simulated with their extracted wiring. Device evaluation is about 90% of the time. precharge_step runs at reltol 1e-4 (see the note on the trip scatter of precharge_step) and takes about 5 minutes a run, and precharge_ripple about a minute and a half.
+An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration, conversion, the starved period and its recovery. In the clean-clone CI run on commit 5a9cf49 the seven adc_dc runs took 1128 to 1147 s of ngspice analysis time each, about 51 s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 2303 s (38 minutes against 25). The same decks took 1301 to 1424 s and 2646 s in the run on cc93862 and 1024 to 1084 s and 2036 s in the one on d1364fe, on circuits that differ little in size, and the runs do not show why. The converter has 549 MOS devices (DAC 270, sampler 78 with its bootstrap, comparator 72, pretimer 70, bias 34, detector 25), and the bias and the detector are simulated with their extracted wiring. Device evaluation is about 90% of the time. precharge_step runs at reltol 1e-4 (see the note on the trip scatter of precharge_step) and takes about 5 minutes a run, precharge_ripple about 2 minutes and precharge_mismatch about a minute and a half.
 
-The model bench's block runs took 355 to 443 CPU s a corner or sample in the same CI run and the model itself 26 to 42 s, against the 3 CPU minutes aimed at and the 12 that the architecture allows beside adc_sine. The power bench's ngspice run took 725 s of analysis, and the flow bench about 12 minutes. These run on the cores that adc_sine leaves idle. The whole-converter runs of the CI run (adc_dc, adc_sine and the power bench's run) add up to about 215 CPU minutes, which is about 108 minutes on 2 cores, and all of its runs to about 340 CPU minutes, an estimate that takes the pre-charge decks at about four minutes a run and the flow at about twelve, since their logs give the analysis time of the last transient only, so on 2 cores CI would pass its hard limit of 120 minutes. CI was not run on 2 cores. Four attempts at a cheaper converter run are recorded in doc/attempts/simulation_cost.md. The last, a 1.2 ns step limit with more self-timed nodes loaded, took no less time, because each decision takes about a hundred short steps whatever the limit.
+The model bench's block runs took 304 to 369 CPU s a corner or sample in the same CI run and the model itself 18 to 30 s, against the 3 CPU minutes aimed at and the 12 that the architecture allows beside adc_sine. The power bench's ngspice run took 648 s of analysis, and the flow bench 840 CPU s by its own logs. These run on the cores that adc_sine leaves idle. The whole-converter runs of the CI run (adc_dc, adc_sine and the power bench's run) add up to about 182 CPU minutes, which is about 91 minutes on 2 cores, and all of its runs to about 360 CPU minutes, an estimate that takes the six precharge_step runs at about five minutes each, since their logs give the analysis time of the last transient only, so on 2 cores CI would pass its hard limit of 120 minutes. CI was not run on 2 cores. Four attempts at a cheaper converter run are recorded in doc/attempts/simulation_cost.md. The last, a 1.2 ns step limit with more self-timed nodes loaded, took no less time, because each decision takes about a hundred short steps whatever the limit.
 
 ## Documents
 

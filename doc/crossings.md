@@ -43,7 +43,7 @@ The locked corners pair the slow process with the low supply and cold, and the f
 
 ## What the runs show
 
-The sampled_droop, comparator, pre-charge core and DAC rows come from runs of the circuit with the bootstrapped sampler, the wider bus switches, the 12.1 um Tc capacitor and the comparator's short delay, made with `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`. The sampler_track rows ran the same way on the bootstrapped sampler before the DAC's bus switches were widened. The startup and bias_loop rows and the precharge_block rows are from the crossing runs before these changes. The bias has not changed since, and precharge_block takes its currents from bench sources picked by the supply, so its figures stand for the detector and the earlier pretimer with the other corner's currents.
+The sampled_droop, comparator, pre-charge core and DAC rows come from runs of the circuit with the bootstrapped sampler, the wider bus switches, the 12.1 um Tc capacitor and the comparator's short delay, made with `signoff sim benches/blocks.toml BENCH --corner CORNER --samples 0`. The sampler_track rows ran the same way on the bootstrapped sampler before the DAC's bus switches were widened. The startup and bias_loop rows and the precharge_block rows are from the crossing runs before these changes, and precharge_block takes its currents from bench sources picked by the supply, so its figures stand for the detector and the earlier pretimer with the other corner's currents. None of the rows was run again after commit cb89640, which gave the bias a quarter copy of the IchL leg that charges the Tc capacitor, grew IchL from 26 to 40 fingers and the Tc capacitor to a 13.3 um square, so the bias, pretimer and pre-charge core rows are of the circuit before it.
 
 The bias starts and its loop stays stable at every crossing. The sampler holds the -1 dBFS sine above 67 dB everywhere, lowest at ff_low_hot, where the PMOS and the boosted NMOS turn off on the same edge. The DAC's bits and carries stay within 0.24 LSB of binary and its span within its range (dac_steps with gear, reltol 1e-4 and chgtol 1e-16 set in the deck, since 1 LSB is 0.45 mV on the sampled nodes). Only ss_fast_passives settles as slowly as slow_cold, with bit 2 the last to reach a quarter LSB. The comparator decides and cycles within its enable at every crossing, and its kept kickback stays under 0.1 LSB away from a straight line. The whole pre-charge core meets charge_variation at every crossing and ends phase one between 0.770 and 0.809 of vref.
 
