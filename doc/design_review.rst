@@ -312,3 +312,9 @@ Faults found in later runs
      - Tc ramp fed by a quarter copy of the IchL leg, IchL at 40 fingers.
      - precharge_mismatch, 20 samples a corner.
      - fixed
+   * - 38
+     - The held charge moved with 13.56 MHz ripple by 2.2 to 4.1 LSB charge, and the gain after calibration reached -2.58 LSB at slow_cold.
+     - serious
+     - Not mended yet.
+     - precharge_ripple_charge (ripple_charge) and the adc_dc gain fit (dc_gain_error).
+     - open, listed

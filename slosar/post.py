@@ -26,6 +26,9 @@ DECISIONS = 11
 # 1920 half steps between the two polarity sums at a span of one
 SPAN_IDEAL = 2 * 1920
 
+# raw code in half steps
+RAW_CODES = 2048
+
 
 def folder():
     return pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -138,6 +141,19 @@ def run_dc(args):
     report("max_error_lsb", abs(measure.worst(errors)))
     report("max_error_unsaturated_lsb", abs(measure.worst(value_errors)))
     report("worst_error_unsaturated_lsb", measure.worst(value_errors))
+
+    # The gain is fitted to the corrected values before rounding, so that the outer
+    # levels count though their codes saturate. A raw code at its own limit would
+    # hide the gain, so it stops the fit.
+    if np.unique(levels).size >= 2:
+        raws = record["raw"][level_rows]
+        gain = measure.gain_error_lsb(levels, values, limits=(-np.inf, np.inf))
+        gain_raw = measure.gain_error_lsb(levels, raws, steps_per_lsb=2, limits=(0, RAW_CODES - 1))
+        report("gain_error_signed_lsb", gain)
+        report("gain_error_lsb", abs(gain))
+        report("gain_error_raw_signed_lsb", gain_raw)
+    else:
+        print("no gain fit, since the levels are not two distinct values")
     print_calibration(words)
     report("late_count", record["late"][level_rows].sum())
     report("timeout_count", record["timeout"][level_rows].sum())

@@ -174,3 +174,24 @@ def test_truncated_record_before_the_recovery_fails(tmp_path, monkeypatch):
     text = record_text([512, 512, 0, 768], late_at=2)
     lines = text.splitlines()
     assert run(tmp_path, monkeypatch, "\n".join(lines[:-1]) + "\n", ["dc", "--levels", "0,0", "--recovery", "0.25"]) == 1
+
+
+def test_gain_error_from_the_unsaturated_values(tmp_path, monkeypatch, capsys):
+    # gain 33000 and offset 4100 as in the record, so each raw half step is 33000 / 2**16 LSB
+    raws = [2023, 42, 1536, 512]
+    levels = [0.499, -0.499, 0.25, -0.25]
+    gain = 33000 / 2 ** 18
+    slope = np.polyfit(levels, [4 * raw * gain for raw in raws], 1)[0]
+    status, values = dc_values(tmp_path, monkeypatch, capsys, raws, [1023, 0, 768, 256],
+                               levels=",".join(str(level) for level in levels))
+    assert status == 0
+    assert values["gain_error_signed_lsb"] == pytest.approx(slope - 1024, abs=1e-3)
+    assert values["gain_error_lsb"] == pytest.approx(abs(slope - 1024), abs=1e-3)
+    raw_slope = np.polyfit(levels, raws, 1)[0]
+    assert values["gain_error_raw_signed_lsb"] == pytest.approx(raw_slope / 2 - 1024, abs=1e-3)
+
+
+def test_a_raw_code_at_its_limit_stops_the_gain_fit(tmp_path, monkeypatch, capsys):
+    status, values = dc_values(tmp_path, monkeypatch, capsys, [2047, 42], [1023, 0])
+    assert status == 1
+    assert "gain_error_lsb" not in values
