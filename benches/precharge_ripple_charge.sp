@@ -34,6 +34,9 @@ foreach period 1 2 3 4 5 6
   let read = edge + 1.667u - 20n
   meas tran held find v(vcap) at=$&read
   meas tran supply find v(vdd) at=$&read
+
+  * A failed measure keeps the last value, so a missing pre_done prints as a negative time.
+  let done = 0
   meas tran done when v(pre_done)=0.6 rise=1 from=$&edge
   let done_ns = (done - edge) * 1e9
   echo "period $period: held $&held V, vdd $&supply V, pre_done $&done_ns ns after the edge"

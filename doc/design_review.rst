@@ -313,8 +313,8 @@ Faults found in later runs
      - precharge_mismatch, 20 samples a corner.
      - fixed
    * - 38
-     - The held charge moved with 13.56 MHz ripple by 2.2 to 4.1 LSB charge, and the gain after calibration reached -2.58 LSB at slow_cold.
+     - The held charge moved with 13.56 MHz ripple by 2.2 to 4.1 LSB charge, and the gain after calibration reached -2.58 and +2.64 LSB at slow_cold and fast_hot.
      - serious
      - Not mended yet.
-     - precharge_ripple_charge (ripple_charge) and the adc_dc gain fit (dc_gain_error).
+     - precharge_ripple_charge (ripple_charge) and the adc_dc gain fit (dc_gain_error), clean-clone CI run on commit a2bebfd.
      - open, listed

@@ -17,7 +17,7 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit 5a9cf49 (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. In signoff/slosar.toml the bias and the detector are simulated from their extracted layouts and the sampler, DAC, comparator and pretimer from their schematics with estimated wire loads, with the logic co-simulated through d_cosim. The model rows come from the real-number model, whose parameters its own block runs measure on those netlists at the same corner. signoff/bias.toml and signoff/detector.toml judge the drawn blocks alone. No row is judged on a wholly extracted converter yet. The ripple_charge figures come from `signoff sim` of precharge_ripple_charge at each corner, and the dc_gain_error figures from the adc_dc records of the same CI run, read again by the present post, which fits the gain.
+Every figure below comes from the clean-clone CI run on commit 5a9cf49 (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. In signoff/slosar.toml the bias and the detector are simulated from their extracted layouts and the sampler, DAC, comparator and pretimer from their schematics with estimated wire loads, with the logic co-simulated through d_cosim. The model rows come from the real-number model, whose parameters its own block runs measure on those netlists at the same corner. signoff/bias.toml and signoff/detector.toml judge the drawn blocks alone. No row is judged on a wholly extracted converter yet. The ripple_charge and dc_gain_error rows come from the clean-clone CI run on commit a2bebfd, which added them, and whose other figures equal those of the run on 5a9cf49.
 
 | row | limit | typ | slow_cold | fast_hot | run | state |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure below comes from the clean-clone CI run on commit 5a9cf49 (build/si
 | precharge_time_mismatch, t_done_ns at a flat 1.08 V, 20 samples a corner | at most 1500 ns | 610 to 913 | 811 to 1263 | 418 to 595 | precharge_mismatch | met |
 | phase_one_mismatch, ratio_tc at a flat 1.08 V, 20 samples a corner | 0.65 to 0.92 | 0.788 to 0.860 | 0.787 to 0.866 | 0.806 to 0.871 | precharge_mismatch | met |
 | charge_variation, dq_lsb | at most 0.4 LSB charge | 0.041 | 0.144 | 0.085 | precharge_step | met |
-| ripple_charge, spread_lsb, held charge at the end of six sampling periods on 13.56 MHz ripple, at the corner's supply mean | at most 1 LSB charge | 2.69 | 2.24 | 4.08 | precharge_ripple_charge | missed, pending |
+| ripple_charge, spread_lsb, held charge at the end of six sampling periods on 13.56 MHz ripple, at the corner's supply mean | at most 1 LSB charge | 2.69 | 2.24 | 4.08 | precharge_ripple_charge | missed at every corner, pending |
 | charge_variation in signoff/detector.toml | at most 0.4 LSB charge | 0.041 | 0.144 | 0.085 | precharge_step | met, pending until the core is drawn |
 | dc_levels, max_error_lsb at ±0.499, ±0.3125, ±0.1875 and ±0.0625 V (six on code centres), at the supply mean of calibration | at most 3 LSB | 1 | 2.98 | 1.02 | adc_dc | met |
 | dc_levels_mismatch, max_error_lsb, four samples at typ, the same levels and supply | at most 3 LSB | 1.02, 0.98, 2.98, 1 | | | adc_dc | met |
@@ -109,7 +109,7 @@ CI runs `.ci/run`, which installs the packages that it uses and calls `make test
 
 The whole-converter benches run at ngspice's default tolerances (reltol 1e-3, chgtol 1e-14, trapezoidal integration) with KLU and a 0.8 ns step limit. The kit's MOS models are compiled Verilog-A, and after a failed Newton step ngspice starts them again from the failed iterate, so a step that holds a whole latch flip or gate cascade can stop a run for good. The comparator, detector and pretimer therefore load their self-timed nodes so that those edges outlast a step and carry enough charge for the step control to see them (see the note on whole-converter stops at self-timed events). Between events the steps sit at the limit with two Newton iterations, while each comparator decision takes about a hundred steps of 5 to 100 ps whatever the limit, so a longer limit saves little (Attempt 4 in the attempts at simulation_cost).
 
-An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration, conversion, the starved period and its recovery. In the clean-clone CI run on commit 5a9cf49 the seven adc_dc runs took 1128 to 1147 s of ngspice analysis time each, about 51 s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 2303 s (38 minutes against 25). The same decks took 1301 to 1424 s and 2646 s in the run on cc93862 and 1024 to 1084 s and 2036 s in the one on d1364fe, on circuits that differ little in size, and the runs do not show why. The converter has 549 MOS devices (DAC 270, sampler 78 with its bootstrap, comparator 72, pretimer 70, bias 34, detector 25), and the bias and the detector are simulated with their extracted wiring. Device evaluation is about 90% of the time. precharge_step runs at reltol 1e-4 (see the note on the trip scatter of precharge_step) and takes about 5 minutes a run, precharge_ripple about 2 minutes and precharge_mismatch about a minute and a half. precharge_ripple_charge took about 10 CPU minutes a run in its `signoff sim` at each corner, on a machine shared with a CI run.
+An adc_dc run covers 74 us, the 10 us ramp and 19 clk periods of wait, trim, calibration, conversion, the starved period and its recovery. In the clean-clone CI run on commit 5a9cf49 the seven adc_dc runs took 1128 to 1147 s of ngspice analysis time each, about 51 s for each 3.33 us of the run with the ramp included, against the budget of 30 CPU s a period and 14 CPU minutes a run. adc_sine covers 147.3 us and took 2303 s (38 minutes against 25). The same decks took 1301 to 1424 s and 2646 s in the run on cc93862 and 1024 to 1084 s and 2036 s in the one on d1364fe, on circuits that differ little in size, and the runs do not show why. The converter has 549 MOS devices (DAC 270, sampler 78 with its bootstrap, comparator 72, pretimer 70, bias 34, detector 25), and the bias and the detector are simulated with their extracted wiring. Device evaluation is about 90% of the time. precharge_step runs at reltol 1e-4 (see the note on the trip scatter of precharge_step) and takes about 5 minutes a run, precharge_ripple about 2 minutes and precharge_mismatch about a minute and a half. In the clean-clone CI run on commit a2bebfd precharge_ripple_charge took about 6 minutes a run, and it started as the last precharge_mismatch runs ended, so CI took 3575 s.
 
 The model bench's block runs took 304 to 369 CPU s a corner or sample in the same CI run and the model itself 18 to 30 s, against the 3 CPU minutes aimed at and the 12 that the architecture allows beside adc_sine. The power bench's ngspice run took 648 s of analysis, and the flow bench 840 CPU s by its own logs. These run on the cores that adc_sine leaves idle. The whole-converter runs of the CI run (adc_dc, adc_sine and the power bench's run) add up to about 182 CPU minutes, which is about 91 minutes on 2 cores, and all of its runs to about 360 CPU minutes, an estimate that takes the six precharge_step runs at about five minutes each, since their logs give the analysis time of the last transient only, so on 2 cores CI would pass its hard limit of 120 minutes. CI was not run on 2 cores. Four attempts at a cheaper converter run are recorded in doc/attempts/simulation_cost.md. The last, a 1.2 ns step limit with more self-timed nodes loaded, took no less time, because each decision takes about a hundred short steps whatever the limit.
 

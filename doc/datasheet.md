@@ -49,7 +49,7 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 ## Results
 
-The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit 5a9cf49, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. The adc_dc gain figures are that run's controller records read again by the present post, which fits the gain. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of commit cc93862, before the bias gained its Tc ramp leg, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
+The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit 5a9cf49, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. The rows of the held charge on 13.56 MHz ripple and of the gain error after calibration come from the clean-clone CI run on commit a2bebfd, which added them, and whose other figures equal those of the run on 5a9cf49. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of commit cc93862, before the bias gained its Tc ramp leg, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -62,13 +62,13 @@ The whole-converter and pre-charge figures come from `signoff run` in the clean-
 | phase one end over vref, the same samples | 0.788 to 0.860 | 0.787 to 0.866 | 0.806 to 0.871 | 0.65 to 0.92 | precharge_mismatch |
 | differential charge change for a 50 mV step | 0.041 | 0.144 | 0.085 LSB charge | 0.4 | precharge_step |
 | the same, in the detector's own configuration | 0.041 | 0.144 | 0.085 LSB charge | 0.4 | precharge_step, signoff/detector.toml |
-| spread of the held charge at the end of six sampling periods, 50 mVpp 13.56 MHz ripple at the corner's supply mean | 2.69 | 2.24 | 4.08 LSB charge | 1 | precharge_ripple_charge (signoff sim at each corner) |
+| spread of the held charge at the end of six sampling periods, 50 mVpp 13.56 MHz ripple at the corner's supply mean | 2.69 | 2.24 | 4.08 LSB charge | 1 | precharge_ripple_charge |
 | largest plate lag behind the bus at the trip | 0.18 mV | 0.66 mV | 0.11 mV | | precharge_step |
 | bus capacitance | 1582 fF | 1711 fF | 1455 fF | | precharge_step |
 | worst DC level error after calibration, at the supply mean of calibration, 13.56 MHz ripple, levels ±0.499, ±0.3125, ±0.1875 and ±0.0625 V, six of them on code centres | 1 LSB | 2.98 LSB | 1.02 LSB | 3 LSB | adc_dc |
 | the same, unsaturated | 0.98 LSB | 2.52 LSB | 2.17 LSB | | adc_dc |
-| gain error after calibration, a straight line through the eight levels' corrected values before rounding | +0.68 LSB | -2.58 LSB | +2.64 LSB | 2 LSB | adc_dc, read again by the present post |
-| the same over four fixed-seed mismatch samples at typ | +1.30, -1.34, -1.44, -0.20 LSB | | | 2 LSB | adc_dc, read again by the present post |
+| gain error after calibration, a straight line through the eight levels' corrected values before rounding | +0.68 LSB | -2.58 LSB | +2.64 LSB | 2 LSB | adc_dc |
+| the same over four fixed-seed mismatch samples at typ | +1.30, -1.34, -1.44, -0.20 LSB | | | 2 LSB | adc_dc |
 | span (DAC range over sampled full scale) | 1.074 | 1.074 | 1.069 | 1.01 to 1.12 | adc_dc |
 | trim word after the search | 32 | 32 | 32 | | adc_dc |
 | longest conversion, end of sampling to the eleventh decision | 907 ns | 1179 ns | 733 ns | 1400 ns, 1260 ns with 10% margin at slow_cold | adc_dc |
@@ -171,5 +171,5 @@ The detector and the bias are drawn (layout/core.py). The detector is 45.8 by 14
 - The blocks' shortest benches were run once at four crossings of process, supply, temperature and passives (doc/crossings.md), outside CI, the bias and pre-charge benches on the circuit before the bias gained its Tc ramp leg. The trim range and the droop miss there as at slow_cold and fast_hot.
 - The supply power is 12.58 uW at typical against 10 uW. The logic takes 6.86 uW against its 3.0 uW budget, though its registers on ready now sit behind clock gates.
 - The model's SNDR falls by 8.98 and 3.42 dB at typ and slow_cold as the 13.56 MHz ripple grows to 200 mVpp, against the 3 dB of the stretch row, and by 1.02 dB at fast_hot. Its DNL reaches 1.00 LSB at fast_hot and 0.81 LSB at typ mismatch sample 2.
-- The held charge spreads by 2.2 to 4.1 LSB charge over the phases of 50 mVpp 13.56 MHz ripple against 1, and the converter's gain error after calibration through the eight DC levels of adc_dc reaches -2.58 LSB at slow_cold and +2.64 LSB at fast_hot against 2, while the model's gain row, whose block runs see steady supplies, gives at most 0.73 LSB.
+- The held charge spreads by 2.2 to 4.1 LSB charge over the phases of 50 mVpp 13.56 MHz ripple against 1, and the converter's gain error after calibration through the eight DC levels of adc_dc reaches -2.58 LSB at slow_cold and +2.64 LSB at fast_hot against 2, while the model's gain row, whose block runs see steady supplies, gives at most 0.73 LSB (precharge_ripple_charge, adc_dc and the model, clean-clone CI run on commit a2bebfd).
 - Of the blocks only the detector and the bias are drawn.
