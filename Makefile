@@ -7,7 +7,7 @@ BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/control.sv
 LAYOUTS := detector bias
 
-.PHONY: all rtl layout layout_plot rules sizing sim model test pytest signoff pending clean blocks crossings model_blocks ramp_state plots flow power
+.PHONY: all rtl layout layout_plot rules sizing sim model test pytest signoff pending clean blocks crossings converter_crossings model_blocks ramp_state plots flow power
 
 all: rtl
 
@@ -79,6 +79,12 @@ CROSSINGS := ss_high_cold,ff_low_hot,ss_fast_passives,ff_slow_passives
 
 crossings:
 	@status=0; for bench in $(CROSSING_BENCHES); do signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; done; exit $$status
+
+# the converter's DC levels at the crossings of supply and temperature against each process, outside sign-off
+CONVERTER_CROSSINGS := ss_high_cold,ss_low_hot,ss_high_hot,ff_low_hot,ff_high_cold,ff_low_cold
+
+converter_crossings: rtl layout
+	signoff sim benches/converter_crossings.toml adc_dc --corner $(CONVERTER_CROSSINGS) --samples 0 --out build/runs/converter_crossings
 
 # the model's block runs at one corner, outside sign-off, parameters.txt and transistor_charge.txt in the run folder
 model_blocks: layout

@@ -38,11 +38,11 @@ xneg_empty_p empty neg_b xp vdd sg13_lv_pmos w={wpmos} l=0.13u as={wpmos*0.34u} 
 * gates are low, so the bus and ground switches are open whenever a plate meets
 * xp or xn. l 0.5u keeps the small bits' edges near 0.5 ns, and the output stage
 * grows with the connect switches that it drives.
-.subckt dac_driver positive negative bus pos pos_b neg neg_b vdd vss wdrive=0.15u ldrive=0.5u
+.subckt dac_driver positive negative bus pos pos_b neg neg_b rail vdd vss wdrive=0.15u ldrive=0.5u
 xbus_n1 bus positive vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xbus_n2 bus negative vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xbus_p1 bus pos bus_mid vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xbus_p2 bus_mid neg vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbus_p2 bus_mid neg rail vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * positive gates, l 1u on the first stage so that pos rises after bus falls
 xposb_n pos_b positive vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -61,17 +61,24 @@ xneg_p neg neg_b vdd vdd sg13_lv_pmos w={2*wdrive} l={ldrive} as={wdrive*0.68u} 
 + positive8 positive7 positive6 positive5 positive4 positive3 positive2 positive1 positive0 positive_half
 + negative8 negative7 negative6 negative5 negative4 negative3 negative2 negative1 negative0 negative_half
 
+* bus gate rail
+* The bus switches' channels tie the held plates to their gates, about 0.9% of the bus,
+* so the bus gates are pulled up from this rail, which follows vdd within 100 ns but not
+* at 13.56 MHz. It carries only the gates' charge.
+xrail_resistor vdd rail vss rppd w=0.5u l=50u b=7 $ about 100 kohm
+xrail_filter vss rail cap_cmim w=26u l=26u $ 1 pF, 100 ns, ripple on the gates a ninth
+
 * drivers
-xdrive8 positive8 negative8 bus8 pos8 posb8 neg8 negb8 vdd vss dac_driver wdrive=0.5u ldrive=0.13u
-xdrive7 positive7 negative7 bus7 pos7 posb7 neg7 negb7 vdd vss dac_driver wdrive=0.3u ldrive=0.13u
-xdrive6 positive6 negative6 bus6 pos6 posb6 neg6 negb6 vdd vss dac_driver wdrive=0.15u ldrive=0.13u
-xdrive5 positive5 negative5 bus5 pos5 posb5 neg5 negb5 vdd vss dac_driver
-xdrive4 positive4 negative4 bus4 pos4 posb4 neg4 negb4 vdd vss dac_driver
-xdrive3 positive3 negative3 bus3 pos3 posb3 neg3 negb3 vdd vss dac_driver
-xdrive2 positive2 negative2 bus2 pos2 posb2 neg2 negb2 vdd vss dac_driver
-xdrive1 positive1 negative1 bus1 pos1 posb1 neg1 negb1 vdd vss dac_driver
-xdrive0 positive0 negative0 bus0 pos0 posb0 neg0 negb0 vdd vss dac_driver
-xdriveh positive_half negative_half bush posh posbh negh negbh vdd vss dac_driver
+xdrive8 positive8 negative8 bus8 pos8 posb8 neg8 negb8 rail vdd vss dac_driver wdrive=0.5u ldrive=0.13u
+xdrive7 positive7 negative7 bus7 pos7 posb7 neg7 negb7 rail vdd vss dac_driver wdrive=0.3u ldrive=0.13u
+xdrive6 positive6 negative6 bus6 pos6 posb6 neg6 negb6 rail vdd vss dac_driver wdrive=0.15u ldrive=0.13u
+xdrive5 positive5 negative5 bus5 pos5 posb5 neg5 negb5 rail vdd vss dac_driver
+xdrive4 positive4 negative4 bus4 pos4 posb4 neg4 negb4 rail vdd vss dac_driver
+xdrive3 positive3 negative3 bus3 pos3 posb3 neg3 negb3 rail vdd vss dac_driver
+xdrive2 positive2 negative2 bus2 pos2 posb2 neg2 negb2 rail vdd vss dac_driver
+xdrive1 positive1 negative1 bus1 pos1 posb1 neg1 negb1 rail vdd vss dac_driver
+xdrive0 positive0 negative0 bus0 pos0 posb0 neg0 negb0 rail vdd vss dac_driver
+xdriveh positive_half negative_half bush posh posbh negh negbh rail vdd vss dac_driver
 
 * floating bits
 * One instance a half bit, with the area and perimeter of its 1.29 um units

@@ -10,6 +10,11 @@ xprec_p prec_b prec vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 xdiode idet idet vdd vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ 200 nA at 0.2 uA/um, gm/id 24
 xbias_on bias_p prec_b idet vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, vsg 0.6 V at the trough
 xbias_off bias_p prec vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ parks the mirror gates at vdd
+* The diode is near 200 kohm, so without a filter idet lags 13.56 MHz ripple and the tail
+* current at the trip depends on the ripple's phase. The filter also takes the kick of bias_p.
+* Its top plate is on vdd, since with the kit model's series resistor on idet the operating
+* point at slow_cold failed at two of three plate sizes.
+xidet_filter vdd idet cap_cmim w=44u l=15u $ 1 pF, ripple on vsg a seventeenth
 
 * first stage
 xtail tail bias_p vdd vdd sg13_lv_pmos w=7.5u l=0.5u ng=15 as=1.5p ad=1.5p ps=14u pd=14u $ 1.5 uA, 7.5 times the diode

@@ -11,7 +11,7 @@ build = root / "build" / "layout"
 
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-VIA3, METAL4, TOPMETAL1 = (49, 0), (50, 0), (126, 0)
+VIA3, METAL4, METAL5, TOPMETAL1 = (49, 0), (50, 0), (67, 0), (126, 0)
 TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
 
 # one kit pcell per call, in the kit's python
@@ -255,6 +255,22 @@ def detector():
     cell.add(gdstk.Reference(plate, origin))
     cell.add(gdstk.Reference(via_bottom, (origin[0] + 1.8, 0.31)))
     box(cell, TOPMETAL1, origin[0] + 0.54, track_y["cross"] - 1.32, stack + 0.82, track_y["cross"] + 0.32)
+
+    # idet filter above the vdd rail, top plate on vdd as in the schematic
+    # bottom plate down to the idet track left of the first pmos
+    size = devices["xidet_filter"][2]
+    plate = pcell("cmim", w=size["w"], l=size["l"])
+    via_plate = pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    via_rail = pcell("via_stack", b_layer="Metal1", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    filter_origin = (-0.8, tap_y + 0.45)
+    cell.add(gdstk.Reference(plate, filter_origin))
+    cell.add(gdstk.Reference(via_plate, (0.0, track_y["idet"])))
+    box(cell, METAL3, -0.35, track_y["idet"] - 0.1, 0.145, track_y["idet"] + 0.1)
+    box(cell, METAL5, -0.35, track_y["idet"], 0.35, filter_origin[1])
+    landing = right - 0.9
+    assert landing - 0.35 > filter_origin[0] + size["w"] + 0.6 + 0.21
+    cell.add(gdstk.Reference(via_rail, (landing, tap_y + 0.18)))
+    box(cell, TOPMETAL1, filter_origin[0] + size["w"] - 1.8, tap_y - 0.64, landing + 0.82, tap_y + 2.3)
     return cell
 
 

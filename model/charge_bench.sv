@@ -9,7 +9,7 @@ module charge_bench;
   logic precharge = 1'b0;
   real supply_offset = 0.0;
   logic pre_done;
-  real held_charge, held_voltage, trip_supply, release_time;
+  real held_charge, held_voltage, trip_rail, release_time;
   string path;
   integer file;
 
@@ -22,7 +22,7 @@ module charge_bench;
       .pre_done(pre_done),
       .held_charge(held_charge),
       .held_voltage(held_voltage),
-      .trip_supply(trip_supply),
+      .trip_rail(trip_rail),
       .release_time(release_time)
   );
 

@@ -30,7 +30,7 @@ module converter (
   logic [5:0] trim;
   logic [8:0] positive, negative;
   logic positive_half, negative_half;
-  real sample, dac_total, attenuation, seen, held_charge, held_voltage, trip_supply, release_time;
+  real sample, dac_total, attenuation, seen, held_charge, held_voltage, trip_rail, release_time;
 
   control logic_top (
       .clk(clk),
@@ -89,7 +89,7 @@ module converter (
       .pre_done(pre_done),
       .held_charge(held_charge),
       .held_voltage(held_voltage),
-      .trip_supply(trip_supply),
+      .trip_rail(trip_rail),
       .release_time(release_time)
   );
 
@@ -99,7 +99,7 @@ module converter (
       .positive_half(positive_half),
       .negative_half(negative_half),
       .held_voltage(held_voltage),
-      .trip_supply(trip_supply),
+      .trip_rail(trip_rail),
       .release_time(release_time),
       .supply_offset(supply_offset),
       .ripple_vpp(ripple_vpp),

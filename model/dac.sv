@@ -6,7 +6,7 @@ module dac (
     input  logic       positive_half,
     input  logic       negative_half,
     input  real        held_voltage,
-    input  real        trip_supply,
+    input  real        trip_rail,
     input  real        release_time,
     input  real        supply_offset,
     input  real        ripple_vpp,
@@ -42,7 +42,7 @@ module dac (
     real held;
     held = held_voltage * $exp(-held_droop_rate * (t - release_time - HOLD));
     return step_table[b] * held / dac_bus_v
-           + step_supply_table[b] * (supply_at(t, supply_offset, ripple_vpp, ripple_hz) - trip_supply);
+           + step_supply_table[b] * (rail_at(t, supply_offset, ripple_vpp, ripple_hz) - trip_rail);
   endfunction
 
   function real connected_sum();

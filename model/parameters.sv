@@ -274,6 +274,18 @@ package model_parameters;
     return vdd + supply_offset + 0.5 * ripple_vpp * $sin(2.0 * PI * ripple_hz * t);
   endfunction
 
+  // The DAC's bus gates are pulled up from a rail that follows the supply
+  // through an RC of about 100 ns, so the ripple reaches them attenuated and
+  // late. The time constant is the design's nominal, not measured.
+  localparam real RAIL_TAU = 100e-9;
+
+  function real rail_at(real t, real supply_offset, real ripple_vpp, real ripple_hz);
+    real w;
+    w = 2.0 * PI * ripple_hz * RAIL_TAU;
+    return vdd + supply_offset
+           + 0.5 * ripple_vpp / $sqrt(1.0 + w * w) * $sin(2.0 * PI * ripple_hz * t - $atan(w));
+  endfunction
+
   function real gaussian();
     return noise_on * $dist_normal(seed, 0, 1000000) * 1e-6;
   endfunction

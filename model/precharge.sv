@@ -9,7 +9,7 @@ module precharge (
     output logic pre_done,
     output real  held_charge,
     output real  held_voltage,
-    output real  trip_supply,
+    output real  trip_rail,
     output real  release_time
 );
 
@@ -38,7 +38,7 @@ module precharge (
     pre_done = 1'b0;
     held_charge = 0.0;
     held_voltage = 0.0;
-    trip_supply = 0.0;
+    trip_rail = 0.0;
     release_time = 0.0;
   end
 
@@ -99,7 +99,7 @@ module precharge (
         break;
       if (tripping) begin
         tripped = 1'b1;
-        trip_supply = supply($realtime * NS);
+        trip_rail = rail_at($realtime * NS, supply_offset, ripple_vpp, ripple_hz);
       end
     end
 

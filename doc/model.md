@@ -24,9 +24,13 @@ The rising edge of precharge clears pre_done and empties the bus. The DAC's one-
 
 A bit connects after its connect line has been steady for 1 ns, as the transistor drivers pass no shorter pulse. Its step is
 
-step = polarity (step_table V_held / dac_bus_v + step_supply_table (vdd(t) - vdd(trip)))
+step = polarity (step_table V_held / dac_bus_v + step_supply_table (rail(t) - rail(trip)))
 
 where V_held is the held bus voltage, drooped at held_droop_rate from the end of the 2.4 us hold, and the polarity is positive for the connection that raises xp - xn. Each bit returns to the bus when its line falls.
+
+The supply reaches a held plate through the channel of its bus switch, whose gate is pulled up from the DAC's bus gate rail. The rail follows the supply through a first-order filter of time constant 100 ns, so the model takes
+
+rail(t) = vdd + offset + ripple/2 sin(2 pi f t - atan(w)) / sqrt(1 + w^2), with w = 2 pi f 100 ns.
 
 ### Sampler and sampled nodes
 
@@ -56,7 +60,7 @@ parameters.txt holds one parameter a line, its name and then its values separate
 | bus_cap | 1 | capacitance of the bus with every bit on it (F) |
 | dac_bus_v | 1 | bus voltage at which the steps were measured (V) |
 | step_table | 10 | step of xp - xn as the bit connects, positive for the connection that raises it (V) |
-| step_supply_table | 10 | change of the step per volt of supply between the trip and the connection (V/V) |
+| step_supply_table | 10 | change of the step per volt of the settled bus gate rail between the trip and the connection, from a supply step 440 ns before bit 8 (V/V) |
 | input_gain | 1 | xp - xn at the end of sampling per volt of differential input |
 | sampled_droop_rate, held_droop_rate | 1 each | fraction lost per second of xp - xn and of a waiting bit's charge (1/s) |
 | offset, trim_step | 1 each | comparator threshold at trim 32 and its change per trim code (V) |
@@ -106,5 +110,5 @@ benches/logic.py runs the Icarus reset test of the controller (unknown_outputs) 
 ## Limitations
 
 - The DNL is static, taken without noise and ripple.
-- The bus reset time (40 ns) is a constant of the model, not a parameter.
+- The bus reset time (40 ns) and the bus gate rail's time constant (100 ns) are constants of the model, not parameters.
 - The kick scales the whole of xp - xn at each evaluation, so a kick that is a fixed fraction of the input over the large residues after bit 8 appears as a bit-weight error.
