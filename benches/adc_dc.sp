@@ -46,12 +46,13 @@ xsink xadc.vcap sink_gate 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u 
 * last failed iterate after a rejected Newton step, so a step that holds a
 * whole latch flip or gate cascade can stop the run. The comparator, detector
 * and pretimer load their self-timed nodes so that those edges outlast a step,
-* and the step is limited to 0.8 ns.
+* and the step is limited to 0.6 ns. At 0.8 ns the run at fast_hot stopped at
+* the falling clk edge at 48.8 us, and one at ff, 1.32 V, 0 C stopped at 10.6 us.
 .option klu
 .control
 set num_threads=1
 save v(clk) v(xadc.vcap) v(pre_done)
-tran 10n 74u 0 0.8n
+tran 10n 74u 0 0.6n
 rusage time
 .endc
 .end

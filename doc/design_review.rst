@@ -313,8 +313,8 @@ Faults found in later runs
      - precharge_mismatch, 20 samples a corner.
      - fixed
    * - 38
-     - The held charge moved with 13.56 MHz ripple by 2.2 to 4.1 LSB charge, and the gain after calibration reached -2.58 and +2.64 LSB at slow_cold and fast_hot.
+     - 13.56 MHz ripple moved the held charge 4.1 LSB charge and the calibrated gain 2.6 LSB.
      - serious
-     - Not mended yet.
-     - precharge_ripple_charge (ripple_charge) and the adc_dc gain fit (dc_gain_error), clean-clone CI run on commit a2bebfd.
-     - open, listed
+     - 1 pF from idet to vdd, bus gates pulled up through a 100 ns filter.
+     - precharge_ripple_charge, adc_dc, CI on 84c69e4.
+     - fixed

@@ -26,8 +26,10 @@ xpace pace_enable pace level={vdd/2}
 * 3 uV against the change over the five supplies, and saved a sixth of the run.
 * ngspice's own sparse solver, not KLU, because with KLU the release deck found no
 * operating point at vdd - 25 mV at slow_cold, with a singular matrix at a resistor
-* segment of the extracted bias.
-.option reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40
+* segment of the extracted bias. With the DAC's bus gate rail the sparse solver alone
+* found none at vdd - 50 mV at slow_cold either, so every node also has 1e12 ohm to
+* ground, which draws 0.4 pA from the bus, a five-hundredth of its leakage at fast_hot.
+.option reltol=1e-4 vntol=1e-7 chgtol=1e-16 trtol=40 rshunt=1e12
 
 .control
 set num_threads=1

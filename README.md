@@ -57,10 +57,10 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | block | file | contents |
 |---|---|---|
 | sampler | circuits/sampler.sp | transmission gates for the signal, the calibration level straight and crossed, and the trim short, one driver for each control, and the 2 pF sampling capacitors; the NMOS of each signal and calibration gate is bootstrapped by a 150 fF capacitor |
-| dac | circuits/dac.sp | nine floating bits and the half bit, one lumped cap_cmim instance a half bit, one switch set a bit with NMOS-only charged side and bus dummies, bus switches of 2.4, 1.2 and 0.6 um for bits 8 to 6, the bus reset with its 40 ns one-shot, and the bit drivers |
+| dac | circuits/dac.sp | nine floating bits and the half bit, one lumped cap_cmim instance a half bit, one switch set a bit with NMOS-only charged side and bus dummies, bus switches of 2.4, 1.2 and 0.6 um for bits 8 to 6, the bus reset with its 40 ns one-shot, and the bit drivers, which pull the bus gates up from a rail filtered by about 100 kohm of rppd and 1 pF |
 | comparator | circuits/comparator.sp | StrongARM latch with a six-bit capacitive trim, delayed first evaluation, output latch, ready detection and the settling delay ramp timed from icomp, with a short delay of 0.72 of the long one selected by the logic |
 | bias | circuits/bias.sp | rppd beta multiplier with start-up, the IchL and IchS output legs with enables, a copy of the IchL leg at a quarter of its fingers that charges the pretimer's Tc capacitor, and three 200 nA reference sinks |
-| detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low |
+| detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low, with 1 pF from its bias node idet to vdd |
 | pretimer | circuits/pretimer.sp | PreC latch with 50 ns blanking, the Tc one-shot whose cap_cmim the bias's copy of IchL charges to vref, so that IchL x Tc is a finger ratio times a capacitor ratio, the phase outputs, and the pre_done flag that only an accepted crossing sets and the rising clk edge clears |
 | adc | circuits/adc.sp | the analog top with estimated wire loads |
 | control | rtl/control.sv, rtl/sequencer.sv | SAR sequencer clocked by ready and started at the falling clk edge, connect drivers straight from registers, start-up wait, trim search, calibration with late periods repeated, saturated correction of the registered raw code, the settling delay of each decision, late and timeout beside the code, and clock gates on ready so that each bit's registers are clocked only at their own decision |
@@ -91,6 +91,7 @@ On a fresh machine:
     make test    # builds from source, runs pytest and signoff run on every configuration in signoff/, prints signoff/pending
     make blocks  # the block benches at one corner (CORNER=typ), outside sign-off
     make crossings  # the blocks' shortest benches at the four crossing corners, outside sign-off
+    make converter_crossings  # adc_dc at the six crossings of supply and temperature, outside sign-off
     make layout  # draws build/layout/detector.gds and bias.gds
     make rules  # measures LU.b and wide-line spacing on them with layout/rules.py
     make layout_plot  # draws doc/detector_layout.png and bias_layout.png, in the kit's python

@@ -171,5 +171,5 @@ The detector and the bias are drawn (layout/core.py). The detector is 47.2 by 29
 - The blocks' shortest benches were run once at four crossings of process, supply, temperature and passives (doc/crossings.md), outside CI, the bias and pre-charge benches on the circuit before the bias gained its Tc ramp leg. The trim range and the droop miss there as at slow_cold and fast_hot.
 - The supply power is 12.58 uW at typical against 10 uW. The logic takes 6.86 uW against its 3.0 uW budget, though its registers on ready now sit behind clock gates.
 - The model's SNDR falls by 8.98 and 3.42 dB at typ and slow_cold as the 13.56 MHz ripple grows to 200 mVpp, against the 3 dB of the stretch row, and by 1.02 dB at fast_hot. Its DNL reaches 1.00 LSB at fast_hot and 0.81 LSB at typ mismatch sample 2.
-- The held charge spreads by 2.2 to 4.1 LSB charge over the phases of 50 mVpp 13.56 MHz ripple against 1, and the converter's gain error after calibration through the eight DC levels of adc_dc reaches -2.58 LSB at slow_cold and +2.64 LSB at fast_hot against 2, while the model's gain row, whose block runs see steady supplies, gives at most 0.73 LSB (precharge_ripple_charge, adc_dc and the model, clean-clone CI run on commit a2bebfd).
+- At the crossing of the slow process with 1.32 V and 70 C the gain error after calibration is -1.98 LSB, 0.02 LSB inside its limit, and at the fast process with 1.32 V and 0 C the adc_dc deck stops with 'timestep too small', so the gain there is not measured (doc/crossings.md).
 - Of the blocks only the detector and the bias are drawn.
