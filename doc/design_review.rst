@@ -20,19 +20,19 @@ Findings of the first review
      - Charge sharing attenuates the residue 1.0 times at the sign decision and 2.3 times at the last, so a 2 mV comparator offset moves the thresholds by 2 to 4.6 mV, gives missing codes and costs SNDR.
      - serious
      - Six-bit capacitive trim (0.15 to 0.25 mV a step) searched at start-up with xp shorted to xn, before gain calibration.
-     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. adc_dc and adc_sine run the trim on transistors and print the trim word, and adc_dc runs four fixed-seed mismatch samples. The model takes the offset, trim step and each decision's attenuation from its own block runs at each corner and sample, runs the trim search of the controller RTL and gives DNL 0.69, 0.81, 0.56 and 0.56 LSB with trim words 28, 28, 45 and 22 at typ mismatch samples 1 to 4 (clean-clone CI run on commit 5a9cf49). The DNL misses its stretch limit of 0.8 LSB at sample 2.
-     - covered by the model, stretch DNL missed at one sample
+     - The logic test checks that a planted offset of 5.3 steps is trimmed to within one step. adc_dc and adc_sine run the trim on transistors and print the trim word, and adc_dc runs four fixed-seed mismatch samples. The model takes the offset, trim step and each decision's attenuation from its own block runs at each corner and sample, runs the trim search of the controller RTL and gives DNL 0.81, 0.88, 0.75 and 0.56 LSB with trim words 28, 28, 45 and 22 at typ mismatch samples 1 to 4 (clean-clone CI run on commit b01d1c7). The DNL misses its stretch limit of 0.8 LSB at samples 1 and 2.
+     - covered by the model, stretch DNL missed at two samples
    * - 2
      - A minimum NMOS switch at zero gate drive leaks 0.17 nA at fast_hot, so a unit plate waiting for its bit loses up to 0.6 LSB.
      - serious
      - Every charged plate waits on the vcap bus until its bit connects. Ground switches of plates that join the sampled nodes are stacked NMOS pairs, and the bus reset is stacked too.
-     - precharge_step reads the held charge 2.4 us after the pre-charge ends. The model takes the held and sampled droop rates from its block runs (39, 33 and 157 /s held, 82, 6.3 and 2004 /s sampled at typ, slow_cold and fast_hot) into its gain error and SNDR (clean-clone CI run on commit 5a9cf49). The sampled droop at fast_hot misses its budget (sampled_node_droop in signoff/pending).
+     - precharge_step reads the held charge 2.4 us after the pre-charge ends. The model takes the held and sampled droop rates from its block runs (55, 48 and 177 /s held, 82, 6.3 and 2004 /s sampled at typ, slow_cold and fast_hot) into its gain error and SNDR (clean-clone CI run on commit b01d1c7). The sampled droop at fast_hot misses its budget (sampled_node_droop in signoff/pending).
      - covered, fast_hot droop pending
    * - 3
      - The SNDR budget had no room for capacitor mismatch.
      - serious
      - Comparator noise is held to 90 uV rms and the mismatch term is budgeted.
-     - The model takes each DAC bit's step from its own block run at each mismatch sample, so the capacitor mismatch is the kit's. Its SNDR is 58.59, 59.32 and 56.47 dB at typ, slow_cold and fast_hot and 57.74, 58.41, 58.09 and 57.85 dB at typ mismatch samples 1 to 4 (clean-clone CI run on commit 5a9cf49).
+     - The model takes each DAC bit's step from its own block run at each mismatch sample, so the capacitor mismatch is the kit's. Its SNDR is 58.59, 59.03 and 56.64 dB at typ, slow_cold and fast_hot and 58.18, 57.26, 58.33 and 58.66 dB at typ mismatch samples 1 to 4 (clean-clone CI run on commit b01d1c7).
      - covered by the model
    * - 4
      - Calibration could run while the bias is still starting.
@@ -93,7 +93,7 @@ Cases of the second review
    * - 1
      - A floating bit moves the differential charge by twice its own charge, so a change of the held bus charge counts twice. Counted once, charge_variation passes at 0.8 LSB.
      - serious
-     - precharge_step prints dq_lsb as twice the change of the held charge over the LSB charge, and the bus budget is 0.39 fC. The model's agreement row counts the same way, and gives 0.004, 0.034 and 0.013 LSB charge at typ, slow_cold and fast_hot (clean-clone CI run on commit 5a9cf49).
+     - precharge_step prints dq_lsb as twice the change of the held charge over the LSB charge, and the bus budget is 0.39 fC. The model's agreement row counts the same way, and gives 0.003, 0.020 and 0.009 LSB charge at typ, slow_cold and fast_hot (clean-clone CI run on commit b01d1c7).
      - precharge_step at every corner, and the measurement test of the factor.
      - fixed
    * - 2
@@ -126,7 +126,7 @@ Findings of the review of the first landing and of the revised DAC plan
      - A whole-converter run cost about 350 CPU s a clk period with tight tolerances, so no run finished in CI.
      - serious
      - Default tolerances with KLU, a lumped DAC with one switch set a bit, fewer comparator devices, a 1 ns logic tick and a three-period start-up wait taken from the startup bench. The comparator latch, its output latch, its delay detector, the detector output and the pretimer latches are loaded so that every self-timed edge outlasts the 0.8 ns step limit and is seen by the step control.
-     - adc_dc runs in CI at every corner and sample that it is locked for, at about 51 s of analysis a clk period since the bootstrapped sampler and the extracted bias and detector (1128 to 1147 s a run in the clean-clone CI run on commit 5a9cf49, 1301 to 1424 s in the one on cc93862), and adc_sine runs in CI (2303 s and 2646 s in the same runs). A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs, and a 1.2 ns limit with more self-timed nodes loaded ran but took no less time (the attempts at simulation_cost).
+     - adc_dc runs in CI at every corner and sample that it is locked for, at about 58 s of analysis a clk period at its 0.6 ns step limit (1283 to 1338 s a run in the clean-clone CI run on commit b01d1c7, 1128 to 1147 s at 0.8 ns in the one on 5a9cf49), and adc_sine runs in CI (2262 s and 2303 s in the same runs). A 1.0 ns step limit and ngspice's default trtol were tried and stopped runs, and a 1.2 ns limit with more self-timed nodes loaded ran but took no less time (the attempts at simulation_cost).
      - partly fixed, over budget, four attempts recorded, out of reach for the present circuit, listed
    * - 12
      - Bridges with two thresholds counted an edge twice, so conversions ended after 6 of 11 decisions.
@@ -156,13 +156,13 @@ Findings of the review of the first landing and of the revised DAC plan
      - Phase one fell short at slow_cold, with the IchL mirror shorter than the reference.
      - serious
      - IchL mirror at the reference's length of 1 um. With 28 fingers phase one ended at 0.945 of vref at slow_cold, above the 0.92 ceiling, so it had 26. Once the bus reset emptied the bus (finding 29) the Tc capacitor grew from 11.3 to 12.1 um. Finding 37 replaced both sizes.
-     - precharge_ripple and precharge_step print ratio_tc from the full core. precharge_ripple gives 0.816 to 0.831 over corners and ripples (clean-clone CI run on commit 5a9cf49). precharge_step gave 0.770 to 0.809 at the four crossings on the circuit before finding 37 (make crossings, doc/crossings.md).
+     - precharge_ripple and precharge_step print ratio_tc from the full core. precharge_ripple gives 0.817 to 0.830 over corners and ripples (clean-clone CI run on commit b01d1c7). precharge_step gave 0.770 to 0.809 at the four crossings on the circuit before finding 37 (make crossings, doc/crossings.md).
      - fixed
    * - 17
      - charge_variation at slow_cold was set by a switch-off kick on vcap.
      - serious
      - Attempts 2 and 3 are recorded in the attempts file of the row. The cause was the bus switches' lag (finding 28), mended by attempt 4.
-     - precharge_step at every corner with the drawn detector and bias, in signoff/slosar.toml and signoff/detector.toml (0.041, 0.144 and 0.085 LSB charge at typ, slow_cold and fast_hot, clean-clone CI run on commit 5a9cf49).
+     - precharge_step at every corner with the drawn detector and bias, in signoff/slosar.toml and signoff/detector.toml (0.029, 0.147 and 0.091 LSB charge at typ, slow_cold and fast_hot, clean-clone CI run on commit b01d1c7).
      - fixed
    * - 18
      - precharge_step took its control from an ideal source and held xp and xn by an ideal source.
@@ -254,19 +254,19 @@ Findings of the review of the third landing and of the plan's revisions after it
      - conversion_time at slow_cold had 4% margin.
      - serious
      - The comparator's delay ramp has a second capacitor half that a logic output switches out, for 0.72 of the long delay, and the decisions that need less settling take it (finding 34). The loads that exist only for the step control are marked in the comparator's netlist.
-     - conversion_time at every corner: 907, 1179 and 733 ns at typ, slow_cold and fast_hot (clean-clone CI run on commit 5a9cf49), so slow_cold is 16% inside the limit. comparator_block prints both delays (make blocks).
+     - conversion_time at every corner: 908, 1180 and 734 ns at typ, slow_cold and fast_hot (clean-clone CI run on commit b01d1c7), so slow_cold is 16% inside the limit. comparator_block prints both delays (make blocks).
      - fixed
    * - 31
      - late and timeout reached no port, pre_done was the inverse of PreC, and the late period was forced through vref.
      - minor
      - late and timeout are ports of the IP. pre_done is a flag in the pretimer that only an accepted crossing sets and that clears while precharge is high and pre_go still low. adc_dc starves the ninth period's pre-charge with a 1 uA bench sink on the bus, and vref stays at 0.4 V.
-     - adc_dc prints the code, late and timeout of the starved period and of the next, which converts +0.25 V after -0.375 V and -0.0625 V. At every corner the starved period registers code 0 with late and timeout set, and the next reads +0.25 V within 1 LSB with both flags low (clean-clone CI run on commit 5a9cf49). The logic test covers the ports.
+     - adc_dc prints the code, late and timeout of the starved period and of the next, which converts +0.25 V after -0.375 V and -0.0625 V. At every corner the starved period registers code 0 with late and timeout set, and the next reads +0.25 V within 1 LSB with both flags low (clean-clone CI run on commit b01d1c7). The logic test covers the ports.
      - fixed
    * - 32
      - The outer DC levels saturate, which hides a positive error.
      - minor
      - adc_dc prints the unsaturated corrected value of each level beside its code, and the row still judges the code.
-     - adc_dc at every corner. The worst unsaturated error is 0.98, 2.52 and 2.17 LSB at typ, slow_cold and fast_hot (clean-clone CI run on commit 5a9cf49).
+     - adc_dc at every corner. The worst unsaturated error is 0.75, 1.41 and 1.14 LSB at typ, slow_cold and fast_hot (clean-clone CI run on commit b01d1c7).
      - fixed
    * - 33
      - A period with no decisions registered the code of two periods before with no flag, and a late calibration period stored a wrong word.

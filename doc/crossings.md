@@ -53,15 +53,15 @@ Two findings stand in signoff/pending rather than here.
 
 ## Converter gain at the crossings
 
-`make converter_crossings` runs adc_dc, the whole converter with the extracted bias and detector, its own trim and calibration and 50 mVpp 13.56 MHz ripple, at each crossing of supply and temperature against each process (benches/converter_crossings.toml, no mismatch). The figures come from `signoff sim` of that configuration, one corner at a time, on the circuit of commit 84c69e4.
+`make converter_crossings` runs adc_dc, the whole converter with the extracted bias and detector, its own trim and calibration and 50 mVpp 13.56 MHz ripple, at each crossing of supply and temperature against each process (benches/converter_crossings.toml, no mismatch). The figures come from that command on commit b01d1c7, at adc_dc's 0.6 ns step limit.
 
 | corner | process | supply | temperature | passives | gain error after calibration | worst DC level error | conversion time |
 |---|---|---|---|---|---|---|---|
-| ss_high_cold | ss | 1.32 V | 0 C | wcs | -1.32 LSB | 1.98 LSB | 1229 ns |
-| ss_low_hot | ss | 1.08 V | 70 C | wcs | -1.00 LSB | 0.98 LSB | 1048 ns |
-| ss_high_hot | ss | 1.32 V | 70 C | wcs | -1.98 LSB | 1.98 LSB | 1079 ns |
-| ff_low_hot | ff | 1.08 V | 70 C | bcs | +0.31 LSB | 1 LSB | 680 ns |
-| ff_low_cold | ff | 1.08 V | 0 C | bcs | -0.30 LSB | 1 LSB | 734 ns |
-| ff_high_cold | ff | 1.32 V | 0 C | bcs | not measured | not measured | not measured |
+| ss_high_cold | ss | 1.32 V | 0 C | wcs | -1.61 LSB | 1.98 LSB | 1230 ns |
+| ss_low_hot | ss | 1.08 V | 70 C | wcs | -0.63 LSB | 1 LSB | 1045 ns |
+| ss_high_hot | ss | 1.32 V | 70 C | wcs | -1.08 LSB | 1 LSB | 1080 ns |
+| ff_low_hot | ff | 1.08 V | 70 C | bcs | -0.12 LSB | 1 LSB | 680 ns |
+| ff_high_cold | ff | 1.32 V | 0 C | bcs | -1.21 LSB | 1 LSB | 817 ns |
+| ff_low_cold | ff | 1.08 V | 0 C | bcs | -0.35 LSB | 1 LSB | 736 ns |
 
-Every measured crossing meets the dc_gain_error limit of 2 LSB, ss_high_hot by only 0.02 LSB, and the dc_levels limit of 3 LSB and the conversion_time limit of 1400 ns. At ss_high_hot the negative levels read 0.68 to 1.65 LSB high while the positive ones are within 0.41 LSB, so most of that gain error is an asymmetry between the halves of the scale. At ff_high_cold the deck stops with 'timestep too small' at 10.6 us, as it stopped at 17.3 us on commit b716e26, before the mend of the held charge. Copies of that run's deck outside the repository gave -1.21 LSB with a 0.6 ns step limit and +0.16 LSB with gear, so at that crossing the figure moves by more than 1 LSB with the integration alone. The crossing stays in signoff/pending (dc_gain_error_ff_high_cold).
+Every crossing meets the dc_gain_error limit of 2 LSB, the dc_levels limit of 3 LSB and the conversion_time limit of 1400 ns. At the earlier 0.8 ns step limit on commit 84c69e4 the run at ff_high_cold stopped with 'timestep too small' at 10.6 us, as it stopped at 17.3 us on commit b716e26, before the mend of the held charge, and the other five gave -1.98 to +0.31 LSB. A copy of the ff_high_cold deck run with gear instead gave +0.16 LSB, so the gain error moves by more than 1 LSB with the integration alone, which is a large part of the 2 LSB limit.

@@ -49,33 +49,33 @@ After rst_n is released the controller waits for the third rising edge of clk, d
 
 ## Results
 
-The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit 5a9cf49, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. The rows of the held charge on 13.56 MHz ripple and of the gain error after calibration come from the clean-clone CI run on commit a2bebfd, which added them, and whose other figures equal those of the run on 5a9cf49. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of commit cc93862, before the bias gained its Tc ramp leg, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
+The whole-converter and pre-charge figures come from `signoff run` in the clean-clone CI run on commit b01d1c7, with the bias and the detector simulated from their extracted layouts and the other blocks from their schematics with estimated wire loads, and with the logic co-simulated through d_cosim. Each names its bench. The fixed-seed mismatch samples draw a value for each device in netlist order, and the detector and the DAC gained devices in commit 84c69e4, so the sample figures are not of the same dies as in runs before it. Block figures marked "block bench" come from the block benches of `make blocks`, each run once with `signoff sim` at the corner named. The comparator_block and sampled_droop figures ran on the circuit of commit cc93862, before the bias gained its Tc ramp leg, dac_steps before the sampler was bootstrapped and the pretimer changed, and sampler_track before the DAC's bus switches were widened.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
 | IchS settled within 10% after the ramp starts | 9.35 us | 11.17 us | 6.73 us | 20 us | startup |
 | bias loop gain, peak, loop cut in the schematic halves | -9.42 dB | -9.42 dB | -9.45 dB | -3 dB | bias_loop |
-| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 708 ns | 952 ns | 476 ns | 1500 ns | precharge_ripple |
-| the same, 13.56 MHz ripple | 678 ns | 898 ns | 460 ns | 1500 ns | precharge_ripple |
-| phase one end over vref, 1.08 V, 134.2 kHz ripple | 0.818 | 0.821 | 0.831 | 0.65 to 0.92 | precharge_ripple |
-| pre-charge done after the sampling edge, flat 1.08 V, 20 fixed-seed mismatch samples | 610 to 913 ns | 811 to 1263 ns | 418 to 595 ns | 1500 ns | precharge_mismatch |
-| phase one end over vref, the same samples | 0.788 to 0.860 | 0.787 to 0.866 | 0.806 to 0.871 | 0.65 to 0.92 | precharge_mismatch |
-| differential charge change for a 50 mV step | 0.041 | 0.144 | 0.085 LSB charge | 0.4 | precharge_step |
-| the same, in the detector's own configuration | 0.041 | 0.144 | 0.085 LSB charge | 0.4 | precharge_step, signoff/detector.toml |
-| spread of the held charge at the end of six sampling periods, 50 mVpp 13.56 MHz ripple at the corner's supply mean | 2.69 | 2.24 | 4.08 LSB charge | 1 | precharge_ripple_charge |
-| largest plate lag behind the bus at the trip | 0.18 mV | 0.66 mV | 0.11 mV | | precharge_step |
+| pre-charge done after the sampling edge, 1.08 V, 134.2 kHz ripple | 709 ns | 954 ns | 477 ns | 1500 ns | precharge_ripple |
+| the same, 13.56 MHz ripple | 676 ns | 895 ns | 462 ns | 1500 ns | precharge_ripple |
+| phase one end over vref, 1.08 V, 134.2 kHz ripple | 0.818 | 0.821 | 0.830 | 0.65 to 0.92 | precharge_ripple |
+| pre-charge done after the sampling edge, flat 1.08 V, 20 fixed-seed mismatch samples | 600 to 960 ns | 804 to 1331 ns | 410 to 624 ns | 1500 ns | precharge_mismatch |
+| phase one end over vref, the same samples | 0.780 to 0.856 | 0.778 to 0.861 | 0.797 to 0.865 | 0.65 to 0.92 | precharge_mismatch |
+| differential charge change for a 50 mV step | 0.029 | 0.147 | 0.091 LSB charge | 0.4 | precharge_step |
+| the same, in the detector's own configuration | 0.029 | 0.147 | 0.091 LSB charge | 0.4 | precharge_step, signoff/detector.toml |
+| spread of the held charge at the end of six sampling periods, 50 mVpp 13.56 MHz ripple at the corner's supply mean | 0.56 | 0.59 | 0.65 LSB charge | 1 | precharge_ripple_charge |
+| largest plate lag behind the bus at the trip | 0.17 mV | 0.66 mV | 0.11 mV | | precharge_step |
 | bus capacitance | 1582 fF | 1711 fF | 1455 fF | | precharge_step |
-| worst DC level error after calibration, at the supply mean of calibration, 13.56 MHz ripple, levels ±0.499, ±0.3125, ±0.1875 and ±0.0625 V, six of them on code centres | 1 LSB | 2.98 LSB | 1.02 LSB | 3 LSB | adc_dc |
-| the same, unsaturated | 0.98 LSB | 2.52 LSB | 2.17 LSB | | adc_dc |
-| gain error after calibration, a straight line through the eight levels' corrected values before rounding | +0.68 LSB | -2.58 LSB | +2.64 LSB | 2 LSB | adc_dc |
-| the same over four fixed-seed mismatch samples at typ | +1.30, -1.34, -1.44, -0.20 LSB | | | 2 LSB | adc_dc |
-| span (DAC range over sampled full scale) | 1.074 | 1.074 | 1.069 | 1.01 to 1.12 | adc_dc |
+| worst DC level error after calibration, at the supply mean of calibration, 13.56 MHz ripple, levels ±0.499, ±0.3125, ±0.1875 and ±0.0625 V, six of them on code centres | 0.02 LSB | 1 LSB | 1.02 LSB | 3 LSB | adc_dc |
+| the same, unsaturated | 0.75 LSB | 1.41 LSB | 1.14 LSB | | adc_dc |
+| gain error after calibration, a straight line through the eight levels' corrected values before rounding | +0.19 LSB | -1.28 LSB | +1.48 LSB | 2 LSB | adc_dc |
+| the same over four fixed-seed mismatch samples at typ | -0.28, -0.45, -0.58, +0.33 LSB | | | 2 LSB | adc_dc |
+| span (DAC range over sampled full scale) | 1.076 | 1.075 | 1.071 | 1.01 to 1.12 | adc_dc |
 | trim word after the search | 32 | 32 | 32 | | adc_dc |
-| longest conversion, end of sampling to the eleventh decision | 907 ns | 1179 ns | 733 ns | 1400 ns, 1260 ns with 10% margin at slow_cold | adc_dc |
+| longest conversion, end of sampling to the eleventh decision | 908 ns | 1180 ns | 734 ns | 1400 ns, 1260 ns with 10% margin at slow_cold | adc_dc |
 | starved period, code, late and timeout | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | | adc_dc |
 | the next period, error at +0.25 V | 0 LSB | 1 LSB | 1 LSB | | adc_dc |
-| worst DC level error over four fixed-seed mismatch samples, the same levels and supply | 1.02, 0.98, 2.98, 1 LSB | | | 3 LSB | adc_dc |
-| SNDR, -1 dBFS on bin 13 of 32, 134.2 kHz ripple | 57.17 dB | | | 54 dB | adc_sine |
+| worst DC level error over four fixed-seed mismatch samples, the same levels and supply | 0.98, 1, 1, 1 LSB | | | 3 LSB | adc_dc |
+| SNDR, -1 dBFS on bin 13 of 32, 134.2 kHz ripple | 59.19 dB | | | 54 dB | adc_sine |
 | held-sample SNDR of the sampler, the adc_sine input | 75.6 dB | 78.2 dB | 75.2 dB | 67 dB | sampler_track (block bench) |
 | the same, HD3 | -77.1 dBc | -84.1 dBc | -75.9 dBc | | sampler_track (block bench) |
 | signal gate at 0.3, 0.55 and 0.8 V | 195, 204, 170 ohm | 250, 277, 227 ohm | 190, 190, 155 ohm | | sampler_track (block bench) |
@@ -92,7 +92,7 @@ The whole-converter and pre-charge figures come from `signoff run` in the clean-
 | DAC bus after the 40 ns reset, below ground | 1.75 mV | 1.63 mV | 1.48 mV | | dac_steps (block bench) |
 | outputs unknown after reset | 0 | | | 0 | logic |
 | failed checks of the logic bench around the model (77 checks) | 0 | | | 0 | logic |
-| supply power at 1.2 V, three mid-scale conversions | 12.58 uW | | | 10 uW | power (analog 5.72 uW from ngspice, logic 6.86 uW from OpenSTA with that run's activity) |
+| supply power at 1.2 V, three mid-scale conversions | 12.51 uW | | | 10 uW | power (analog 5.71 uW from ngspice, logic 6.80 uW from OpenSTA with that run's activity) |
 | route violations of the controller | 0 | | | 0 | flow |
 | worst slack at the slow and fast library corners, 5% derate | 0.253 and 0.087 ns | | | 0 | flow |
 
@@ -105,39 +105,39 @@ At slow_cold dac_steps gives the time that each bit takes to settle to a quarter
 
 ## Model results
 
-The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from the model bench in the clean-clone CI run on commit 5a9cf49, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. The comparator sees the held difference attenuated by the bits connected so far, so its offset and noise weigh up to 2.3 times more in the last decisions than in the first. Over the four fixed-seed mismatch samples at typ the model gives an SNDR of 57.74, 58.41, 58.09 and 57.85 dB, a largest DNL of 0.69, 0.81, 0.56 and 0.56 LSB and trim words of 28, 28, 45 and 22. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
+The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from the model bench in the clean-clone CI run on commit b01d1c7, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. The comparator sees the held difference attenuated by the bits connected so far, so its offset and noise weigh up to 2.3 times more in the last decisions than in the first. Over the four fixed-seed mismatch samples at typ the model gives an SNDR of 58.18, 57.26, 58.33 and 58.66 dB, a largest DNL of 0.81, 0.88, 0.75 and 0.56 LSB and trim words of 28, 28, 45 and 22. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
-| gain error after calibration, at the supply mean of calibration | 0.19 LSB | 0.73 LSB | 0.19 LSB | 2 LSB | model |
-| gain error before calibration | 71.8 LSB | 69.4 LSB | 74.3 LSB | reported | model |
-| SNDR, -1 dBFS at 127.44 kHz, 50 mVpp 134.2 kHz ripple, 1024 samples | 58.59 dB | 59.32 dB | 56.47 dB | 56 dB | model |
-| SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple | 8.98 dB | 3.42 dB | 1.02 dB | 3 dB, stretch | model |
-| largest DNL, slow ramp histogram | 0.56 LSB | 0.69 LSB | 1.00 LSB | 0.8 LSB, stretch, judged over four mismatch samples at typ | model |
-| model against transistors, change of pre-charged charge over vdd ± 25 mV | 0.004 | 0.034 | 0.013 LSB charge | 0.3 | model |
-| span, trim word | 1.075, 31 | 1.073, 31 | 1.079, 31 | | model |
-| CPU time of the block runs and of the model | 343 and 26 s | 369 and 30 s | 304 and 26 s | | model |
+| gain error after calibration, at the supply mean of calibration | 0.07 LSB | 0.26 LSB | 0.63 LSB | 2 LSB | model |
+| gain error before calibration | 72.6 LSB | 70.0 LSB | 75.4 LSB | reported | model |
+| SNDR, -1 dBFS at 127.44 kHz, 50 mVpp 134.2 kHz ripple, 1024 samples | 58.59 dB | 59.03 dB | 56.64 dB | 56 dB | model |
+| SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple | 0.30 dB | 3.08 dB | -0.01 dB | 3 dB, stretch | model |
+| largest DNL, slow ramp histogram | 0.62 LSB | 0.69 LSB | 1.00 LSB | 0.8 LSB, stretch, judged over four mismatch samples at typ | model |
+| model against transistors, change of pre-charged charge over vdd ± 25 mV | 0.003 | 0.020 | 0.009 LSB charge | 0.3 | model |
+| span, trim word | 1.076, 31 | 1.074, 31 | 1.079, 31 | | model |
+| CPU time of the block runs and of the model | 299 and 22 s | 313 and 23 s | 268 and 21 s | | model |
 
 The block runs gave these parameters in the same CI run (doc/notes/model-block-runs.md).
 
 | parameter | typ | slow_cold | fast_hot |
 |---|---|---|---|
 | IchL and IchS at vdd | 1322.1 and 330.3 nA | 1070.0 and 267.4 nA | 1712.8 and 427.9 nA |
-| Tc at vdd | 341.6 ns | 469.7 ns | 241.4 ns |
-| detector delay from vdd - 0.1 V to vdd + 0.1 V | 60.78 to 59.61 ns | 81.79 to 77.89 ns | 43.52 to 43.40 ns |
+| Tc at vdd | 341.5 ns | 469.6 ns | 241.3 ns |
+| detector delay from vdd - 0.1 V to vdd + 0.1 V | 62.32 to 61.36 ns | 83.06 to 80.08 ns | 44.73 to 44.73 ns |
 | detector trip error | -76 to -95 uV | +137 to +118 uV | -772 to -820 uV |
-| bus capacitance | 1582.3 fF | 1710.4 fF | 1454.2 fF |
-| bit 8, bit 0 and half-bit steps | 266.49, 1.057, 0.537 mV | 265.41, 1.038, 0.511 mV | 267.78, 1.139, 0.632 mV |
+| bus capacitance | 1582.2 fF | 1710.4 fF | 1454.2 fF |
+| bit 8, bit 0 and half-bit steps | 266.49, 1.057, 0.538 mV | 265.41, 1.038, 0.511 mV | 267.78, 1.140, 0.632 mV |
 | comparator offset and trim step | 199 and 192 uV | 129 and 144 uV | 271 and 234 uV |
 | comparator input noise, estimated from .noise | 58.7 uV | 53.1 uV | 66.4 uV |
 | decision time, long and short cycle | 16.2, 106.9, 81.1 ns | 22.6, 138.5, 104.2 ns | 13.8, 85.5, 66.1 ns |
 | signal gate at -0.5, 0 and 0.5 V | 188, 197, 165 ohm | 236, 259, 215 ohm | 184, 182, 150 ohm |
-| sampled and held droop rates | 81.8 and 38.7 /s | 6.32 and 33.2 /s | 2004 and 157 /s |
+| sampled and held droop rates | 81.8 and 55.3 /s | 6.32 and 48.0 /s | 2004 and 177 /s |
 | held difference's share after bit 8 and after the half bit | 0.600 and 0.429 | 0.602 and 0.431 | 0.599 and 0.426 |
 
 ## Plots
 
-Every plot below is drawn by doc/plots.py from the run folders of the clean-clone CI run on commit 5a9cf49: adc_sine and adc_dc for the first two, and the model bench and precharge_ripple at typ for the next four. make plots draws the same plots from runs of its own at typ.
+Every plot below is drawn by doc/plots.py from the run folders of the clean-clone CI run on commit b01d1c7: adc_sine and adc_dc for the first two, and the model bench and precharge_ripple at typ for the next four. make plots draws the same plots from runs of its own at typ.
 
 ![Spectrum of the 32-code sine record at typ (adc_sine)](sine_spectrum.png)
 
@@ -161,7 +161,7 @@ The detector and the bias are drawn (layout/core.py). The detector is 47.2 by 29
 
 ## Limitations
 
-- A whole-converter clk period costs about 51 s of analysis in the clean-clone CI run on commit 5a9cf49, against the 30 CPU s budget, at the 0.8 ns step limit that the kit's compiled MOS models allow with the loaded self-timed nodes, and CI took 52 minutes against 30 in that run. A 1.2 ns limit with more nodes loaded took no less time.
+- A whole-converter clk period costs about 58 s of analysis in adc_dc in the clean-clone CI run on commit b01d1c7, against the 30 CPU s budget, at the 0.6 ns step limit that the kit's compiled MOS models need there with the loaded self-timed nodes, and CI took 59 minutes against 30 in that run. A 1.2 ns limit with more nodes loaded took no less time.
 - At slow_cold with the block bench's 150 nA reference a long comparator decision cycle takes 148 ns, so the block bench sees no eleventh ready within its 1.45 us enable, while the converter's slow_cold run converts in 1179 ns.
 - The detector's input noise (103 uV rms at typical, an estimate from .noise) is above its 50 uV budget.
 - The comparator trim reaches -4.63 to +4.37 mV at slow_cold against about 5.4 mV of 3 sigma offset, and the comparator draws 3.07 uA at typical (about 3.7 uW) against 2.1 uW.
@@ -169,7 +169,7 @@ The detector and the bias are drawn (layout/core.py). The detector is 47.2 by 29
 - At slow_cold the plates of bits 8 to 5 lag the bus by up to 0.66 mV at the detector's trip, more than the bus switches were sized for, although charge_variation is met.
 - bias_stability is measured with the loop cut in the schematic halves of the bias, beside the extracted cell, which has nothing to cut.
 - The blocks' shortest benches were run once at four crossings of process, supply, temperature and passives (doc/crossings.md), outside CI, the bias and pre-charge benches on the circuit before the bias gained its Tc ramp leg. The trim range and the droop miss there as at slow_cold and fast_hot.
-- The supply power is 12.58 uW at typical against 10 uW. The logic takes 6.86 uW against its 3.0 uW budget, though its registers on ready now sit behind clock gates.
-- The model's SNDR falls by 8.98 and 3.42 dB at typ and slow_cold as the 13.56 MHz ripple grows to 200 mVpp, against the 3 dB of the stretch row, and by 1.02 dB at fast_hot. Its DNL reaches 1.00 LSB at fast_hot and 0.81 LSB at typ mismatch sample 2.
-- At the crossing of the slow process with 1.32 V and 70 C the gain error after calibration is -1.98 LSB, 0.02 LSB inside its limit, and at the fast process with 1.32 V and 0 C the adc_dc deck stops with 'timestep too small', so the gain there is not measured (doc/crossings.md).
+- The supply power is 12.51 uW at typical against 10 uW. The logic takes 6.80 uW against its 3.0 uW budget, though its registers on ready now sit behind clock gates.
+- The model's SNDR falls by 3.08 dB at slow_cold as the 13.56 MHz ripple grows to 200 mVpp, against the 3 dB of the stretch row, and by 0.30 and -0.01 dB at typ and fast_hot. Its DNL reaches 1.00 LSB at fast_hot and 0.81 and 0.88 LSB at typ mismatch samples 1 and 2.
+- The gain error after calibration moves by more than 1 LSB between trapezoidal and gear integration of the same adc_dc deck (at ff, 1.32 V, 0 C, in Crossing runs, section Converter gain at the crossings), a large part of its 2 LSB limit.
 - Of the blocks only the detector and the bias are drawn.

@@ -16,6 +16,8 @@ The DAC's drivers now pull the bus gates up from a rail fed from vdd through abo
 
 ## Results
 
-signoff sim of precharge_ripple_charge on signoff/slosar.toml gives 0.56, 0.59 and 0.63 LSB charge at typ, slow_cold and fast_hot. The typ and fast_hot runs had the detector's filter with its top plate on idet, the slow_cold run the drawn circuit as committed. The converter's figures after the mend are those of the README.
+The clean-clone CI run on commit b01d1c7 gives 0.56, 0.59 and 0.65 LSB charge at typ, slow_cold and fast_hot for ripple_charge, and gain errors after calibration of +0.19, -1.28 and +1.48 LSB, and -0.28 to +0.33 LSB over the four mismatch samples at typ, for dc_gain_error. The crossings of supply and temperature are in Crossing runs, section Converter gain at the crossings.
 
-The real-number model takes the DAC's supply term through the same rail, as a first-order filter of 100 ns on the supply, since its block run measures that term with the supply stepped 440 ns before bit 8.
+Two runs stopped on commit 84c69e4, and both were mended in the benches. adc_dc at fast_hot stopped with 'timestep too small' at the falling clk edge at 48.8 us, and it now runs at a 0.6 ns step limit. The model's release deck found no operating point at vdd - 50 mV at slow_cold, with NaN on the bias's nodes, although it converged with an ideal resistor in place of the rail's rppd. The release and charge decks now give every node 1e12 ohm to ground.
+
+The real-number model takes the DAC's supply term through the same rail, as a first-order filter of 100 ns on the supply, since its block run measures that term with the supply stepped 440 ns before bit 8. Its SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple fell from 8.98 to 0.30 dB at typ.
