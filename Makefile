@@ -67,7 +67,7 @@ clean:
 	rm -rf build
 
 # block benches of the design, at one corner, outside sign-off
-BLOCK_BENCHES := comparator_block comparator_noise detector_noise precharge_block dac_steps sampled_droop sampler_track
+BLOCK_BENCHES := comparator_block comparator_noise detector_noise precharge_block dac_steps sampled_droop sampler_track dac_rail
 CORNER ?= typ
 
 blocks:

@@ -63,10 +63,10 @@ xneg_p neg neg_b vdd vdd sg13_lv_pmos w={2*wdrive} l={ldrive} as={wdrive*0.68u} 
 
 * bus gate rail
 * The bus switches' channels tie the held plates to their gates, about 0.9% of the bus,
-* so the bus gates are pulled up from this rail, which follows vdd within 100 ns but not
-* at 13.56 MHz. It carries only the gates' charge.
-xrail_resistor vdd rail vss rppd w=0.5u l=50u b=7 $ about 100 kohm
-xrail_filter vss rail cap_cmim w=26u l=26u $ 1 pF, 100 ns, ripple on the gates a ninth
+* so the bus gates are pulled up from this rail, which follows vdd within a few hundred ns
+* but not at 13.56 MHz. It carries only the gates' charge.
+xrail_resistor vdd rail vss rppd w=0.5u l=50u b=7 $ 206 kohm at typ
+xrail_filter vss rail cap_cmim w=26u l=26u $ 1 pF, 210 ns, ripple on the gates an eighteenth
 
 * drivers
 xdrive8 positive8 negative8 bus8 pos8 posb8 neg8 negb8 rail vdd vss dac_driver wdrive=0.5u ldrive=0.13u

@@ -315,6 +315,6 @@ Faults found in later runs
    * - 38
      - 13.56 MHz ripple moved the held charge 4.1 LSB charge and the calibrated gain 2.6 LSB.
      - serious
-     - 1 pF from idet to vdd, bus gates pulled up through a 100 ns filter.
+     - 1 pF from idet to vdd, bus gates pulled up through a 210 ns filter.
      - precharge_ripple_charge, adc_dc, CI on 84c69e4.
      - fixed

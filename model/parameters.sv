@@ -275,9 +275,10 @@ package model_parameters;
   endfunction
 
   // The DAC's bus gates are pulled up from a rail that follows the supply
-  // through an RC of about 100 ns, so the ripple reaches them attenuated and
-  // late. The time constant is the design's nominal, not measured.
-  localparam real RAIL_TAU = 100e-9;
+  // through an RC, so the ripple reaches them attenuated and late. The time
+  // constant is the typical one of the dac_rail block bench, 171 to 252 ns
+  // over the corners, and the block runs do not measure it.
+  localparam real RAIL_TAU = 210e-9;
 
   function real rail_at(real t, real supply_offset, real ripple_vpp, real ripple_hz);
     real w;

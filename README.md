@@ -57,7 +57,7 @@ signoff/pending lists each row that is not met with its reason, and the open ite
 | block | file | contents |
 |---|---|---|
 | sampler | circuits/sampler.sp | transmission gates for the signal, the calibration level straight and crossed, and the trim short, one driver for each control, and the 2 pF sampling capacitors; the NMOS of each signal and calibration gate is bootstrapped by a 150 fF capacitor |
-| dac | circuits/dac.sp | nine floating bits and the half bit, one lumped cap_cmim instance a half bit, one switch set a bit with NMOS-only charged side and bus dummies, bus switches of 2.4, 1.2 and 0.6 um for bits 8 to 6, the bus reset with its 40 ns one-shot, and the bit drivers, which pull the bus gates up from a rail filtered by about 100 kohm of rppd and 1 pF |
+| dac | circuits/dac.sp | nine floating bits and the half bit, one lumped cap_cmim instance a half bit, one switch set a bit with NMOS-only charged side and bus dummies, bus switches of 2.4, 1.2 and 0.6 um for bits 8 to 6, the bus reset with its 40 ns one-shot, and the bit drivers, which pull the bus gates up from a rail filtered by 206 kohm of rppd and 1 pF (dac_rail block bench at typ) |
 | comparator | circuits/comparator.sp | StrongARM latch with a six-bit capacitive trim, delayed first evaluation, output latch, ready detection and the settling delay ramp timed from icomp, with a short delay of 0.72 of the long one selected by the logic |
 | bias | circuits/bias.sp | rppd beta multiplier with start-up, the IchL and IchS output legs with enables, a copy of the IchL leg at a quarter of its fingers that charges the pretimer's Tc capacitor, and three 200 nA reference sinks |
 | detector | circuits/detector.sp | two-stage charge detector whose first stage is powered only while PreC is high, output held at not-crossed while PreC is low, with 1 pF from its bias node idet to vdd |

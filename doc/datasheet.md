@@ -4,7 +4,7 @@
 
 slosar converts a differential input of 1.0 Vppd full scale to a 10-bit offset binary code at 300 kS/s. It runs from a rectifier output of 1.08 to 1.32 V mean with 50 mVpp ripple and needs no reference regulator and no decoupling capacitor. The input is sampled on the top plates of two 2 pF cap_cmim capacitors while clk is high, through transmission gates whose NMOS is bootstrapped, so that its gate stays about 0.93 vdd above the input over the whole swing. During the same half period the DAC bus is grounded for about 40 ns and then filled by current: IchL for Tc, then IchS (about 330 nA at typical) until the charge detector sees the bus at vref. Tc ends when a copy of the IchL leg at a quarter of its fingers, switched with it, has charged the pretimer's capacitor to vref, so IchL x Tc is a finger ratio times a capacitor ratio and phase one ends near 0.82 of the target charge at every corner, whatever the reference's own spread. The detector's bias node idet has 1 pF to vdd, so that its tail current does not change with the phase of 13.56 MHz ripple at the trip. The pre-charged plates wait on the bus until their bit connects. Each bit's charged plate meets only the lower sampled node, so it connects through an NMOS alone and no PMOS drain couples the supply onto a held plate.
 
-The DAC has one switch set a bit, shared by the bit's two halves, whose plates are wired crosswise so that both nodes see equal plate parasitics. Its unit is a 1.29 um square (2.70 fF), and each half bit is one cap_cmim instance with the summed area and perimeter of its units. Each bus switch has two dummies of half its width on the bus side, so the bits still waiting keep their charge as the larger bits leave. The bus switches of bits 8, 7 and 6 are 2.4, 1.2 and 0.6 um, so that at slow_cold their plates lag the bus by at most 0.58 mV while IchS runs, and the others are minimum devices. Their gates are pulled up from a rail that follows vdd through about 100 kohm and 1 pF, so that their channels carry the supply's mean and slow ripple onto the held plates but only about a ninth of 13.56 MHz ripple. Bits 8 to 6 are trimmed together for their carries against the bits below them, and bits 4 to 0 and the half bit are sized net of their switches.
+The DAC has one switch set a bit, shared by the bit's two halves, whose plates are wired crosswise so that both nodes see equal plate parasitics. Its unit is a 1.29 um square (2.70 fF), and each half bit is one cap_cmim instance with the summed area and perimeter of its units. Each bus switch has two dummies of half its width on the bus side, so the bits still waiting keep their charge as the larger bits leave. The bus switches of bits 8, 7 and 6 are 2.4, 1.2 and 0.6 um, so that at slow_cold their plates lag the bus by at most 0.58 mV while IchS runs, and the others are minimum devices. Their gates are pulled up from a rail that follows vdd through 206 kohm of rppd and 1.02 pF at typical (210 ns, 171 to 252 ns over the corners in the dac_rail block bench), so that their channels carry the supply's mean and slow ripple onto the held plates but only 5 to 7% of 13.56 MHz ripple. Bits 8 to 6 are trimmed together for their carries against the bits below them, and bits 4 to 0 and the half bit are sized net of their switches.
 
 On the falling edge of clk the conversion starts once the pre-charge has ended. The StrongARM comparator holds its first evaluation 4 to 7 ns behind its enable, so that the sampler has opened. Eleven decisions connect the nine floating bits and the half bit with the polarity that reduces the residue. Each is followed by settling timed by the comparator's own delay ramp, long after bits 5 to 2 and 0.72 of that after bits 8 to 6, 1, 0 and the half bit, which settle sooner. The raw code has 11 bits in half-LSB steps. The controller corrects it with the stored gain and offset words and registers the code on the next rising edge of clk. Its registers on ready sit behind the library's integrated clock gates, so that each bit's registers are clocked only at the decision that sets them, the trim registers only while the trim is searched and checked, and the calibration words only during start-up.
 

@@ -28,9 +28,9 @@ step = polarity (step_table V_held / dac_bus_v + step_supply_table (rail(t) - ra
 
 where V_held is the held bus voltage, drooped at held_droop_rate from the end of the 2.4 us hold, and the polarity is positive for the connection that raises xp - xn. Each bit returns to the bus when its line falls.
 
-The supply reaches a held plate through the channel of its bus switch, whose gate is pulled up from the DAC's bus gate rail. The rail follows the supply through a first-order filter of time constant 100 ns, so the model takes
+The supply reaches a held plate through the channel of its bus switch, whose gate is pulled up from the DAC's bus gate rail. The rail follows the supply through a first-order filter of time constant 210 ns, so the model takes
 
-rail(t) = vdd + offset + ripple/2 sin(2 pi f t - atan(w)) / sqrt(1 + w^2), with w = 2 pi f 100 ns.
+rail(t) = vdd + offset + ripple/2 sin(2 pi f t - atan(w)) / sqrt(1 + w^2), with w = 2 pi f 210 ns.
 
 ### Sampler and sampled nodes
 
@@ -110,5 +110,5 @@ benches/logic.py runs the Icarus reset test of the controller (unknown_outputs) 
 ## Limitations
 
 - The DNL is static, taken without noise and ripple.
-- The bus reset time (40 ns) and the bus gate rail's time constant (100 ns) are constants of the model, not parameters.
+- The bus reset time (40 ns) and the bus gate rail's time constant (210 ns, the typical figure of the dac_rail block bench, 171 to 252 ns over the corners) are constants of the model, not parameters.
 - The kick scales the whole of xp - xn at each evaluation, so a kick that is a fixed fraction of the input over the large residues after bit 8 appears as a bit-weight error.
