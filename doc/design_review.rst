@@ -32,7 +32,7 @@ Findings of the first review
      - The SNDR budget had no room for capacitor mismatch.
      - serious
      - Comparator noise is held to 90 uV rms and the mismatch term is budgeted.
-     - The model takes each DAC bit's step from its own block run at each mismatch sample, so the capacitor mismatch is the kit's. Its SNDR is 58.59, 59.03 and 56.64 dB at typ, slow_cold and fast_hot and 58.18, 57.26, 58.33 and 58.66 dB at typ mismatch samples 1 to 4 (clean-clone CI run on commit b01d1c7).
+     - The model takes each DAC bit's step from its own block run at each mismatch sample, so the capacitor mismatch is the kit's. Its SNDR is 58.56, 59.03 and 56.60 dB at typ, slow_cold and fast_hot and 58.19, 57.25, 58.32 and 58.69 dB at typ mismatch samples 1 to 4 (clean-clone CI run on commit 0550304).
      - covered by the model
    * - 4
      - Calibration could run while the bias is still starting.

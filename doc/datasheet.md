@@ -105,18 +105,18 @@ At slow_cold dac_steps gives the time that each bit takes to settle to a quarter
 
 ## Model results
 
-The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from the model bench in the clean-clone CI run on commit b01d1c7, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. The comparator sees the held difference attenuated by the bits connected so far, so its offset and noise weigh up to 2.3 times more in the last decisions than in the first. Over the four fixed-seed mismatch samples at typ the model gives an SNDR of 58.18, 57.26, 58.33 and 58.66 dB, a largest DNL of 0.81, 0.88, 0.75 and 0.56 LSB and trim words of 28, 28, 45 and 22. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
+The real-number model (doc/model.md) runs around the controller RTL with parameters that its own block runs measure at the same corner. The figures below come from the model bench in the clean-clone CI run on commit 0550304, on the schematics of the sampler, DAC, comparator and pretimer and the extracted bias and detector. The comparator sees the held difference attenuated by the bits connected so far, so its offset and noise weigh up to 2.3 times more in the last decisions than in the first. Over the four fixed-seed mismatch samples at typ the model gives an SNDR of 58.19, 57.25, 58.32 and 58.69 dB, a largest DNL of 0.81, 0.88, 0.75 and 0.56 LSB and trim words of 28, 28, 45 and 22. The DNL is taken without noise and ripple, and the SNDR drop compares 0 and 200 mVpp of 13.56 MHz ripple.
 
 | figure | typ | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
-| gain error after calibration, at the supply mean of calibration | 0.07 LSB | 0.26 LSB | 0.63 LSB | 2 LSB | model |
+| gain error after calibration, at the supply mean of calibration | 0.32 LSB | 0.23 LSB | 0.63 LSB | 2 LSB | model |
 | gain error before calibration | 72.6 LSB | 70.0 LSB | 75.4 LSB | reported | model |
-| SNDR, -1 dBFS at 127.44 kHz, 50 mVpp 134.2 kHz ripple, 1024 samples | 58.59 dB | 59.03 dB | 56.64 dB | 56 dB | model |
-| SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple | 0.30 dB | 3.08 dB | -0.01 dB | 3 dB, stretch | model |
+| SNDR, -1 dBFS at 127.44 kHz, 50 mVpp 134.2 kHz ripple, 1024 samples | 58.56 dB | 59.03 dB | 56.60 dB | 56 dB | model |
+| SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple | 0.03 dB | 2.99 dB | 0.09 dB | 3 dB, stretch | model |
 | largest DNL, slow ramp histogram | 0.62 LSB | 0.69 LSB | 1.00 LSB | 0.8 LSB, stretch, judged over four mismatch samples at typ | model |
 | model against transistors, change of pre-charged charge over vdd ± 25 mV | 0.003 | 0.020 | 0.009 LSB charge | 0.3 | model |
 | span, trim word | 1.076, 31 | 1.074, 31 | 1.079, 31 | | model |
-| CPU time of the block runs and of the model | 299 and 22 s | 313 and 23 s | 268 and 21 s | | model |
+| CPU time of the block runs and of the model | 312 and 22 s | 338 and 23 s | 290 and 20 s | | model |
 
 The block runs gave these parameters in the same CI run (doc/notes/model-block-runs.md).
 
@@ -170,6 +170,6 @@ The detector and the bias are drawn (layout/core.py). The detector is 47.2 by 29
 - bias_stability is measured with the loop cut in the schematic halves of the bias, beside the extracted cell, which has nothing to cut.
 - The blocks' shortest benches were run once at four crossings of process, supply, temperature and passives (doc/crossings.md), outside CI, the bias and pre-charge benches on the circuit before the bias gained its Tc ramp leg. The trim range and the droop miss there as at slow_cold and fast_hot.
 - The supply power is 12.51 uW at typical against 10 uW. The logic takes 6.80 uW against its 3.0 uW budget, though its registers on ready now sit behind clock gates.
-- The model's SNDR falls by 3.08 dB at slow_cold as the 13.56 MHz ripple grows to 200 mVpp, against the 3 dB of the stretch row, and by 0.30 and -0.01 dB at typ and fast_hot. Its DNL reaches 1.00 LSB at fast_hot and 0.81 and 0.88 LSB at typ mismatch samples 1 and 2.
+- The model's SNDR falls by 2.99 dB at slow_cold as the 13.56 MHz ripple grows to 200 mVpp, at the edge of the 3 dB stretch row. Its DNL reaches 1.00 LSB at fast_hot and 0.81 and 0.88 LSB at typ mismatch samples 1 and 2.
 - The gain error after calibration moves by more than 1 LSB between trapezoidal and gear integration of the same adc_dc deck (at ff, 1.32 V, 0 C, in Crossing runs, section Converter gain at the crossings), a large part of its 2 LSB limit.
 - Of the blocks only the detector and the bias are drawn.

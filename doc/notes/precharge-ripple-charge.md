@@ -20,4 +20,4 @@ The clean-clone CI run on commit b01d1c7 gives 0.56, 0.59 and 0.65 LSB charge at
 
 Two runs stopped on commit 84c69e4, and both were mended in the benches. adc_dc at fast_hot stopped with 'timestep too small' at the falling clk edge at 48.8 us, and it now runs at a 0.6 ns step limit. The model's release deck found no operating point at vdd - 50 mV at slow_cold, with NaN on the bias's nodes, although it converged with an ideal resistor in place of the rail's rppd. The release and charge decks now give every node 1e12 ohm to ground.
 
-The real-number model takes the DAC's supply term through the same rail, as a first-order filter of 210 ns on the supply, since its block run measures that term with the supply stepped 440 ns before bit 8. With the 100 ns constant of commit b01d1c7 its SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple fell from 8.98 to 0.30 dB at typ.
+The real-number model takes the DAC's supply term through the same rail, as a first-order filter of 210 ns on the supply, since its block run measures that term with the supply stepped 440 ns before bit 8. With the 100 ns constant of commit b01d1c7 its SNDR drop from 0 to 200 mVpp of 13.56 MHz ripple fell from 8.98 to 0.30 dB at typ, and with 210 ns it is 0.03, 2.99 and 0.09 dB at typ, slow_cold and fast_hot (clean-clone CI run on commit 0550304).
