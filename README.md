@@ -17,7 +17,7 @@ slosar is a 10-bit, 300 kS/s charge-sharing SAR ADC macro on IHP SG13G2 (sg13_lv
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit b01d1c7 (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. In signoff/slosar.toml the bias and the detector are simulated from their extracted layouts and the sampler, DAC, comparator and pretimer from their schematics with estimated wire loads, with the logic co-simulated through d_cosim. The model rows come from the model bench of the clean-clone CI run on commit 0550304, which set the model's rail constant to 210 ns, and the other rows are the same in that run. The model rows come from the real-number model, whose parameters its own block runs measure on those netlists at the same corner. signoff/bias.toml and signoff/detector.toml judge the drawn blocks alone. No row is judged on a wholly extracted converter yet.
+Every figure below comes from the clean-clone CI run on commit b01d1c7 (build/signoff/NAME/spec/values.csv of each configuration), with the bench named in each row. In signoff/slosar.toml the bias and the detector are simulated from their extracted layouts and the sampler, DAC, comparator and pretimer from their schematics with estimated wire loads, with the logic co-simulated through d_cosim. The model rows come from the model bench of the clean-clone CI run on commit 0550304, which set the model's rail constant to 210 ns. The transistor-level rows do not depend on that constant and come from the run on b01d1c7. The model rows come from the real-number model, whose parameters its own block runs measure on those netlists at the same corner. signoff/bias.toml and signoff/detector.toml judge the drawn blocks alone. No row is judged on a wholly extracted converter yet.
 
 | row | limit | typ | slow_cold | fast_hot | run | state |
 |---|---|---|---|---|---|---|
